@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := lna_core lna_tail lna_cscoup lna_sf lna_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+JOBS ?= 3
+BENCHES := ac noise supply enable startup stability function
+
+.PHONY: all netlist lut size typical signoff test clean
+
+all: netlist lut size typical
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt line; it is restored so the netlist runs as it is.
+# Two xschem runs that start together need undo in memory, and HOME needs a .xschem folder.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+
+lut: build/lut/.done
+
+build/lut/.done: lna/lut.py
+	python3 -m lna.lut --out build/lut --jobs $(JOBS)
+	@touch $@
+
+size: lut
+	python3 -m lna.sizing
+
+# the benches at typical, with the results table
+typical: netlist
+	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/typical
+	@cat build/typical/spec/table.md
+
+signoff: netlist lut
+	signoff run signoff/lna.toml
+
+test: netlist lut
+	python3 -m pytest -q tests
+	@echo "OPEN ITEMS (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

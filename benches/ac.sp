@@ -1,0 +1,41 @@
+* lna ac: gain, flatness, S11, range step and path gains
+.include ../spice/lna.spice
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+vsrc src 0 dc 0 ac 1
+ven en_drive 0 {vdd}
+vhg hg_drive 0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT, HIGH GAIN
+op
+let vx_v = v(in)
+let vds1_v = v(xdut.cgo) - v(in)
+print vx_v vds1_v
+
+* HIGH GAIN
+ac dec 100 10meg 10g
+let vport = v(port)
+let vin = v(in)
+let voutp = v(outp)
+let voutn = v(outn)
+let vcgo = v(xdut.cgo)
+let vcso = v(xdut.cso)
+wrdata ac_hg.dat vport vin voutp voutn vcgo vcso
+
+* LOW GAIN
+alter vhg dc=0
+ac dec 100 10meg 10g
+let vport = v(port)
+let vin = v(in)
+let voutp = v(outp)
+let voutn = v(outn)
+let vcgo = v(xdut.cgo)
+let vcso = v(xdut.cso)
+wrdata ac_lg.dat vport vin voutp voutn vcgo vcso
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it by hand on the kit's model cards and ran no simulation. A second
+reading of the plan and the specification added the cases S1 to S3. Every finding below changed
+the plan or the circuit; the last column names the test or signoff row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 1 uF bench DC block holds ``in`` near 0 V for about 0.5 ms after en rises. M1 carries up
+       to 6 mA, cgo falls and the CG path is dead, so function, enable and startup all fail.
+     - blocker
+     - Benches use 470 pF (2 % in 0.22 us). S11 is taken at the port ahead of the block.
+       settle_us includes M1's current. The datasheet limits the block to 1 nF.
+     - rows bias_settle, function_corners and startup at every corner
+   * - R2
+     - Low-gain NF at 85 C comes out 6.6 to 6.8 dB against 6.5 dB, because the tail term was
+       below its floor and follower gm falls when hot.
+     - blocker
+     - Tail budgeted at its floor with VX near 0.55 V. Followers raised to 1.5 mA each, total
+       near 9.5 mA against the 12 mA row. Sizing predicts NF at ss_hot and ff_hot_lowvdd.
+     - rows nf_lg_500m at every corner and nf_lg_500m_mismatch
+   * - R3
+     - nfet_01v8 at L = 0.15 um may put M2's 1/f corner near 0.5 GHz, so high-gain NF at
+       0.1 GHz would reach about 7 dB.
+     - blocker, confirmed
+     - Confirmed at tt: M2's flicker was 58 % of the output noise at 0.1 GHz (NF 7.7 dB).
+       M2 and the followers are nfet_01v8_lvt. The LUTs hold drain noise at 0.1, 0.5 and 1 GHz.
+     - LUT noise tables, rows nf_hg_100m at every corner and nf_hg_100m_mismatch
+   * - R4
+     - The gain algebra left out ro, so gain margin was under 1 dB and a step with RB = RA came
+       out 4.5 to 5.4 dB.
+     - major
+     - gds from the LUTs in A1, A2, Rin and the step. RB is sized per path for 6.0 dB.
+     - rows gain_hg and lg_step at every corner, sizing test on the predicted step
+   * - R5
+     - One exact 1/k copy of the load cannot hold 10 mdB in both ranges, since I2 follows VDS2
+       while I1 is forced.
+     - major
+     - RBn/RBp is a second sizing variable. The CS reference runs at M2's own VDS.
+     - sizing test on both ranges; the ac bench prints each path's gain
+   * - R6
+     - At the slow corners Rb (Cc + Cg2) grows 1.27 times and settling takes 1.05 to 1.3 us.
+     - major
+     - Rb (Cc + Cg2) near 0.08 us nominal, mirror slew set at the ss_cold currents.
+     - row bias_settle at ss_cold and ss_hot
+   * - R7
+     - Drain drops equal A/(gm/ID) and gm/ID falls when hot, so headroom is least at 85 C and
+       1.62 V with resistors low, which was no corner.
+     - major
+     - Corner ff_hot_lowvdd added. lvt followers keep the sinks in saturation there.
+     - every row at ff_hot_lowvdd
+   * - R8
+     - The model added the CG cubic at the output, while on silicon it cancels through Rs.
+     - major
+     - The CG path is a nonlinear current drawn from the input node.
+     - row iip3_lg (the model is not built yet and is listed as pending)
+   * - R9
+     - settle_us compared each current with the end of its own run, and idd_ratio divided two
+       states of one circuit, so a drift or two equal wrong states read as good.
+     - major
+     - A final value needs its last 10 % flat within 0.5 %. A bias current outside 50 to 150 %
+       of the sizing's prediction is an error. The start-up device must carry under 1 % of the
+       core current after release.
+     - tests in tests/test_measure.py: drifting current, two equal wrong states, start-up left on
+   * - R10
+     - The range switch is weakest at ss_cold, not at ss_hot.
+     - minor
+     - Switch sized at ss_cold.
+     - row lg_step at ss_cold
+   * - R11
+     - Cin is 0.8 to 1.2 pF with real devices, not 0.6 pF.
+     - minor
+     - S11 rechecked for Rin 35 to 70 ohm with Cin up to 1.2 pF.
+     - rows s11_hg and s11_lg at every corner
+   * - S1
+     - The g1 replica stood the M1 copy on a copy of the tail, two current sources in series.
+       With 3 % current mismatch and 10 V of Early voltage, VX moves by 0.3 V at ff_hot_lowvdd.
+     - major
+     - The M1 replica stands on a res_high_po resistor that drops VX at the replica current.
+     - own rows vx_mismatch_lowvdd and gain_hg_mismatch_lowvdd (10 samples at ff_hot_lowvdd)
+   * - S2
+     - The IIP3 row leaves out follower distortion. With -7 dBm from the CS device and -5 dBm
+       from the followers in phase, the circuit gives -9.1 dBm while a model without follower
+       cubics prints -7 dBm.
+     - major
+     - Each follower's DC transfer enters the model as a cubic, fitted at every corner and in
+       low gain to a DC sweep of lna_sf with its real sink.
+     - row iip3_lg; the model is not built yet, and the case is on the pending list
+   * - S3
+     - A model gain far too low passes the agreement rows, which have only a max: a model 3 dB
+       low prints -3 dB.
+     - major
+     - gain_err_hg_db and gain_err_lg_db are the absolute difference between model and
+       transistor gain, tested with errors of both signs.
+     - rows model_gain_hg and model_gain_lg; the model is not built yet, and the case is on the
+       pending list

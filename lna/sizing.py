@@ -1,0 +1,1444 @@
+import argparse
+import sys
+import time
+from dataclasses import dataclass, fields, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import lut
+
+# CONSTANTS
+
+RS = 50.0
+T0 = 290.0
+BOLTZMANN = lut.BOLTZMANN
+PAD_CAP = 150e-15
+LOAD_CAP = 100e-15
+BLOCK_CAP = 470e-12
+FINGER = lut.FINGER_W
+DRAW_GRID = 0.01  # um, resistor and MIM drawing grid
+MIN_RES_W = 0.69  # um, narrowest res_high_po that the fitted model covers (the kit allows 0.35)
+STEP_DB = 6.0
+TOLERANCE_DB = 0.010
+
+# The kit's MIM model has no bottom plate. Its metal3 plate is estimated from the PDK's Magic
+# extraction rules for metal3 over substrate, with metal3 enclosing capm by 0.14 um.
+M3_AREA_CAP = 12.37e-18  # F/um2
+M3_PERIMETER_CAP = 40.99e-18  # F/um
+M3_ENCLOSURE = 0.14  # um
+
+FREQUENCIES = np.arange(1, 11) * 1e8  # the tabulated noise frequencies
+HALF_GHZ = 4  # index of 500 MHz in FREQUENCIES
+
+FLAVOUR = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "tail": "nfet_01v8", "follower": "nfet_01v8_lvt",
+           "sink": "nfet_01v8", "switch": "pfet_01v8", "unit": "nfet_01v8"}
+RANGES = ("hg", "lg")
+
+
+# SIZES
+
+
+@dataclass
+class Sizes:
+    """Physical sizes of the LNA. Device widths are FINGER um per finger; resistors are res_high_po,
+    capacitors cap_mim_m3_1. Bias currents are the design values at tt in high gain."""
+    m1_fingers: float
+    m1_l: float
+    m2_fingers: float
+    m2_l: float
+    tail_fingers: float
+    tail_l: float
+    tail_rdeg_w: float
+    tail_rdeg_l: float
+    rlp_w: float  # RAp and RBp share one width
+    rap_l: float
+    rbp_l: float
+    rln_w: float  # RAn and RBn share one width
+    ran_l: float
+    rbn_l: float
+    swp_fingers: float
+    swn_fingers: float
+    sw_l: float
+    cc_w: float
+    cc_l: float
+    cc_count: float  # repeated instances in parallel
+    rb_w: float
+    rb_l: float
+    sf_fingers: float
+    sf_l: float
+    sink_fingers: float
+    sink_l: float
+    sink_rdeg_w: float
+    sink_rdeg_l: float
+    vx_res_w: float  # g1 replica resistor, drops VX at one M1 finger's current
+    vx_res_l: float
+    i1_ma: float  # design branch currents at tt, high gain
+    i2_ma: float
+    isf_ma: float  # each follower
+    tail_ref_ua: float = 0.0  # reference currents from the bias block at tt
+    replica_ua: float = 0.0
+    cs_ref_ua: float = 0.0
+    sink_ref_ua: float = 0.0
+    cs_shift_v: float = 0.0  # CS reference drain above its gate at tt
+    cs_shift_ua: float = 10.0  # current that sets cs_shift_v in the bias block
+    vx_v: float = 0.6  # CG source at tt, the target of the g1 replica
+
+    def arrays(self):
+        return replace(self, **{f.name: np.atleast_1d(np.asarray(getattr(self, f.name), dtype=float)) for f in fields(self)})
+
+    def pick(self, index):
+        count = max(np.size(getattr(self, f.name)) for f in fields(self))
+        return replace(self, **{f.name: np.broadcast_to(np.atleast_1d(getattr(self, f.name)), (count,))[index]
+                                for f in fields(self)})
+
+    def scalar(self):
+        return replace(self, **{f.name: float(np.ravel(getattr(self, f.name))[0]) for f in fields(self)})
+
+
+@dataclass(frozen=True)
+class BetaMultiplier:
+    """Constant-gm core. In strong inversion the unit current is 2 (1 - 1/sqrt(K))^2 / (beta Rbeta^2),
+    so it follows 1/(beta Rbeta^2). It is solved here on the tables, which also covers moderate
+    inversion and the body effect of the K device."""
+    unit_w: float = 10.0
+    unit_l: float = 1.0
+    ratio: float = 4.0
+    rbeta_w: float = 1.0
+    rbeta_l: float = None  # None: the length that gives unit_current_tt at tt
+    unit_current_tt: float = 25e-6
+
+
+def _beta_mismatch(table, bias, rbeta, current):
+    fingers = bias.unit_w / FINGER
+    vgs_unit = table.vgs_for_current(current / fingers, bias.unit_l, 0.0, 0.0, vds_follows_vgs=1.0, width=bias.unit_w)
+    drop = current * rbeta
+    vgs_wide = table.vgs_for_current(current / (fingers * bias.ratio), bias.unit_l, vgs_unit - drop, drop,
+                                     width=bias.unit_w * bias.ratio)
+    return vgs_unit - vgs_wide - drop
+
+
+def beta_resistance(model, bias=BetaMultiplier()):
+    """Rbeta (ohm) at tt for the bias block's unit current."""
+    table = model.table("unit", "tt")
+    current = bias.unit_current_tt
+    fingers = bias.unit_w / FINGER
+    vgs_unit = table.vgs_for_current(current / fingers, bias.unit_l, 0.0, 0.0, vds_follows_vgs=1.0, width=bias.unit_w)
+    rbeta = 0.1 / current
+    for _ in range(12):
+        drop = current * rbeta
+        vgs_wide = table.vgs_for_current(current / (fingers * bias.ratio), bias.unit_l, vgs_unit - drop, drop,
+                                         width=bias.unit_w * bias.ratio)
+        rbeta = float((vgs_unit - vgs_wide) / current)
+    return rbeta
+
+
+def beta_current(model, corner, bias=BetaMultiplier()):
+    """Unit current (A) of the beta multiplier at a corner, with the corner's Rbeta."""
+    passives_tt = model.passives["tt"]
+    length = bias.rbeta_l
+    if length is None:
+        length = float(passives_tt.length_for(beta_resistance(model, bias), bias.rbeta_w))
+    rbeta = float(model.passives[corner].resistance(bias.rbeta_w, length))
+    table = model.table("unit", corner)
+    # The zero-current state also satisfies the loop, so the search starts above it.
+    currents = np.geomspace(0.05, 20, 120) * bias.unit_current_tt
+    for _ in range(3):
+        error = _beta_mismatch(table, bias, rbeta, currents)
+        crossing = np.nonzero((error[:-1] > 0) & (error[1:] <= 0))[0]
+        if crossing.size == 0:
+            raise RuntimeError(f"beta multiplier has no operating point at {corner}")
+        low, high = currents[crossing[0]], currents[crossing[0] + 1]
+        currents = np.linspace(low, high, 40)
+    return float(currents[np.argmin(np.abs(_beta_mismatch(table, bias, rbeta, currents)))])
+
+
+# MODEL
+
+
+class Model:
+    def __init__(self, folder="build/lut", bias=BetaMultiplier()):
+        self.folder = Path(folder)
+        self.tables, self.passives = lut.load(self.folder)
+        self.bias = bias
+        self._scale = {}
+
+    def table(self, part, corner):
+        return self.tables[FLAVOUR[part]][corner]
+
+    def unit_current(self, corner):
+        if corner not in self._scale:
+            self._scale[corner] = beta_current(self, corner, self.bias)
+        return self._scale[corner]
+
+    def bias_scale(self, corner):
+        return self.unit_current(corner) / self.unit_current("tt")
+
+
+_MODEL = {}
+
+
+def default_model(folder="build/lut"):
+    if folder not in _MODEL:
+        _MODEL[folder] = Model(folder)
+    return _MODEL[folder]
+
+
+# DEVICE HELPERS
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css", "cdb", "csb", "cgso", "cgdo", "vdsat", "vth") + tuple(
+    f"c_{pair}" for pair in lut.MATRIX)
+
+
+def device(table, length, vgs, vds, vsb):
+    point = table.at(length, vgs, vds, vsb)
+    values = {q: point[q] for q in QUANTITIES}
+    values["sid"] = point["sid"]
+    values["sfl"] = point["sfl"]
+    values.update(vgs=np.asarray(vgs, dtype=float), vds=np.asarray(vds, dtype=float), vsb=np.asarray(vsb, dtype=float))
+    return values
+
+
+def shares(fingers):
+    """Drain and source junction area per finger of a multi-finger instance, against the tabulated one."""
+    whole = np.maximum(np.round(fingers), 1)
+    wide = lut.WIDE_FINGERS
+    return ((np.floor((whole + 1) / 2) / whole) / (((wide + 1) // 2) / wide),
+            (np.floor((whole + 2) / 2) / whole) / (((wide + 2) // 2) / wide))
+
+
+def mos_stamps(drain, gate, source, bulk, q, fingers, label):
+    """Conductances, the intrinsic capacitance matrix (non-reciprocal), overlaps, junctions and
+    drain noise of a multi-finger device."""
+    drain_share, source_share = shares(fingers)
+    n = fingers
+    nodes = {"d": drain, "g": gate, "s": source, "b": bulk}
+    stamps = [
+        ("gm", drain, source, gate, source, n * q["gm"]),
+        ("gm", drain, source, bulk, source, n * q["gmb"]),
+        ("g", drain, source, n * q["gds"]),
+        ("c", gate, source, n * q["cgso"]),
+        ("c", gate, drain, n * q["cgdo"]),
+        ("c", drain, bulk, n * q["cdb"] * drain_share),
+        ("c", source, bulk, n * q["csb"] * source_share),
+        ("noise", drain, source, n[..., None] * q["sid"], label),
+    ]
+    for row in "gds":
+        for column in "gdsb":
+            stamps.append(("ct", nodes[row], nodes[column], n * q[f"c_{row}{column}"]))
+    for column in "gdsb":
+        stamps.append(("ct", bulk, nodes[column], -n * sum(q[f"c_{row}{column}"] for row in "gds")))
+    return stamps
+
+
+def degenerated_stamps(drain, q, fingers, rdeg, kelvin, label, frequencies=FREQUENCIES):
+    """Norton equivalent at the drain of a device whose gate is at AC ground and whose source
+    stands on rdeg to ground."""
+    drain_share, source_share = shares(fingers)
+    n = fingers
+    omega = 2 * np.pi * frequencies
+    source_cap = n * (q["css"] - q["csb"] + q["csb"] * source_share)
+    source_y = 1 / rdeg[:, None] + 1j * omega * source_cap[:, None]
+    loop = (n * (q["gm"] + q["gmb"] + q["gds"]))[:, None] / source_y
+    y_out = (n * q["gds"])[:, None] / (1 + loop)
+    psd = (n[:, None] * q["sid"] + np.abs(loop) ** 2 * (4 * BOLTZMANN * kelvin / rdeg)[:, None]) / np.abs(1 + loop) ** 2
+    drain_cap = n * (q["cgd"] + q["cdd"] - q["cgd"] - q["cdb"] + q["cdb"] * drain_share)
+    return [("y", drain, None, y_out), ("c", drain, None, drain_cap), ("noise", drain, None, psd, label)]
+
+
+def degenerated_conductance(q, fingers, rdeg):
+    n = fingers
+    return n * q["gds"] / (1 + n * (q["gm"] + q["gmb"] + q["gds"]) * rdeg)
+
+
+def mim_bottom_plate(width, length, count):
+    w, l = width + 2 * M3_ENCLOSURE, length + 2 * M3_ENCLOSURE
+    return count * (M3_AREA_CAP * w * l + M3_PERIMETER_CAP * 2 * (w + l))
+
+
+# NETWORK
+
+NODES = ("in", "cgo", "cso", "g2", "outp", "outn")
+INDEX = {name: i for i, name in enumerate(NODES)}
+
+
+def network(stamps, count, frequencies=FREQUENCIES):
+    """Small-signal solve. The source is 50 ohm behind the DC block at 'in'. Returns
+    node voltages for a 1 V source EMF, input impedance at the pin, and each noise source's output
+    density with the source's own."""
+    omega = 2 * np.pi * frequencies
+    size = len(NODES)
+    width = len(frequencies)
+    admittance = np.zeros((count, width, size, size), dtype=complex)
+
+    def add(a, b, y):
+        y = np.asarray(y)
+        y = y[:, None] if y.ndim == 1 else y
+        y = np.broadcast_to(y, (count, width))
+        i, j = INDEX.get(a), INDEX.get(b)
+        if i is not None:
+            admittance[:, :, i, i] += y
+        if j is not None:
+            admittance[:, :, j, j] += y
+        if i is not None and j is not None:
+            admittance[:, :, i, j] -= y
+            admittance[:, :, j, i] -= y
+
+    def transconductance(out_from, out_to, plus, minus, g):
+        g = np.broadcast_to(np.asarray(g)[:, None], (count, width))
+        for node, sign in ((out_from, 1), (out_to, -1)):
+            row = INDEX.get(node)
+            if row is None:
+                continue
+            for control, polarity in ((plus, 1), (minus, -1)):
+                column = INDEX.get(control)
+                if column is not None:
+                    admittance[:, :, row, column] += sign * polarity * g
+
+    sources = []
+    for stamp in stamps:
+        kind = stamp[0]
+        if kind == "g":
+            add(stamp[1], stamp[2], stamp[3])
+        elif kind == "c":
+            add(stamp[1], stamp[2], 1j * omega[None, :] * np.asarray(stamp[3])[:, None])
+        elif kind == "y":
+            add(stamp[1], stamp[2], stamp[3])
+        elif kind == "gm":
+            transconductance(*stamp[1:])
+        elif kind == "ct":
+            i, j = INDEX.get(stamp[1]), INDEX.get(stamp[2])
+            if i is not None and j is not None:
+                admittance[:, :, i, j] += 1j * omega[None, :] * np.asarray(stamp[3])[:, None]
+        elif kind == "noise":
+            sources.append(stamp[1:])
+        else:
+            raise ValueError(f"unknown stamp {kind}")
+
+    source_y = 1 / (RS + 1 / (1j * omega * BLOCK_CAP))
+    add("in", None, np.broadcast_to(source_y, (count, width)))
+    excitation = np.zeros((count, width, size), dtype=complex)
+    excitation[:, :, INDEX["in"]] = source_y
+    voltages = np.linalg.solve(admittance, excitation[..., None])[..., 0]
+    output = np.zeros((count, width, size), dtype=complex)
+    output[:, :, INDEX["outp"]] = 1
+    output[:, :, INDEX["outn"]] = -1
+    transfer = np.linalg.solve(np.swapaxes(admittance, -1, -2), output[..., None])[..., 0]
+
+    def z(node):
+        return transfer[:, :, INDEX[node]] if node in INDEX else 0.0
+
+    noise = {}
+    for a, b, psd, label in sources:
+        noise[label] = noise.get(label, 0.0) + np.abs(z(a) - z(b)) ** 2 * psd
+    source_noise = 4 * BOLTZMANN * T0 * RS * np.abs(source_y) ** 2 * np.abs(z("in")) ** 2
+    v_in = voltages[:, :, INDEX["in"]]
+    z_in = v_in / (source_y * (1 - v_in))
+    return {"v": voltages, "z_in": z_in, "noise": noise, "source_noise": source_noise}
+
+
+def summarize(result, frequencies=FREQUENCIES):
+    v = result["v"]
+    v_in = v[:, :, INDEX["in"]]
+    gain = (v[:, :, INDEX["outp"]] - v[:, :, INDEX["outn"]]) / v_in
+    a1 = v[:, :, INDEX["cgo"]] / v_in
+    a2 = -v[:, :, INDEX["cso"]] / v_in
+    device_noise = sum(result["noise"].values())
+    factor = 1 + device_noise / result["source_noise"]
+    z_port = result["z_in"] + 1 / (1j * 2 * np.pi * frequencies * BLOCK_CAP)
+    s11 = (z_port - RS) / (z_port + RS)
+    shares_of_f = {label: value / result["source_noise"] for label, value in result["noise"].items()}
+    return {"gain": gain, "a1": a1, "a2": a2, "nf_db": 10 * np.log10(factor), "s11": s11,
+            "z_in": result["z_in"], "breakdown": shares_of_f}
+
+
+# OPERATING POINT
+
+
+def references(s, corner, model):
+    """Bias voltages that the bias block delivers at a corner, and the resistors there."""
+    vdd = lut.CORNERS[corner].vdd
+    passives = model.passives[corner]
+    scale = model.bias_scale(corner)
+    res = passives.resistance
+    r = {
+        "rap": res(s.rlp_w, s.rap_l), "rbp": res(s.rlp_w, s.rbp_l),
+        "ran": res(s.rln_w, s.ran_l), "rbn": res(s.rln_w, s.rbn_l),
+        "tail_rdeg": res(s.tail_rdeg_w, s.tail_rdeg_l), "sink_rdeg": res(s.sink_rdeg_w, s.sink_rdeg_l),
+        "vx": res(s.vx_res_w, s.vx_res_l), "rb": res(s.rb_w, s.rb_l),
+        "cc": s.cc_count * passives.mim(s.cc_w, s.cc_l),
+        "cbp": mim_bottom_plate(s.cc_w, s.cc_l, s.cc_count),
+    }
+    # Poly that sets the CS reference's drain shift tracks the loads.
+    tracking = float(passives.resistance(1.0, 10.0) / model.passives["tt"].resistance(1.0, 10.0))
+
+    tail = model.table("tail", corner)
+    tail_ref = s.tail_ref_ua * 1e-6 * scale
+    tail_drop = tail_ref * s.tail_fingers * r["tail_rdeg"]
+    vbtail = tail.vgs_for_current(tail_ref, s.tail_l, 0.0, tail_drop, vds_follows_vgs=1, width=FINGER) + tail_drop
+
+    m1 = model.table("m1", corner)
+    replica = s.replica_ua * 1e-6 * scale
+    replica_drop = replica * r["vx"]
+    g1 = m1.vgs_for_current(replica, s.m1_l, 0.0, replica_drop, vds_follows_vgs=1, width=FINGER) + replica_drop
+
+    m2 = model.table("m2", corner)
+    cs_ref = s.cs_ref_ua * 1e-6 * scale
+    shift = s.cs_shift_v * scale * tracking
+    vbcs = m2.vgs_for_current(cs_ref, s.m2_l, shift, 0.0, vds_follows_vgs=1, width=FINGER)
+
+    sink = model.table("sink", corner)
+    sink_ref = s.sink_ref_ua * 1e-6 * scale
+    sink_drop = sink_ref * s.sink_fingers * r["sink_rdeg"]
+    vbsf = sink.vgs_for_current(sink_ref, s.sink_l, 0.0, sink_drop, vds_follows_vgs=1, width=FINGER) + sink_drop
+
+    unit = model.unit_current(corner)
+    bias_supply = 2 * unit + tail_ref + replica + cs_ref + s.cs_shift_ua * 1e-6 * scale + sink_ref
+    return dict(r, vdd=vdd, scale=scale, kelvin=lut.CORNERS[corner].temp + 273.15, vbtail=vbtail, g1=g1,
+                vbcs=vbcs, vbsf=vbsf, unit=unit, bias_supply=bias_supply, corner=corner)
+
+
+def follower_op(model, corner, fingers, length, sink_fingers, sink_l, sink_rdeg, vbsf, vdd, v_drain, current):
+    follower = model.table("follower", corner)
+    sink = model.table("sink", corner)
+    for _ in range(4):
+        vgs = follower.vgs_for_current(current / fingers, length, vdd - v_drain, v_drain,
+                                       vds_follows_vgs=1, vsb_follows_vgs=-1)
+        v_out = v_drain - vgs
+        for _ in range(3):
+            drop = current * sink_rdeg
+            point = sink.at(sink_l, vbsf - drop, v_out - drop, drop)
+            error = sink_fingers * point["id"] - current
+            slope = -sink_fingers * (point["gm"] + point["gds"] + point["gmb"]) * sink_rdeg - 1
+            current = current - error / slope
+    drop = current * sink_rdeg
+    q_follower = device(follower, length, vgs, vdd - v_out, v_out)
+    q_sink = device(sink, sink_l, vbsf - drop, v_out - drop, drop)
+    return dict(v_out=v_out, current=current, follower=q_follower, sink=q_sink)
+
+
+def follower_gain(op, fingers, sink_fingers, sink_rdeg):
+    f = op["follower"]
+    sink = degenerated_conductance(op["sink"], sink_fingers, sink_rdeg)
+    g = fingers * f["gm"]
+    return g / (g + fingers * (f["gmb"] + f["gds"]) + sink)
+
+
+def switch_op(model, corner, fingers, length, vdd, on, branch_drop, rb):
+    """Range switch: PMOS at the vdd end, gate at 0 (on) or vdd (off), in series with RB."""
+    table = model.table("switch", corner)
+    vsg = vdd if on else 0.0
+    if not on:
+        q = device(table, length, np.zeros_like(branch_drop), np.maximum(branch_drop, 0.0), np.zeros_like(branch_drop))
+        return dict(q=q, r_dc=np.full_like(branch_drop, np.inf), g_ac=fingers * q["gds"], vsd=branch_drop)
+    vsd = np.full_like(branch_drop, 0.01)
+    for _ in range(6):
+        point = table.at(length, vsg, vsd, 0.0)
+        current = fingers * point["id"]
+        r_dc = np.where(vsd > 1e-4, vsd / np.maximum(current, 1e-15), 1 / (fingers * point["gds"]))
+        vsd = branch_drop * r_dc / (r_dc + rb)
+    q = device(table, length, np.full_like(vsd, vsg), vsd, np.zeros_like(vsd))
+    return dict(q=q, r_dc=r_dc, g_ac=fingers * q["gds"], vsd=vsd)
+
+
+def load_network(s, model, refs, side, gain_range, current):
+    ra, rb = (refs["rap"], refs["rbp"]) if side == "p" else (refs["ran"], refs["rbn"])
+    fingers = s.swp_fingers if side == "p" else s.swn_fingers
+    on = gain_range == "lg"
+    r_dc = ra
+    for _ in range(3 if on else 1):
+        drop = current * r_dc
+        switch = switch_op(model, refs["corner"], fingers, s.sw_l, refs["vdd"], on, drop, rb)
+        r_dc = 1 / (1 / ra + 1 / (rb + switch["r_dc"]))
+    r_ac = 1 / (1 / ra + (1 / (rb + 1 / switch["g_ac"]) if on else 0.0))
+    return dict(ra=ra, rb=rb, r_dc=r_dc, r_ac=r_ac, switch=switch, fingers=fingers)
+
+
+def cg_side(s, model, refs, load, current):
+    """CG device with its tail, and the CG follower. M1 carries the tail current."""
+    corner, vdd, g1 = refs["corner"], refs["vdd"], refs["g1"]
+    m1 = model.table("m1", corner)
+    tail = model.table("tail", corner)
+    rdeg = refs["tail_rdeg"]
+    for _ in range(5):
+        v_cgo = vdd - current * load["r_dc"]
+        vgs1 = m1.vgs_for_current(current / s.m1_fingers, s.m1_l, v_cgo - g1, g1,
+                                  vds_follows_vgs=1, vsb_follows_vgs=-1)
+        v_in = g1 - vgs1
+        for _ in range(3):
+            drop = current * rdeg
+            point = tail.at(s.tail_l, refs["vbtail"] - drop, v_in - drop, drop)
+            error = s.tail_fingers * point["id"] - current
+            slope = -s.tail_fingers * (point["gm"] + point["gds"] + point["gmb"]) * rdeg - 1
+            current = current - error / slope
+    v_cgo = vdd - current * load["r_dc"]
+    drop = current * rdeg
+    q1 = device(m1, s.m1_l, vgs1, v_cgo - v_in, v_in)
+    q_tail = device(tail, s.tail_l, refs["vbtail"] - drop, v_in - drop, drop)
+    n1 = s.m1_fingers
+    gm, gmb, gds = n1 * q1["gm"], n1 * q1["gmb"], n1 * q1["gds"]
+    parallel = 1 / (1 / load["r_ac"] + gds)
+    a1 = (gm + gmb + gds) * parallel
+    g_tail = degenerated_conductance(q_tail, s.tail_fingers, rdeg)
+    rin = 1 / (1 / ((load["r_ac"] + 1 / gds) / (1 + (gm + gmb) / gds)) + g_tail)
+    follower = follower_op(model, corner, s.sf_fingers, s.sf_l, s.sink_fingers, s.sink_l, refs["sink_rdeg"],
+                           refs["vbsf"], vdd, v_cgo, s.isf_ma * 1e-3 * refs["scale"])
+    asf = follower_gain(follower, s.sf_fingers, s.sink_fingers, refs["sink_rdeg"])
+    return dict(current=current, v_in=v_in, v_cgo=v_cgo, m1=q1, tail=q_tail, a1=a1, rin=rin, follower=follower, asf=asf)
+
+
+def cs_side(s, model, refs, load, current):
+    """CS device at the bias block's gate voltage. Its current follows its own drain."""
+    corner, vdd = refs["corner"], refs["vdd"]
+    m2 = model.table("m2", corner)
+    n2 = s.m2_fingers
+    for _ in range(5):
+        point = m2.at(s.m2_l, refs["vbcs"], vdd - current * load["r_dc"], 0.0)
+        error = n2 * point["id"] - current
+        slope = -n2 * point["gds"] * load["r_dc"] - 1
+        current = current - error / slope
+    v_cso = vdd - current * load["r_dc"]
+    q2 = device(m2, s.m2_l, np.broadcast_to(refs["vbcs"], v_cso.shape), v_cso, np.zeros_like(v_cso))
+    gm, gds = n2 * q2["gm"], n2 * q2["gds"]
+    parallel = 1 / (1 / load["r_ac"] + gds)
+    a2 = gm * parallel
+    for _ in range(3):
+        gate_cap = n2 * (q2["cgg"] - q2["cgd"] + q2["cgd"] * (1 + a2))
+        eta = refs["cc"] / (refs["cc"] + gate_cap)
+        a2 = eta * gm * parallel
+    follower = follower_op(model, corner, s.sf_fingers, s.sf_l, s.sink_fingers, s.sink_l, refs["sink_rdeg"],
+                           refs["vbsf"], vdd, v_cso, s.isf_ma * 1e-3 * refs["scale"])
+    asf = follower_gain(follower, s.sf_fingers, s.sink_fingers, refs["sink_rdeg"])
+    return dict(current=current, v_cso=v_cso, m2=q2, a2=a2, eta=eta, follower=follower, asf=asf)
+
+
+def solve_range(s, model, refs, gain_range):
+    i1 = s.i1_ma * 1e-3 * refs["scale"]
+    i2 = s.i2_ma * 1e-3 * refs["scale"]
+    for _ in range(3):
+        load_p = load_network(s, model, refs, "p", gain_range, i1)
+        cg = cg_side(s, model, refs, load_p, i1)
+        load_n = load_network(s, model, refs, "n", gain_range, i2)
+        cs = cs_side(s, model, refs, load_n, i2)
+        i1, i2 = cg["current"], cs["current"]
+    return dict(cg=cg, cs=cs, load_p=load_p, load_n=load_n)
+
+
+def range_stamps(s, model, refs, op, columns=slice(None)):
+    corner, kelvin = refs["corner"], refs["kelvin"]
+    frequencies = FREQUENCIES[columns]
+    passives = model.passives[corner]
+    cg = dict(op["cg"], m1=_select(op["cg"]["m1"], columns), tail=_select(op["cg"]["tail"], columns))
+    cs = dict(op["cs"], m2=_select(op["cs"]["m2"], columns))
+    for side in (cg, cs):
+        side["follower"] = dict(side["follower"], follower=_select(side["follower"]["follower"], columns),
+                                sink=_select(side["follower"]["sink"], columns))
+    op = dict(op, load_p=_select_load(op["load_p"], columns), load_n=_select_load(op["load_n"], columns))
+    thermal = 4 * BOLTZMANN * kelvin
+    stamps = [("c", "in", None, np.full_like(refs["cc"], PAD_CAP)), ("c", "in", None, refs["cbp"]),
+              ("c", "in", "g2", refs["cc"]), ("g", "g2", None, 1 / refs["rb"]),
+              ("noise", "g2", None, np.broadcast_to((thermal / refs["rb"])[:, None], (refs["rb"].size, len(frequencies))), "rb"),
+              ("c", "outp", None, np.full_like(refs["cc"], LOAD_CAP)), ("c", "outn", None, np.full_like(refs["cc"], LOAD_CAP))]
+    stamps += mos_stamps("cgo", None, "in", None, cg["m1"], s.m1_fingers, "m1")
+    stamps += degenerated_stamps("in", cg["tail"], s.tail_fingers, refs["tail_rdeg"], kelvin, "tail", frequencies)
+    stamps += mos_stamps("cso", "g2", None, None, cs["m2"], s.m2_fingers, "m2")
+    for node, out, side, load, w, la, lb in (("cgo", "outp", cg, op["load_p"], s.rlp_w, s.rap_l, s.rbp_l),
+                                             ("cso", "outn", cs, op["load_n"], s.rln_w, s.ran_l, s.rbn_l)):
+        stamps += load_stamps(node, load, passives.resistor_cap(w, la), passives.resistor_cap(w, lb), kelvin, frequencies)
+        stamps += mos_stamps(None, node, out, None, side["follower"]["follower"], s.sf_fingers, "followers")
+        stamps += degenerated_stamps(out, side["follower"]["sink"], s.sink_fingers, refs["sink_rdeg"], kelvin, "sinks",
+                                     frequencies)
+    return stamps
+
+
+def _select_load(load, columns):
+    return dict(load, switch=dict(load["switch"], q=_select(load["switch"]["q"], columns)))
+
+
+def load_stamps(node, load, cap_a, cap_b, kelvin, frequencies=FREQUENCIES):
+    omega = 2 * np.pi * frequencies
+    thermal = 4 * BOLTZMANN * kelvin
+    ra, rb = load["ra"], load["rb"]
+    switch = load["switch"]
+    q = switch["q"]
+    drain_share, _ = shares(load["fingers"])
+    switch_cap = load["fingers"] * (q["cdd"] - q["cdb"] + q["cdb"] * drain_share)
+    z_switch = 1 / (switch["g_ac"][:, None] + 1j * omega * (switch_cap + cap_b / 2)[:, None])
+    z_branch = rb[:, None] + z_switch
+    count = ra.size
+    return [
+        ("g", node, None, 1 / ra),
+        ("c", node, None, (cap_a + cap_b) / 2),
+        ("noise", node, None, np.broadcast_to((thermal / ra)[:, None], (count, len(frequencies))), "loads"),
+        ("y", node, None, 1 / z_branch),
+        ("noise", node, None, thermal * rb[:, None] / np.abs(z_branch) ** 2, "loads"),
+        ("noise", node, None, load["fingers"][:, None] * q["sid"] * np.abs(z_switch / z_branch) ** 2, "switches"),
+    ]
+
+
+# LINEARITY
+
+
+def iip3(s, model, refs, op, z_in, amplitude=0.04, points=33):
+    """IIP3 (dBm of available power) from the tables: the CS device's and the followers' sweeps.
+    The CG device's distortion cancels at the output like its noise, so the CG drain is linear."""
+    corner, vdd = refs["corner"], refs["vdd"]
+    cg, cs = op["cg"], op["cs"]
+    swing = np.linspace(-amplitude, amplitude, points)[None, :]
+    count = s.m2_fingers.size
+    m2 = model.table("m2", corner)
+    r_n = op["load_n"]["r_dc"][:, None]
+    current = np.broadcast_to(cs["current"][:, None], (count, points)).copy()
+    gate = refs["vbcs"][:, None] + cs["eta"][:, None] * swing
+    for _ in range(6):
+        point = m2.at(s.m2_l[:, None], gate, vdd - current * r_n, 0.0)
+        error = s.m2_fingers[:, None] * point["id"] - current
+        slope = -s.m2_fingers[:, None] * point["gds"] * r_n - 1
+        current = current - error / slope
+    v_cso = vdd - current * r_n
+    v_cgo = cg["v_cgo"][:, None] + cg["a1"][:, None] * swing
+
+    def out(v_drain, start):
+        grid = lambda x: np.broadcast_to(np.asarray(x)[:, None], (count, points)).ravel()
+        result = follower_op(model, corner, grid(s.sf_fingers), grid(s.sf_l), grid(s.sink_fingers), grid(s.sink_l),
+                             grid(refs["sink_rdeg"]), grid(refs["vbsf"]), vdd, v_drain.ravel(), grid(start))
+        return result["v_out"].reshape(count, points)
+
+    response = out(v_cgo, cg["follower"]["current"]) - out(v_cso, cs["follower"]["current"])
+    coefficients = np.polynomial.polynomial.polyfit(swing[0], response.T, 5)
+    linear, cubic = coefficients[1], coefficients[3]
+    pin_amplitude = np.sqrt(4 / 3 * np.abs(linear / cubic))
+    emf = pin_amplitude * np.abs(RS + z_in) / np.abs(z_in)
+    return 10 * np.log10(emf ** 2 / (8 * RS) / 1e-3)
+
+
+# EVALUATION
+
+
+def evaluate(sizes, corner, model=None, detail=False):
+    """Predictions for physical sizes at one corner. Size fields may be arrays of designs."""
+    model = model or default_model()
+    scalar = np.ndim(sizes.m1_fingers) == 0
+    s = sizes.arrays()
+    refs = references(s, corner, model)
+    out = {}
+    ops = {}
+    for gain_range in RANGES:
+        op = solve_range(s, model, refs, gain_range)
+        result = summarize(network(range_stamps(s, model, refs, op), s.m1_fingers.size))
+        ops[gain_range] = dict(op, result=result)
+        cg, cs = op["cg"], op["cs"]
+        av = cg["a1"] * cg["asf"] + cs["a2"] * cs["asf"]
+        out[f"a1_{gain_range}_db"] = 20 * np.log10(cg["a1"])
+        out[f"a2_{gain_range}_db"] = 20 * np.log10(cs["a2"])
+        out[f"mismatch_{gain_range}_db"] = 20 * np.log10(cg["a1"] / cs["a2"])
+        out[f"av_{gain_range}_db"] = 20 * np.log10(av)
+        out[f"gain_{gain_range}_db"] = 20 * np.log10(np.abs(result["gain"][:, HALF_GHZ]))
+        out[f"mismatch_{gain_range}_500m_db"] = 20 * np.log10(np.abs(result["a1"][:, HALF_GHZ] / result["a2"][:, HALF_GHZ]))
+        out[f"s11_{gain_range}_db"] = 20 * np.log10(np.max(np.abs(result["s11"]), axis=1))
+        out[f"rin_{gain_range}_ohm"] = cg["rin"]
+        out[f"iip3_{gain_range}_dbm"] = iip3(s, model, refs, op, result["z_in"][:, HALF_GHZ])
+        out[f"v_cgo_{gain_range}_v"] = cg["v_cgo"]
+        out[f"v_cso_{gain_range}_v"] = cs["v_cso"]
+        out[f"v_outp_{gain_range}_v"] = cg["follower"]["v_out"]
+        out[f"v_outn_{gain_range}_v"] = cs["follower"]["v_out"]
+        out[f"idd_{gain_range}_ma"] = 1e3 * (cg["current"] + cs["current"] + cg["follower"]["current"]
+                                             + cs["follower"]["current"] + refs["bias_supply"])
+    hg, lg = ops["hg"], ops["lg"]
+    result = hg["result"]
+    magnitude = 20 * np.log10(np.abs(result["gain"]))
+    out["gain_hg_dev_db"] = np.max(np.abs(magnitude - magnitude[:, HALF_GHZ:HALF_GHZ + 1]), axis=1)
+    out["step_db"] = out["gain_hg_db"] - out["gain_lg_db"]
+    out["nf_hg_100m_db"] = result["nf_db"][:, 0]
+    out["nf_hg_500m_db"] = result["nf_db"][:, HALF_GHZ]
+    out["nf_hg_1g_db"] = result["nf_db"][:, -1]
+    out["nf_lg_500m_db"] = lg["result"]["nf_db"][:, HALF_GHZ]
+    z_in = result["z_in"][:, HALF_GHZ]
+    out["cin_ff"] = 1e15 * np.imag(1 / z_in) / (2 * np.pi * FREQUENCIES[HALF_GHZ])
+
+    cg, cs = hg["cg"], hg["cs"]
+    out["i_m1_ma"] = 1e3 * cg["current"]
+    out["i_tail_ma"] = 1e3 * cg["current"]
+    out["i_m2_ma"] = 1e3 * cs["current"]
+    out["i_sfp_ma"] = 1e3 * cg["follower"]["current"]
+    out["i_sfn_ma"] = 1e3 * cs["follower"]["current"]
+    out["i_core_ma"] = 1e3 * 2 * refs["unit"] * np.ones_like(cg["current"])
+    out["i_bias_ma"] = 1e3 * refs["bias_supply"] * np.ones_like(cg["current"])
+    out["i_unit_ua"] = 1e6 * refs["unit"] * np.ones_like(cg["current"])
+    out["v_in_v"] = cg["v_in"]
+    out["v_g1_v"] = refs["g1"] * np.ones_like(cg["current"])
+
+    for gain_range in RANGES:
+        cg, cs = ops[gain_range]["cg"], ops[gain_range]["cs"]
+        pieces = {"m1": [cg["m1"]], "tail": [cg["tail"]], "m2": [cs["m2"]],
+                  "sf": [cg["follower"]["follower"], cs["follower"]["follower"]],
+                  "sink": [cg["follower"]["sink"], cs["follower"]["sink"]]}
+        for name, points in pieces.items():
+            for q in points:
+                key = f"margin_{name}_v"
+                out[key] = np.minimum(out.get(key, np.inf), q["vds"] - q["vdsat"])
+    lg_p, lg_n = lg["load_p"], lg["load_n"]
+    out["rsw_rbp_ratio"] = 1 / lg_p["switch"]["g_ac"] / lg_p["rb"]
+    out["rsw_rbn_ratio"] = 1 / lg_n["switch"]["g_ac"] / lg_n["rb"]
+
+    if scalar:
+        out = {key: float(np.ravel(value)[0]) for key, value in out.items()}
+    if detail:
+        return out, dict(refs=refs, ops=ops)
+    return out
+
+
+UNITS = {"_db": "dB", "_dbm": "dBm", "_ma": "mA", "_ua": "uA", "_v": "V", "_ohm": "ohm", "_ff": "fF", "_ratio": ""}
+
+
+def unit_of(name):
+    for suffix, unit in UNITS.items():
+        if name.endswith(suffix):
+            return unit
+    return ""
+
+
+# DESIGN SPACE
+
+
+@dataclass(frozen=True)
+class Space:
+    gmid1: tuple = (10.0, 12.0, 14.0)
+    length: tuple = (0.15, 0.18, 0.25)
+    ratio: tuple = (1.7, 2.0, 2.3, 2.6, 3.0)  # ID2/ID1
+    drop: tuple = (0.25, 0.30, 0.35, 0.40, 0.45)  # load drop, both paths, V
+    tail_gmid: tuple = (6.0, 9.0, 12.0)
+    tail_margin: tuple = (0.08, 0.14)  # tail VDS above its VDSAT, V
+    follower_ma: tuple = (1.6, 2.0, 2.4, 2.8)
+    follower_l: tuple = (0.18, 0.25, 0.5)
+    vx: tuple = (0.50, 0.55, 0.60)  # CG source, V
+    out_level: tuple = (0.50, 0.60, 0.70)  # follower outputs in high gain, V
+    sink_drop: tuple = (0.10, 0.15)  # across the sink degeneration, V
+
+
+@dataclass(frozen=True)
+class Choices:
+    tail_l: float = 0.5
+    sink_l: float = 0.5
+    sink_gmid: float = 10.0
+    cc: float = 10e-12
+    cc_count: int = 4
+    rb: float = 7.5e3
+    sw_l: float = 0.15
+    switch_share: float = 0.10  # Rsw over RB at ss_cold
+    resistor_length: float = 2.0  # um, sets the width of load and degeneration resistors
+    bias_resistor_w: float = 1.0  # um, Rb and the g1 replica resistor
+
+
+# Stage-one limits are tighter than the specification's, since the corners at 85 C are noisier
+# and the gain falls there. Candidates are then judged at every corner against the limits themselves.
+SCREEN = {"nf_hg_500m_db": ("max", 4.1, 1.0), "nf_hg_100m_db": ("max", 4.6, 1.0), "nf_hg_1g_db": ("max", 4.5, 1.0),
+          "nf_lg_500m_db": ("max", 5.6, 1.0), "gain_hg_db": ("min", 15.5, 1.0), "s11_db": ("max", -12.0, 4.0),
+          "idd_ma": ("max", 10.5, 2.0), "m1_headroom_v": ("min", 0.0, 0.1), "sink_headroom_v": ("min", 0.0, 0.1)}
+LIMITS = {"nf_hg_500m_db": ("max", 5.0, 1.0), "nf_hg_100m_db": ("max", 5.5, 1.0), "nf_hg_1g_db": ("max", 5.5, 1.0),
+          "nf_lg_500m_db": ("max", 6.5, 1.0), "gain_hg_db": ("min", 14.0, 1.0), "gain_hg_dev_db": ("max", 3.0, 1.0),
+          "s11_hg_db": ("max", -10.0, 4.0), "s11_lg_db": ("max", -10.0, 4.0), "step_db": ("band", (5.0, 7.0), 1.0),
+          "iip3_lg_dbm": ("min", -8.0, 2.0), "margin_tail_v": ("min", 0.05, 0.1), "margin_m1_v": ("min", 0.05, 0.1),
+          "margin_m2_v": ("min", 0.05, 0.1), "margin_sf_v": ("min", 0.05, 0.1), "margin_sink_v": ("min", 0.05, 0.1)}
+TT_LIMITS = {"idd_hg_ma": ("max", 12.0, 2.0)}
+
+
+def _unique(*columns):
+    stacked = np.stack([np.asarray(c, dtype=float) for c in columns], axis=1)
+    values, inverse = np.unique(stacked, axis=0, return_inverse=True)
+    return [values[:, i] for i in range(values.shape[1])], inverse.ravel()
+
+
+def _select(q, columns):
+    q = dict(q)
+    for key in ("sid", "sfl"):
+        q[key] = q[key][..., columns]
+    return q
+
+
+def explore(model, space=Space(), choices=Choices(), log=print):
+    """Stage one at tt, after the design procedure of "Fast Design Space Exploration and Multi-Objective
+    Optimization of Wide-Band Noise-Canceling LNAs" (Elmeligy and Omran, sections 3.2 and 3.4): every
+    grid point is matched and cancelled by construction (gm1 from the match, gm2/ID2 from A2 = A1),
+    then judged by a small-signal solve at 0.1, 0.5 and 1 GHz."""
+    with np.errstate(invalid="ignore", divide="ignore"):
+        return _explore(model, space, choices, log)
+
+
+def _explore(model, space, choices, log):
+    started = time.time()
+    corner, vdd = "tt", lut.CORNERS["tt"].vdd
+    kelvin = lut.CORNERS[corner].temp + 273.15
+    columns = [0, HALF_GHZ, len(FREQUENCIES) - 1]
+    frequencies = FREQUENCIES[columns]
+    axes = (space.gmid1, space.length, space.ratio, space.drop, space.tail_gmid, space.tail_margin,
+            space.follower_ma, space.follower_l, space.vx, space.out_level, space.sink_drop)
+    grids = [g.ravel() for g in np.meshgrid(*[np.asarray(a, dtype=float) for a in axes], indexing="ij")]
+    x1, length, ratio, drop, tail_gmid, tail_margin, follower_ma, follower_l, vx, out_level, sink_drop = grids
+    count = x1.size
+    m1, m2 = model.table("m1", corner), model.table("m2", corner)
+    tail, follower, sink = model.table("tail", corner), model.table("follower", corner), model.table("sink", corner)
+    tt = model.passives[corner]
+
+    # CG DEVICE
+    (u_x1, u_length, u_drop, u_vx), inverse = _unique(x1, length, drop, vx)
+    vds1 = vdd - u_drop - u_vx
+    vgs1 = m1.vgs_for_gmid(u_x1, u_length, vds1, u_vx)
+    q1_unique = _select(device(m1, u_length, vgs1, vds1, u_vx), columns)
+    q1 = {key: q1_unique[key][inverse] for key in ("id", "gm", "gmb", "gds", "vgs", "vdsat")}
+    body, output = q1["gmb"] / q1["gm"], q1["gds"] / q1["gm"]
+
+    # TAIL
+    (u_gmid, u_margin, t_vx), tail_index = _unique(tail_gmid, tail_margin, vx)
+    vds_t = np.full_like(u_gmid, 0.3)
+    for _ in range(4):
+        vgs_t = tail.vgs_for_gmid(u_gmid, choices.tail_l, vds_t, t_vx - vds_t)
+        qt = device(tail, choices.tail_l, vgs_t, vds_t, t_vx - vds_t)
+        vds_t = qt["vdsat"] + u_margin
+    qt = device(tail, choices.tail_l, vgs_t, vds_t, t_vx - vds_t)
+    degeneration = (t_vx - vds_t)[tail_index]
+    qt_unique = _select(qt, columns)
+    qt = {key: qt_unique[key][tail_index] for key in ("id", "gm", "gmb", "gds")}
+    tail_g = (qt["gds"] / qt["id"]) / (1 + (qt["gm"] + qt["gmb"] + qt["gds"]) / qt["id"] * degeneration)
+
+    # MATCH
+    p = (output * drop * x1 + 1) / (output + 1 + body)
+    i1 = 1 / (RS * (x1 / p + tail_g))
+    gm1 = x1 * i1
+    n1 = i1 / q1["id"]
+    rap = drop / i1
+    a1 = (1 + body + output) * x1 * drop / (1 + output * x1 * drop)
+    tail_fingers = i1 / qt["id"]
+    tail_rdeg = degeneration / i1
+
+    # CS DEVICE: gm2/ID2 FROM A2 = A1
+    i2 = ratio * i1
+    ran = drop / i2
+    (g_length, g_drop), group = _unique(length, drop)
+    sweep = np.arange(0.30, 1.40, 0.005)
+    curves = device(m2, g_length[:, None], sweep[None, :], (vdd - g_drop)[:, None], 0.0)
+    curves = _select(curves, columns)
+    curves = {key: np.broadcast_to(value, (g_length.size, sweep.size) + np.shape(value)[2:]) for key, value in curves.items()}
+    vgs2 = np.full(count, np.nan)
+    eta = np.full(count, 0.97)
+    q2 = {key: np.zeros((count,) + value.shape[2:]) for key, value in curves.items()}
+    for g in range(g_length.size):
+        members = np.nonzero(group == g)[0]
+        gmid = curves["gm"][g] / curves["id"][g]
+        shape = gmid * g_drop[g] / (1 + curves["gds"][g] / curves["gm"][g] * gmid * g_drop[g])
+        top = int(np.argmax(shape))
+        falling = slice(top, None)
+        local_eta = eta[members]
+        for _ in range(4):
+            target = a1[members] / local_eta
+            v = np.interp(-target, -shape[falling], sweep[falling], left=np.nan, right=np.nan)
+            j = np.interp(v, sweep, curves["id"][g])
+            fingers = i2[members] / j
+            gate = fingers * (np.interp(v, sweep, curves["cgg"][g] - curves["cgd"][g])
+                              + np.interp(v, sweep, curves["cgd"][g]) * (1 + a1[members]))
+            local_eta = choices.cc / (choices.cc + gate)
+        vgs2[members] = v
+        eta[members] = local_eta
+        for key, value in curves.items():
+            row = value[g]
+            if row.ndim == 1:
+                q2[key][members] = np.interp(v, sweep, row)
+            else:
+                q2[key][members] = np.stack([np.interp(v, sweep, row[:, f]) for f in range(row.shape[1])], axis=1)
+    n2 = i2 / q2["id"]
+    gm2, gds2 = n2 * q2["gm"], n2 * q2["gds"]
+
+    # FOLLOWERS AND SINKS
+    (f_drop, f_length, f_out), f_index = _unique(drop, follower_l, out_level)
+    qf_unique = _select(device(follower, f_length, vdd - f_drop - f_out, vdd - f_out, f_out), columns)
+    qf = {key: qf_unique[key][f_index] for key in ("id", "vgs", "vth")}
+    vgs_f = qf["vgs"]
+    isf = follower_ma * 1e-3
+    n_f = isf / qf["id"]
+    (s_out, s_drop), s_index = _unique(out_level, sink_drop)
+    vds_s = s_out - s_drop
+    vgs_s = sink.vgs_for_gmid(choices.sink_gmid, choices.sink_l, vds_s, s_drop)
+    qs_unique = _select(device(sink, choices.sink_l, vgs_s, vds_s, s_drop), columns)
+    qs = {key: qs_unique[key][s_index] for key in ("id", "vdsat")}
+    n_s = isf / qs["id"]
+    sink_rdeg = sink_drop / isf
+
+    # LOW-GAIN LOADS, FIRST GUESS WITH AN IDEAL SWITCH
+    a1_lg = a1 / 10 ** (STEP_DB / 20)
+    rp_lg = a1_lg / (gm1 * ((1 + body + output) - output * a1_lg))
+    rn_lg = a1_lg / (eta * gm2 - a1_lg * gds2)
+    rbp = 1 / (1 / rp_lg - 1 / rap)
+    rbn = 1 / (1 / rn_lg - 1 / ran)
+
+    # Switch estimate: sized at ss_cold, on at tt in low gain, off with its drain capacitance in high gain.
+    switch_cold = model.table("switch", "ss_cold")
+    switch_tt = model.table("switch", corner)
+    g_cold = float(switch_cold("gds", choices.sw_l, lut.CORNERS["ss_cold"].vdd, 0.02, 0.0))
+    g_on = float(switch_tt("gds", choices.sw_l, vdd, 0.02, 0.0))
+    off = device(switch_tt, choices.sw_l, 0.0, 0.3, 0.0)
+    cap_off = float(off["cdd"] - 0.5 * off["cdb"])
+    cold_ratio = float(model.passives["ss_cold"].resistance(5.0, 2.0) / tt.resistance(5.0, 2.0))
+    switch_p = 1 / (choices.switch_share * rbp * cold_ratio * g_cold)
+    switch_n = switch_p * ratio
+    rbp = np.maximum(rbp - 1 / (switch_p * g_on), 0.2 * rbp)
+    rbn = np.maximum(rbn - 1 / (switch_n * g_on), 0.2 * rbn)
+
+    # Headroom estimate at the low-supply hot corner: every drop that is a bias current times poly
+    # (loads, replica, sink degeneration) grows by the corner's current and resistor factors.
+    low = "ff_hot_lowvdd"
+    growth = model.bias_scale(low) * float(model.passives[low].resistance(5.0, 2.0) / tt.resistance(5.0, 2.0))
+    drain_low = lut.CORNERS[low].vdd - drop * growth
+    m1_headroom = drain_low - vx * growth - q1["vdsat"] - 0.1
+    sink_headroom = drain_low - vgs_f - sink_drop * growth - qs["vdsat"] - 0.05
+
+    valid = (np.isfinite(vgs2) & (n1 > 0) & (degeneration > 0.1) & (rbp > 0) & (rbn > 0)
+             & (qf["id"] > 1e-7) & (vgs_f > qf["vth"] + 0.05) & (n_f < 400) & (n2 < 400) & (n1 < 200))
+
+    # SMALL-SIGNAL SCREEN
+    fit = tt.fit
+    width_of = lambda r: np.clip((fit[0] + fit[2] * (choices.resistor_length + fit[3])) / r - fit[4], MIN_RES_W, None)
+    cap_of = lambda r: tt.resistor_cap(width_of(r), choices.resistor_length)
+    cc = np.full(count, choices.cc)
+    side = tt.mim_side_for(choices.cc / choices.cc_count)
+    bottom = np.full(count, mim_bottom_plate(side, side, choices.cc_count))
+    results = {}
+    chunk = 20000
+    for gain_range in RANGES:
+        parts = []
+        for start in range(0, count, chunk):
+            part = slice(start, min(start + chunk, count))
+            take = lambda q: {key: value[part] for key, value in q.items()}
+            gather = lambda q, index: {key: value[index[part]] for key, value in q.items()}
+            size = part.stop - part.start
+            on = gain_range == "lg"
+            blank = {"gds": np.zeros(size), "cdd": np.full(size, 0.0 if on else cap_off), "cdb": np.zeros(size),
+                     "sid": np.zeros((size, 3))}
+            stamps = [("c", "in", None, np.full(size, PAD_CAP)), ("c", "in", None, bottom[part]),
+                      ("c", "in", "g2", cc[part]), ("g", "g2", None, np.full(size, 1 / choices.rb)),
+                      ("noise", "g2", None, np.full((size, 3), 4 * BOLTZMANN * kelvin / choices.rb), "rb"),
+                      ("c", "outp", None, np.full(size, LOAD_CAP)), ("c", "outn", None, np.full(size, LOAD_CAP))]
+            stamps += mos_stamps("cgo", None, "in", None, gather(q1_unique, inverse), n1[part], "m1")
+            stamps += degenerated_stamps("in", gather(qt_unique, tail_index), tail_fingers[part], tail_rdeg[part], kelvin,
+                                         "tail", frequencies)
+            stamps += mos_stamps("cso", "g2", None, None, take(q2), n2[part], "m2")
+            for node, out, ra, rb, fingers in (("cgo", "outp", rap[part], rbp[part], switch_p[part]),
+                                               ("cso", "outn", ran[part], rbn[part], switch_n[part])):
+                load = {"ra": ra, "rb": rb, "fingers": fingers,
+                        "switch": {"q": blank, "g_ac": fingers * g_on if on else np.full(size, 1e-12)}}
+                stamps += load_stamps(node, load, cap_of(ra), cap_of(rb), kelvin, frequencies)
+                stamps += mos_stamps(None, node, out, None, gather(qf_unique, f_index), n_f[part], "followers")
+                stamps += degenerated_stamps(out, gather(qs_unique, s_index), n_s[part], sink_rdeg[part], kelvin, "sinks",
+                                             frequencies)
+            parts.append(summarize(network(stamps, size, frequencies), frequencies))
+        results[gain_range] = {key: np.concatenate([p[key] for p in parts]) for key in ("gain", "nf_db", "s11")}
+
+    hg, lg = results["hg"], results["lg"]
+    idd = 1e3 * (i1 + i2 + 2 * isf) + 0.25
+    figures = {
+        "nf_hg_500m_db": hg["nf_db"][:, 1], "nf_hg_100m_db": hg["nf_db"][:, 0], "nf_hg_1g_db": hg["nf_db"][:, 2],
+        "nf_lg_500m_db": lg["nf_db"][:, 1], "gain_hg_db": 20 * np.log10(np.abs(hg["gain"][:, 1])),
+        "s11_db": 20 * np.log10(np.maximum(np.abs(hg["s11"]).max(axis=1), np.abs(lg["s11"]).max(axis=1))),
+        "idd_ma": idd, "m1_headroom_v": m1_headroom, "sink_headroom_v": sink_headroom,
+    }
+    score = np.full(count, np.inf)
+    for name, (kind, limit, scale) in SCREEN.items():
+        margin = (figures[name] - limit) if kind == "min" else (limit - figures[name])
+        score = np.minimum(score, margin / scale)
+    score = np.where(valid, score, -np.inf)
+    score = np.where(np.isfinite(score) | (score == -np.inf), score, -np.inf)
+    elapsed = time.time() - started
+    log(f"stage one: {count} design points at tt, {int(valid.sum())} valid, {int((score > 0).sum())} inside the screen, "
+        f"{elapsed:.2f} s")
+
+    design = dict(x1=x1, length=length, ratio=ratio, drop=drop, tail_gmid=tail_gmid, tail_margin=tail_margin,
+                  follower_ma=follower_ma, follower_l=follower_l, vx=vx, out_level=out_level, sink_drop=sink_drop, i1=i1, i2=i2, isf=isf, n1=n1, n2=n2, n_t=tail_fingers,
+                  n_f=n_f, n_s=n_s, rap=rap, ran=ran, rbp=rbp, rbn=rbn, tail_rdeg=tail_rdeg, sink_rdeg=sink_rdeg,
+                  vgs1=q1["vgs"], vgs2=vgs2, j1=q1["id"], score=score, **figures)
+    return design, count, elapsed
+
+
+# RESISTOR AND CAPACITOR GEOMETRY
+
+
+def snap(value):
+    return np.round(np.asarray(value) / DRAW_GRID) * DRAW_GRID
+
+
+def width_for(passives, resistance, length):
+    """Width at which a resistor of the given length has the given value."""
+    resistance = np.asarray(resistance, dtype=float)
+    low = np.full_like(resistance, MIN_RES_W)
+    high = np.full_like(resistance, 400.0)
+    for _ in range(50):
+        middle = (low + high) / 2
+        above = passives.resistance(middle, length) > resistance
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    return (low + high) / 2
+
+
+def geometry(passives, resistance, width=None, length=2.0, rounded=False):
+    width = width_for(passives, resistance, length) if width is None else np.asarray(width, dtype=float)
+    width = np.maximum(snap(width) if rounded else width, MIN_RES_W)
+    result = passives.length_for(resistance, width)
+    return width, (snap(result) if rounded else result)
+
+
+# COMPLETION: CS SHIFT, LOAD RANGES, SWITCHES
+
+
+def _bisect(function, low, high, iterations=40):
+    """Root of a function that falls with its argument, per design."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        positive = function(middle) > 0
+        low = np.where(positive, middle, low)
+        high = np.where(positive, high, middle)
+    return (low + high) / 2
+
+
+def _secant(function, first, second, low, high, iterations=7):
+    """Root of a smooth monotonic function per design, kept inside [low, high]."""
+    x0, x1 = np.array(first, dtype=float), np.array(second, dtype=float)
+    f0 = function(x0)
+    for _ in range(iterations):
+        f1 = function(x1)
+        slope = f1 - f0
+        usable = np.abs(slope) > 1e-18
+        x2 = np.where(usable, x1 - f1 * (x1 - x0) / np.where(usable, slope, 1.0), x1)
+        x0, f0, x1 = x1, f1, np.clip(x2, low, high)
+    return x1
+
+
+def diode_current(table, length, gate, rdeg):
+    """Current of one diode-connected lone finger standing on rdeg, with its gate at a given voltage."""
+    def error(log_current):
+        current = np.exp(log_current)
+        vgs = table.vgs_for_current(current, length, 0.0, current * rdeg, vds_follows_vgs=1, width=FINGER)
+        return gate - vgs - current * rdeg
+    return np.exp(_bisect(error, np.log(1e-9) + 0 * gate, np.log(5e-3) + 0 * gate, 44))
+
+
+def retarget_shift(s, model):
+    """CS reference at M2's own VDS at tt in high gain, carrying one finger's share of I2."""
+    vdd = lut.CORNERS["tt"].vdd
+    ran = model.passives["tt"].resistance(s.rln_w, s.ran_l)
+    vds2 = vdd - s.i2_ma * 1e-3 * ran
+    m2 = model.table("m2", "tt")
+    vgs2 = m2.vgs_for_current(s.i2_ma * 1e-3 / s.m2_fingers, s.m2_l, vds2, 0.0)
+    reference = m2("id", s.m2_l, vgs2, vds2, 0.0, width=FINGER)
+    return replace(s, cs_shift_v=vds2 - vgs2, cs_ref_ua=1e6 * reference)
+
+
+def calibrate(s, model, round_replica=False):
+    """Reference currents and the g1 replica for the design branch currents at tt in high gain.
+    The tail and sink references are diodes, so at their VDS a mirror of N units is not exactly N
+    times the reference, and the reference is set for the branch current instead."""
+    tt = model.passives["tt"]
+    vdd = lut.CORNERS["tt"].vdd
+    m1, tail, follower, sink = (model.table(part, "tt") for part in ("m1", "tail", "follower", "sink"))
+    i1, isf, vx = s.i1_ma * 1e-3, s.isf_ma * 1e-3, s.vx_v
+
+    finger = i1 / s.m1_fingers
+    v_cgo = vdd - i1 * tt.resistance(s.rlp_w, s.rap_l)
+    g1 = vx + m1.vgs_for_current(finger, s.m1_l, v_cgo - vx, vx)
+    resistance = np.full_like(finger, vx / finger)
+    for _ in range(4):
+        vgs = m1.vgs_for_current(finger, s.m1_l, 0.0, finger * resistance, vds_follows_vgs=1, width=FINGER)
+        resistance = (g1 - vgs) / finger
+    length = tt.length_for(resistance, s.vx_res_w)
+    s = replace(s, vx_res_l=snap(length) if round_replica else length, replica_ua=1e6 * finger)
+    g1 = vgs + finger * tt.resistance(s.vx_res_w, s.vx_res_l)
+    v_in = g1 - m1.vgs_for_current(finger, s.m1_l, v_cgo - g1, g1, vds_follows_vgs=1, vsb_follows_vgs=-1)
+
+    rdeg = tt.resistance(s.tail_rdeg_w, s.tail_rdeg_l)
+    drop = i1 * rdeg
+    vbtail = tail.vgs_for_current(i1 / s.tail_fingers, s.tail_l, v_in - drop, drop) + drop
+    tail_ref = diode_current(tail, s.tail_l, vbtail, s.tail_fingers * rdeg)
+
+    rdeg = tt.resistance(s.sink_rdeg_w, s.sink_rdeg_l)
+    v_out = v_cgo - follower.vgs_for_current(isf / s.sf_fingers, s.sf_l, vdd - v_cgo, v_cgo,
+                                             vds_follows_vgs=1, vsb_follows_vgs=-1)
+    drop = isf * rdeg
+    vbsf = sink.vgs_for_current(isf / s.sink_fingers, s.sink_l, v_out - drop, drop) + drop
+    sink_ref = diode_current(sink, s.sink_l, vbsf, s.sink_fingers * rdeg)
+    return retarget_shift(replace(s, tail_ref_ua=1e6 * tail_ref, sink_ref_ua=1e6 * sink_ref), model)
+
+
+def _fixed_load(resistance):
+    return {"r_dc": resistance, "r_ac": resistance}
+
+
+def cs_gains(s, model, corner, gain_range, refs=None):
+    refs = refs or references(s, corner, model)
+    current = s.i2_ma * 1e-3 * refs["scale"]
+    for _ in range(3):
+        load = load_network(s, model, refs, "n", gain_range, current)
+        side = cs_side(s, model, refs, load, current)
+        current = side["current"]
+    return dict(side, load=load)
+
+
+def cg_gains(s, model, corner, gain_range, refs=None):
+    refs = refs or references(s, corner, model)
+    current = s.i1_ma * 1e-3 * refs["scale"]
+    for _ in range(2):
+        load = load_network(s, model, refs, "p", gain_range, current)
+        side = cg_side(s, model, refs, load, current)
+        current = side["current"]
+    return dict(side, load=load)
+
+
+def size_switches(s, model, share):
+    """Switch fingers for Rsw <= share * RB at ss_cold, in the ratio I2/I1 with equal L."""
+    corner = "ss_cold"
+    cold = model.passives[corner]
+    g = model.table("switch", corner)("gds", s.sw_l, lut.CORNERS[corner].vdd, 0.02, 0.0)
+    rbp, rbn = cold.resistance(s.rlp_w, s.rbp_l), cold.resistance(s.rln_w, s.rbn_l)
+    ratio = s.i2_ma / s.i1_ma
+    p_fingers = np.ceil(np.maximum(1 / (share * rbp * g), 1 / (share * rbn * g * ratio)))
+    return replace(s, swp_fingers=p_fingers, swn_fingers=np.round(p_fingers * ratio))
+
+
+def tune_cs_hg(s, model, a1):
+    """RAn (its length) for A2 = A1 in high gain, with the CS reference following M2's VDS."""
+    def error(length):
+        trial = retarget_shift(replace(s, ran_l=length), model)
+        return 20 * np.log10(a1 / cs_gains(trial, model, "tt", "hg")["a2"])
+    length = _secant(error, s.ran_l, 1.02 * s.ran_l, 0.05, 1e3)
+    return retarget_shift(replace(s, ran_l=length), model)
+
+
+def tune_ranges(s, model, share, passes=3):
+    """RBp for the 6.0 dB step and RBn for A2 = A1 in low gain. Each low-gain network is first solved
+    as one resistance, then split into RB and the switch."""
+    tt = model.passives["tt"]
+    refs = references(s, "tt", model)
+    cg_hg = cg_gains(s, model, "tt", "hg", refs)
+    cs_hg = cs_gains(s, model, "tt", "hg", refs)
+    av_hg = cg_hg["a1"] * cg_hg["asf"] + cs_hg["a2"] * cs_hg["asf"]
+    rap, ran = tt.resistance(s.rlp_w, s.rap_l), tt.resistance(s.rln_w, s.ran_l)
+    follower_ratio = cs_hg["asf"] / cg_hg["asf"]
+    current1, current2 = cg_hg["current"], cs_hg["current"]
+    rp_lg, rn_lg = rap / 2, ran / 2
+    for _ in range(passes):
+        def step_error(r):
+            side = cg_side(s, model, refs, _fixed_load(r), current1)
+            return 20 * np.log10(av_hg / (side["a1"] * side["asf"] * (1 + follower_ratio))) - STEP_DB
+        rp_lg = _secant(step_error, rp_lg, 1.03 * rp_lg, 0.05 * rap, 0.999 * rap)
+        cg_lg = cg_side(s, model, refs, _fixed_load(rp_lg), current1)
+
+        def match_error(r):
+            return 20 * np.log10(cg_lg["a1"] / cs_side(s, model, refs, _fixed_load(r), current2)["a2"])
+        rn_lg = _secant(match_error, rn_lg, 1.03 * rn_lg, 0.05 * ran, 0.999 * ran)
+        cs_lg = cs_side(s, model, refs, _fixed_load(rn_lg), current2)
+        follower_ratio = cs_lg["asf"] / cg_lg["asf"]
+        current2 = cs_lg["current"]
+
+    branch_p = 1 / (1 / rp_lg - 1 / rap)
+    branch_n = 1 / (1 / rn_lg - 1 / ran)
+    s = replace(s, rbp_l=tt.length_for(branch_p, s.rlp_w), rbn_l=tt.length_for(branch_n, s.rln_w))
+    for _ in range(2):
+        s = size_switches(s, model, share)
+        refs = references(s, "tt", model)
+        sw_p = load_network(s, model, refs, "p", "lg", current1)["switch"]
+        sw_n = load_network(s, model, refs, "n", "lg", current2)["switch"]
+        s = replace(s, rbp_l=tt.length_for(branch_p - 1 / sw_p["g_ac"], s.rlp_w),
+                    rbn_l=tt.length_for(branch_n - 1 / sw_n["g_ac"], s.rln_w))
+    return s
+
+
+def polish_lg(s, model):
+    """Low-gain match on the whole network, switch included: RBn by its length."""
+    a1 = cg_gains(s, model, "tt", "lg")["a1"]
+
+    def error(length):
+        return 20 * np.log10(a1 / cs_gains(replace(s, rbn_l=length), model, "tt", "lg")["a2"])
+    return replace(s, rbn_l=_secant(error, s.rbn_l, 1.02 * s.rbn_l, 0.05, 1e3, 6))
+
+
+def gain_500m(s, model, corner, gain_range):
+    """Gain at 500 MHz from the small-signal network, in dB."""
+    s = s.arrays()
+    refs = references(s, corner, model)
+    op = solve_range(s, model, refs, gain_range)
+    columns = [HALF_GHZ]
+    result = summarize(network(range_stamps(s, model, refs, op, columns), s.m1_fingers.size, FREQUENCIES[columns]),
+                       FREQUENCIES[columns])
+    return 20 * np.log10(np.abs(result["gain"][:, 0]))
+
+
+def polish_step(s, model):
+    """RBp length for a 6.0 dB step at 500 MHz, switch included, RBn following for the low-gain match.
+    The step is taken from the network, since the off switch's drain capacitance hangs on each
+    drain through RB in high gain."""
+    hg = gain_500m(s, model, "tt", "hg")
+
+    def error(length):
+        trial = polish_lg(replace(s, rbp_l=length), model)
+        return hg - gain_500m(trial, model, "tt", "lg") - STEP_DB
+    return polish_lg(replace(s, rbp_l=_secant(error, s.rbp_l, 1.02 * s.rbp_l, 0.05, 1e3, 4)), model)
+
+
+def path_gains(s, model, corner, gain_range):
+    refs = references(s, corner, model)
+    cg, cs = cg_gains(s, model, corner, gain_range, refs), cs_gains(s, model, corner, gain_range, refs)
+    av = cg["a1"] * cg["asf"] + cs["a2"] * cs["asf"]
+    return {"a1": cg["a1"], "a2": cs["a2"], "mismatch_db": 20 * np.log10(cg["a1"] / cs["a2"]), "av_db": 20 * np.log10(av)}
+
+
+def to_sizes(design, index, model, choices):
+    """Stage-one points as physical sizes, continuous, with the ranges still to be sized."""
+    tt = model.passives["tt"]
+    d = {key: np.asarray(value)[index] for key, value in design.items()}
+    length = choices.resistor_length
+    rlp_w, rap_l = geometry(tt, d["rap"], length=length)
+    rln_w, ran_l = geometry(tt, d["ran"], length=length)
+    tail_w, tail_l = geometry(tt, d["tail_rdeg"], length=length)
+    sink_w, sink_l = geometry(tt, d["sink_rdeg"], length=length)
+    rb_w, rb_l = geometry(tt, np.full_like(d["rap"], choices.rb), width=choices.bias_resistor_w)
+    side = tt.mim_side_for(choices.cc / choices.cc_count)
+    count = np.ones_like(d["rap"])
+    s = Sizes(
+        m1_fingers=d["n1"], m1_l=d["length"], m2_fingers=d["n2"], m2_l=d["length"],
+        tail_fingers=d["n_t"], tail_l=choices.tail_l * count, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l,
+        rlp_w=rlp_w, rap_l=rap_l, rbp_l=tt.length_for(d["rbp"], rlp_w),
+        rln_w=rln_w, ran_l=ran_l, rbn_l=tt.length_for(d["rbn"], rln_w),
+        swp_fingers=count * 40, swn_fingers=np.round(count * 40 * d["ratio"]), sw_l=choices.sw_l * count,
+        cc_w=side * count, cc_l=side * count, cc_count=choices.cc_count * count, rb_w=rb_w, rb_l=rb_l,
+        sf_fingers=d["n_f"], sf_l=d["follower_l"], sink_fingers=d["n_s"], sink_l=choices.sink_l * count,
+        sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, vx_res_w=choices.bias_resistor_w * count, vx_res_l=count,
+        i1_ma=1e3 * d["i1"], i2_ma=1e3 * d["i2"], isf_ma=1e3 * d["isf"], vx_v=d["vx"],
+    )
+    return calibrate(s, model)
+
+
+def complete(s, model, choices=Choices()):
+    """Continuous sizes: RAn for the high-gain match, RBp and RBn and the switches for the ranges."""
+    a1 = cg_gains(s, model, "tt", "hg")["a1"]
+    s = calibrate(tune_cs_hg(s, model, a1), model)
+    s = tune_ranges(s, model, choices.switch_share)
+    return polish_step(s, model)
+
+
+def finalize(s, model, choices=Choices(), log=print):
+    """Drawable sizes: whole fingers, resistor W and L on the drawing grid, then the CS network
+    re-tuned to the rounded CG side and picked from nearby grid points."""
+    tt = model.passives["tt"]
+    whole = lambda x: np.maximum(np.round(x), 1)
+    values = {name: tt.resistance(*pair) for name, pair in {
+        "tail": (s.tail_rdeg_w, s.tail_rdeg_l), "sink": (s.sink_rdeg_w, s.sink_rdeg_l), "rb": (s.rb_w, s.rb_l),
+        "rap": (s.rlp_w, s.rap_l), "ran": (s.rln_w, s.ran_l)}.items()}
+    s = replace(s, m1_fingers=whole(s.m1_fingers), m2_fingers=whole(s.m2_fingers), tail_fingers=whole(s.tail_fingers),
+                sf_fingers=whole(s.sf_fingers), sink_fingers=whole(s.sink_fingers),
+                cc_w=snap(s.cc_w), cc_l=snap(s.cc_l))
+    tail_w, tail_l = geometry(tt, values["tail"], length=choices.resistor_length, rounded=True)
+    sink_w, sink_l = geometry(tt, values["sink"], length=choices.resistor_length, rounded=True)
+    rb_w, rb_l = geometry(tt, values["rb"], width=s.rb_w, rounded=True)
+    rlp_w, rap_l = geometry(tt, values["rap"], length=choices.resistor_length, rounded=True)
+    s = replace(s, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l, sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, rb_w=rb_w, rb_l=rb_l,
+                rlp_w=rlp_w, rap_l=rap_l, rln_w=snap(s.rln_w))
+    s = calibrate(s, model, round_replica=True)
+
+    a1 = cg_gains(s, model, "tt", "hg")["a1"]
+    s = calibrate(tune_cs_hg(s, model, a1), model, round_replica=True)
+    s = tune_ranges(s, model, choices.switch_share)
+    s = polish_step(s, model)
+    s = polish_lg(replace(s, rbp_l=snap(s.rbp_l)), model)
+
+    # The CS network is drawn at the width and lengths on the grid that leave the least mismatch
+    # in both ranges. Its width is free within 20 % of the rule's, so the lengths can land closely.
+    s = s.scalar()
+    ran, rbn = float(tt.resistance(s.rln_w, s.ran_l)), float(tt.resistance(s.rln_w, s.rbn_l))
+    candidates = set()
+    for w in snap(s.rln_w * np.linspace(0.8, 1.2, 81)):
+        a_l, b_l = float(snap(tt.length_for(ran, w))), float(snap(tt.length_for(rbn, w)))
+        for da in (-1, 0, 1):
+            for db in (-1, 0, 1):
+                candidates.add((round(float(w), 2), round(a_l + da * DRAW_GRID, 2), round(b_l + db * DRAW_GRID, 2)))
+    grid = np.array(sorted(candidates))
+    trial = replace(s, **{f.name: np.full(grid.shape[0], getattr(s, f.name)) for f in fields(s)})
+    trial = retarget_shift(replace(trial, rln_w=grid[:, 0], ran_l=grid[:, 1], rbn_l=grid[:, 2]), model)
+    worst = np.maximum(np.abs(path_gains(trial, model, "tt", "hg")["mismatch_db"]),
+                       np.abs(path_gains(trial, model, "tt", "lg")["mismatch_db"]))
+    best = int(np.argmin(worst))
+    log(f"CS network: {grid.shape[0]} drawable candidates, the best leaves {1e3 * worst[best]:.2f} mdB")
+    if worst[best] >= TOLERANCE_DB:
+        raise RuntimeError(f"no drawable CS network matches the paths within {1e3 * TOLERANCE_DB:.0f} mdB")
+    s = trial.pick(np.array([best]))
+    return retarget_shift(size_switches(s, model, choices.switch_share), model)
+
+
+# JUDGING
+
+
+def judge(predictions):
+    """Least margin over the rows at every corner, in units of each row's scale, with the row and
+    corner that set it."""
+    names, margins = [], []
+    for corner, figures in predictions.items():
+        rows = dict(LIMITS, **(TT_LIMITS if corner == "tt" else {}))
+        for name, (kind, limit, scale) in rows.items():
+            value = np.asarray(figures[name])
+            if kind == "max":
+                margin = limit - value
+            elif kind == "min":
+                margin = value - limit
+            else:
+                margin = np.minimum(value - limit[0], limit[1] - value)
+            names.append(f"{name} at {corner}")
+            margins.append(np.nan_to_num(margin / scale, nan=-np.inf))
+    margins = np.array(margins)
+    worst = np.argmin(margins, axis=0)
+    return margins.min(axis=0), [names[i] for i in np.atleast_1d(worst)]
+
+
+def shortlist(points, size):
+    """Best point of each headroom group (drop, VX, output level, margins, follower current),
+    then the best groups, so that the corners judge a spread of headroom and not one corner of it."""
+    keys = np.stack([points[k] for k in ("drop", "vx", "out_level", "tail_margin", "follower_ma", "sink_drop")], axis=1)
+    score = points["score"]
+    order = np.argsort(-score)
+    order = order[np.isfinite(score[order])]
+    _, first = np.unique(keys[order], axis=0, return_index=True)
+    leaders = order[np.sort(first)]
+    return leaders[np.argsort(-score[leaders])][:size]
+
+
+def design(model=None, space=Space(), choices=Choices(), size=48, log=print):
+    """The whole flow: explore, complete and judge a shortlist at every corner, round the best."""
+    model = model or default_model()
+    started = time.time()
+    points, count, stage_one = explore(model, space, choices, log)
+    order = shortlist(points, size)
+    if order.size == 0:
+        raise RuntimeError("no design point is valid in the design space")
+    candidates = complete(to_sizes(points, order, model, choices), model, choices)
+    predictions = {corner: evaluate(candidates, corner, model) for corner in lut.CORNERS}
+    margins, limiting = judge(predictions)
+    best = int(np.argmax(margins))
+    log(f"stage two: {order.size} candidates at {len(lut.CORNERS)} corners in {time.time() - started - stage_one:.2f} s, "
+        f"best least margin {margins[best]:.3f} ({limiting[best]})")
+    chosen = finalize(candidates.pick(np.array([best])), model, choices, log).scalar()
+    point = {key: float(np.asarray(value)[order[best]]) for key, value in points.items()}
+    return chosen, point, count, stage_one, time.time() - started
+
+
+# REPORT
+
+PREDICTED = (
+    "i_m1_ma", "i_m2_ma", "i_tail_ma", "i_sfp_ma", "i_sfn_ma", "i_core_ma", "i_unit_ua", "i_bias_ma",
+    "idd_hg_ma", "idd_lg_ma",
+    "gain_hg_db", "gain_lg_db", "step_db", "gain_hg_dev_db", "av_hg_db", "av_lg_db",
+    "a1_hg_db", "a2_hg_db", "a1_lg_db", "a2_lg_db",
+    "mismatch_hg_db", "mismatch_lg_db", "mismatch_hg_500m_db", "mismatch_lg_500m_db",
+    "nf_hg_100m_db", "nf_hg_500m_db", "nf_hg_1g_db", "nf_lg_500m_db",
+    "s11_hg_db", "s11_lg_db", "rin_hg_ohm", "rin_lg_ohm", "cin_ff", "iip3_hg_dbm", "iip3_lg_dbm",
+    "v_in_v", "v_g1_v", "v_cgo_hg_v", "v_cso_hg_v", "v_cgo_lg_v", "v_cso_lg_v",
+    "v_outp_hg_v", "v_outn_hg_v", "v_outp_lg_v", "v_outn_lg_v",
+    "margin_m1_v", "margin_m2_v", "margin_tail_v", "margin_sf_v", "margin_sink_v",
+    "rsw_rbp_ratio", "rsw_rbn_ratio",
+)
+SUMMARY = ("gain_hg_db", "step_db", "mismatch_hg_db", "mismatch_lg_db", "nf_hg_100m_db", "nf_hg_500m_db",
+           "nf_hg_1g_db", "nf_lg_500m_db", "s11_hg_db", "s11_lg_db", "iip3_lg_dbm", "idd_hg_ma", "i_m1_ma",
+           "i_m2_ma", "i_sfp_ma", "v_in_v", "v_outp_hg_v", "margin_m1_v", "margin_tail_v", "margin_sink_v")
+SIZES_TAG = "# sizes "
+
+
+def describe(s, model):
+    tt = model.passives["tt"]
+    res = lambda w, l: float(tt.resistance(w, l))
+    mos = lambda fingers, length, flavour: f"{flavour:14s} {int(fingers):4d} x {FINGER:g} um = {fingers * FINGER:7.1f} um, L {length:g} um"
+    cc = float(s.cc_count * tt.mim(s.cc_w, s.cc_l))
+    rows = [
+        ("M1 (CG)", mos(s.m1_fingers, s.m1_l, FLAVOUR["m1"]) + f", {s.i1_ma:.3f} mA"),
+        ("M2 (CS)", mos(s.m2_fingers, s.m2_l, FLAVOUR["m2"]) + f", {s.i2_ma:.3f} mA"),
+        ("tail", mos(s.tail_fingers, s.tail_l, FLAVOUR["tail"])
+         + f", Rdeg W {s.tail_rdeg_w:.2f} L {s.tail_rdeg_l:.2f} ({res(s.tail_rdeg_w, s.tail_rdeg_l):.1f} ohm)"),
+        ("RAp, RBp", f"W {s.rlp_w:.2f}, L {s.rap_l:.2f} and {s.rbp_l:.2f} ({res(s.rlp_w, s.rap_l):.1f}, {res(s.rlp_w, s.rbp_l):.1f} ohm)"),
+        ("RAn, RBn", f"W {s.rln_w:.2f}, L {s.ran_l:.2f} and {s.rbn_l:.2f} ({res(s.rln_w, s.ran_l):.1f}, {res(s.rln_w, s.rbn_l):.1f} ohm)"),
+        ("switches", f"{FLAVOUR['switch']}, {int(s.swp_fingers)} and {int(s.swn_fingers)} x {FINGER:g} um, L {s.sw_l:g} um"),
+        ("Cc", f"{int(s.cc_count)} x cap_mim_m3_1 W {s.cc_w:.2f} L {s.cc_l:.2f} ({cc * 1e12:.2f} pF)"),
+        ("Rb", f"W {s.rb_w:.2f} L {s.rb_l:.2f} ({res(s.rb_w, s.rb_l) / 1e3:.2f} kohm)"),
+        ("followers", mos(s.sf_fingers, s.sf_l, FLAVOUR["follower"]) + f", {s.isf_ma:.3f} mA each"),
+        ("sinks", mos(s.sink_fingers, s.sink_l, FLAVOUR["sink"])
+         + f", Rdeg W {s.sink_rdeg_w:.2f} L {s.sink_rdeg_l:.2f} ({res(s.sink_rdeg_w, s.sink_rdeg_l):.1f} ohm)"),
+        ("g1 replica", f"one M1 finger on W {s.vx_res_w:.2f} L {s.vx_res_l:.2f} ({res(s.vx_res_w, s.vx_res_l) / 1e3:.2f} kohm), VX {s.vx_v:.2f} V"),
+        ("references", f"tail {s.tail_ref_ua:.2f} uA, replica {s.replica_ua:.2f} uA, CS {s.cs_ref_ua:.2f} uA "
+                       f"(drain {s.cs_shift_v:.3f} V above gate), sink {s.sink_ref_ua:.2f} uA"),
+    ]
+    return "\n".join(f"  {name:11s} {text}" for name, text in rows)
+
+
+def write_predictions(path, sizes, predictions):
+    lines = [
+        "# Generated by lna/sizing.py from the gm/ID tables in build/lut. Not to be edited: rerun python3 -m lna.sizing.",
+        "# Values are the sizing model's (tables and a small-signal network), not a simulation of the circuit.",
+        "# i_core_ma is the beta multiplier's two branches, idd_*_ma the whole supply, margin_*_v the least VDS - VDSAT.",
+        SIZES_TAG + " ".join(f"{f.name}={getattr(sizes, f.name):.6g}" for f in fields(sizes)),
+        "corner,quantity,value,unit",
+    ]
+    for corner, figures in predictions.items():
+        for name in PREDICTED:
+            lines.append(f"{corner},{name},{figures[name]:.4f},{unit_of(name)}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_sizes(path):
+    """The sizes that a prediction table was made for."""
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(SIZES_TAG):
+            pairs = dict(item.split("=") for item in line[len(SIZES_TAG):].split())
+            names = {f.name for f in fields(Sizes)}
+            if set(pairs) != names:
+                raise ValueError(f"{path}: sizes line does not list the fields of Sizes")
+            return Sizes(**{name: float(value) for name, value in pairs.items()})
+    raise ValueError(f"{path} has no sizes line")
+
+
+def read_predictions(path):
+    table = {}
+    rows = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    if not rows or rows[0] != "corner,quantity,value,unit":
+        raise ValueError(f"{path}: header is missing")
+    for line in rows[1:]:
+        corner, name, value, _ = line.split(",")
+        table.setdefault(corner, {})[name] = float(value)
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the noise-cancelling LNA from the gm/ID tables.")
+    parser.add_argument("--lut", default="build/lut")
+    parser.add_argument("--out", default="lna/prediction.csv")
+    parser.add_argument("--shortlist", type=int, default=48)
+    args = parser.parse_args(argv)
+    try:
+        model = Model(args.lut)
+    except FileNotFoundError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    chosen, point, count, stage_one, total = design(model, size=args.shortlist)
+    print(f"evaluated {count} design points in {stage_one:.2f} s; the whole sizing took {total:.1f} s")
+    print("CHOSEN POINT")
+    print("  " + ", ".join(f"{name} {point[name]:g}" for name in ("x1", "length", "ratio", "drop", "tail_gmid", "tail_margin",
+                                                                   "follower_ma", "follower_l", "vx", "out_level", "sink_drop")))
+    print("CHOSEN SIZES")
+    print(describe(chosen, model))
+
+    predictions = {corner: evaluate(chosen, corner, model) for corner in lut.CORNERS}
+    print("PREDICTIONS")
+    print("  " + "quantity".ljust(20) + "".join(corner.rjust(15) for corner in predictions))
+    for name in SUMMARY:
+        print("  " + name.ljust(20) + "".join(f"{figures[name]:15.3f}" for figures in predictions.values()))
+    margins, limiting = judge({corner: {k: np.atleast_1d(v) for k, v in f.items()} for corner, f in predictions.items()})
+    print(f"least margin {float(margins[0]):.3f} of a row's scale, set by {limiting[0]}")
+    write_predictions(args.out, chosen, predictions)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

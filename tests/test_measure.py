@@ -1,0 +1,444 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# plain pytest puts only tests/ on the path, so add the project root for lna
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from lna import measure  # noqa: E402
+from lna.measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PREDICTION = CASES / "prediction.csv"
+VDD = 1.8
+
+
+@pytest.fixture
+def folder(request):
+    path = ROOT / "build" / "tests" / re.sub(r"[^A-Za-z0-9_.-]", "_", request.node.name)
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir(parents=True)
+    return path
+
+
+def write_wrdata(path, columns):
+    """Write (name, values) pairs as ngspice wrdata does, a complex vector as two columns."""
+    names, data = [], []
+    for name, values in columns:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += ["".join(f" {value: .8e} " for value in row) for row in zip(*data)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def expect_error(pattern, function, *arguments):
+    with pytest.raises(MeasureError, match=pattern):
+        function(*arguments)
+
+
+# 6 DB PAD IN NGSPICE
+
+@pytest.fixture(scope="module")
+def pad_run():
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    path = ROOT / "build" / "tests" / "pad"
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir(parents=True)
+    shutil.copy(CASES / "pad.cir", path)
+    (path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "pad.cir"], cwd=path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return path
+
+
+def pad_network():
+    media = skrf.media.DefinedGammaZ0(frequency=skrf.Frequency(500, 500, 1, "MHz"), z0=50)
+    pad = media.shunt_resistor(150) ** media.resistor(37.5) ** media.shunt_resistor(150)
+    into_150 = pad ** media.resistor(150) ** media.short()
+    return pad, into_150
+
+
+def test_pad_gain_and_match(pad_run):
+    pad, into_150 = pad_network()
+    figures = measure.measure_ac(pad_run)
+
+    assert figures["gain_hg_db"] == pytest.approx(20 * math.log10(abs(pad.s[0, 1, 0])), abs=1e-4)
+    assert figures["gain_hg_dev_db"] == pytest.approx(0, abs=1e-4)
+    assert figures["s11_hg_db"] < -100
+    assert figures["s11_lg_db"] == pytest.approx(20 * math.log10(abs(into_150.s[0, 0, 0])), abs=1e-4)
+    assert figures["s11_lg_db"] == pytest.approx(-18.0618, abs=1e-3)
+
+    # into 150 ohm the pin sees 37.5 ohm ahead of 75 ohm
+    assert figures["gain_lg_db"] == pytest.approx(20 * math.log10(75 / 112.5), abs=1e-4)
+    assert figures["step_db"] == pytest.approx(20 * math.log10(0.5 / (75 / 112.5)), abs=1e-4)
+    assert figures["a1_hg_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures["a2_hg_db"] == pytest.approx(-12.0412, abs=1e-3)
+    assert figures["path_mismatch_hg_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert figures["path_mismatch_lg_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_pad_noise_figure_is_its_loss(pad_run):
+    pad, _ = pad_network()
+    loss_db = -20 * math.log10(abs(pad.s[0, 1, 0]))
+    figures = measure.measure_noise(pad_run)
+    assert len(figures) == 6
+    for name, value in figures.items():
+        assert value == pytest.approx(loss_db, abs=2e-3), name
+
+
+def test_command_prints_figures(pad_run):
+    result = subprocess.run([sys.executable, "-m", "lna.measure", "ac", "--dir", str(pad_run)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    lines = result.stdout.splitlines()
+    figures = {}
+    for line in lines:
+        match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line)
+        assert match, line
+        figures[match[1]] = float(match[2])
+    assert figures["gain_hg_db"] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures["s11_lg_db"] == pytest.approx(-18.0618, abs=1e-3)
+
+
+def test_command_error_is_one_line(folder):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, "-m", "lna.measure", "noise"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith("measure: noise: ")
+    assert "noise_hg.dat: missing" in result.stderr
+
+
+# GARBLED FILES
+
+def pad_copy(pad_run, folder):
+    for name in ("ac_hg.dat", "ac_lg.dat"):
+        shutil.copy(pad_run / name, folder)
+    return (folder / "ac_hg.dat").read_text()
+
+
+def test_swapped_port_order_fails(pad_run, folder):
+    lines = pad_copy(pad_run, folder).splitlines()
+    swapped = []
+    for line in lines:
+        fields = line.split()
+        fields[1:3], fields[3:5] = fields[3:5], fields[1:3]
+        swapped.append(" ".join(fields))
+    (folder / "ac_hg.dat").write_text("\n".join(swapped) + "\n")
+    expect_error(r"ac_hg\.dat: line 1: header 'frequency vin vin vport vport", measure.measure_ac, folder)
+
+
+def test_cut_mid_line_fails(pad_run, folder):
+    text = pad_copy(pad_run, folder)
+    cut = text.index("\n", len(text) // 2) + 40
+    (folder / "ac_hg.dat").write_text(text[:cut])
+    line = text[:cut].count("\n") + 1
+    expect_error(rf"ac_hg\.dat: line {line}: cut off mid-line", measure.measure_ac, folder)
+
+
+def test_cut_before_1ghz_fails(pad_run, folder):
+    lines = pad_copy(pad_run, folder).splitlines()
+    kept = lines[:1] + [line for line in lines[1:] if float(line.split()[0]) < 8e8]
+    (folder / "ac_hg.dat").write_text("\n".join(kept) + "\n")
+    expect_error(r"ac_hg\.dat: sweep covers 1e\+07 to 7\.943e\+08 Hz", measure.measure_ac, folder)
+
+
+def test_nan_fails(pad_run, folder):
+    lines = pad_copy(pad_run, folder).splitlines()
+    fields = lines[30].split()
+    fields[5] = "nan"
+    lines[30] = " ".join(fields)
+    (folder / "ac_hg.dat").write_text("\n".join(lines) + "\n")
+    expect_error(r"ac_hg\.dat: line 31: NaN", measure.measure_ac, folder)
+
+
+# AC AND STABILITY WORST VALUES
+
+# rounded as wrdata prints them, so that the band edges fall on sweep points
+FREQUENCY = np.unique([float(f"{value:.8e}") for value in np.append(np.logspace(7, 10, 61), 5e8)])
+
+
+def in_band_line(low, middle, high):
+    """Piecewise linear in log frequency through 100 MHz, 500 MHz and 1 GHz."""
+    axis = np.log10(FREQUENCY)
+    return np.interp(axis, np.log10([1e8, 5e8, 1e9]), [low, middle, high])
+
+
+def write_ac(path, s11, gain, a1=4.0, a2=2.4):
+    vport = (1 + s11) / 2
+    vin = 0.8 * vport * np.exp(-0.1j)
+    write_wrdata(path, [("frequency", FREQUENCY), ("vport", vport), ("vin", vin),
+                        ("voutp", vin * gain / 2), ("voutn", -vin * gain / 2),
+                        ("vcgo", a1 * vin), ("vcso", -a2 * vin)])
+
+
+@pytest.mark.parametrize("s11_ends, deviation_ends", [((0.3, 0.1), (-2.0, 1.0)),
+                                                     ((0.1, 0.3), (1.0, -2.0))])
+def test_ac_picks_worst_in_band(folder, s11_ends, deviation_ends):
+    band = (FREQUENCY >= 1e8) & (FREQUENCY <= 1e9)
+    s11 = np.where(band, in_band_line(s11_ends[0], 0.2, s11_ends[1]), 0.9)
+    deviation_db = np.where(band, in_band_line(deviation_ends[0], 0, deviation_ends[1]), 10)
+    write_ac(folder / "ac_hg.dat", s11 + 0j, 6.4 * 10 ** (deviation_db / 20) + 0j)
+    write_ac(folder / "ac_lg.dat", np.full(len(FREQUENCY), 0.05 + 0j), np.full(len(FREQUENCY), 3.2 + 0j),
+             a1=2.0, a2=1.6)
+    figures = measure.measure_ac(folder)
+
+    assert figures["s11_hg_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+    assert figures["s11_lg_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-6)
+    assert figures["gain_hg_dev_db"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["gain_hg_db"] == pytest.approx(20 * math.log10(6.4), abs=1e-6)
+    assert figures["step_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert figures["a1_hg_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-6)
+    assert figures["path_mismatch_hg_db"] == pytest.approx(20 * math.log10(4.0 / 2.4), abs=1e-6)
+    assert figures["path_mismatch_lg_db"] == pytest.approx(20 * math.log10(2.0 / 1.6), abs=1e-6)
+
+
+@pytest.mark.parametrize("swap, pattern", [("outputs", "wrong output sign at 100 MHz"),
+                                           ("paths", "wrong CG path sign")])
+def test_ac_wrong_sign_fails(folder, swap, pattern):
+    flat = np.ones(len(FREQUENCY))
+    write_ac(folder / "ac_lg.dat", 0.1 * flat + 0j, 3.2 * flat + 0j)
+    if swap == "outputs":
+        write_ac(folder / "ac_hg.dat", 0.1 * flat + 0j, -6.4 * flat + 0j)
+    else:
+        write_ac(folder / "ac_hg.dat", 0.1 * flat + 0j, 6.4 * flat + 0j, a1=-4.0, a2=-2.4)
+    expect_error(pattern, measure.measure_ac, folder)
+
+
+def write_stability(path, s11_peak, zoutp_least, zoutn_least):
+    frequency = np.logspace(7, 10, 61)
+    s11 = np.full(len(frequency), 0.1 + 0j)
+    s11[45] = s11_peak
+    zoutp = np.full(len(frequency), 40 + 5j)
+    zoutn = np.full(len(frequency), 40 + 5j)
+    zoutp[50] = zoutp_least + 80j
+    zoutn[55] = zoutn_least - 80j
+    write_wrdata(path, [("frequency", frequency), ("vport", (1 + s11) / 2), ("zoutp", zoutp),
+                        ("zoutn", zoutn)])
+
+
+@pytest.mark.parametrize("high, low", [((1.2, -3.0, 20.0), (0.8, 20.0, 10.0)),
+                                       ((0.8, 20.0, 10.0), (1.2, -3.0, 20.0)),
+                                       ((0.8, 20.0, -3.0), (1.2 * 1j, 10.0, 20.0))])
+def test_stability_picks_worst_over_ranges_and_outputs(folder, high, low):
+    write_stability(folder / "stab_hg.dat", *high)
+    write_stability(folder / "stab_lg.dat", *low)
+    figures = measure.measure_stability(folder)
+    assert figures["s11_peak_db"] == pytest.approx(20 * math.log10(1.2), abs=1e-6)
+    assert figures["zout_re_min_ohm"] == pytest.approx(-3.0, abs=1e-9)
+
+
+# TRANSIENTS
+
+def transient_time(stop, step):
+    return np.linspace(0, stop, int(round(stop / step)) + 1)
+
+
+def settling(time, start, final, tau):
+    return np.where(time >= start, final * (1 - np.exp(-np.clip(time - start, 0, None) / tau)), 0)
+
+
+def enable_run(folder, tau_m1, tau_tail, drift=0.0):
+    time = transient_time(10e-6, 1e-9)
+    v_en = np.clip((time - 1e-6) / 1e-9, 0, 1) * VDD
+    start = 1e-6 + 0.5e-9
+    columns = [("time", time), ("v_en", v_en), ("v_hg", np.full(len(time), VDD)),
+               ("idd", settling(time, start, 7e-3, 0.1e-6)),
+               ("i_m1", settling(time, start, 2e-3, tau_m1)),
+               ("i_tail", settling(time, start, 2e-3, tau_tail) * (1 + drift * time / 10e-6)),
+               ("i_core", settling(time, start, 0.05e-3, 0.05e-6))]
+    write_wrdata(folder / "enable.dat", columns)
+    return folder
+
+
+@pytest.mark.parametrize("tau_m1, tau_tail", [(0.1e-6, 0.2e-6), (0.2e-6, 0.1e-6)])
+def test_settle_takes_slowest_current(folder, tau_m1, tau_tail):
+    enable_run(folder, tau_m1, tau_tail)
+    figures = measure.measure_enable(folder, "tt", VDD, measure.read_prediction(PREDICTION, "tt"))
+    assert figures["settle_us"] == pytest.approx(0.2 * math.log(50), abs=1e-3)
+
+
+def test_drifting_current_fails(folder):
+    enable_run(folder, 0.1e-6, 0.1e-6, drift=0.1)
+    expect_error(r"enable\.dat: i_tail still drifting", measure.measure_enable, folder, "tt", VDD,
+                 measure.read_prediction(PREDICTION, "tt"))
+
+
+def test_current_without_prediction_fails(folder):
+    enable_run(folder, 0.1e-6, 0.1e-6)
+    expect_error(r"i_m1 has no prediction i_m1_ma at corner ff_hot", measure.measure_enable, folder,
+                 "ff_hot", VDD, measure.read_prediction(PREDICTION, "ff_hot"))
+
+
+def test_supply_current(folder):
+    time = transient_time(5e-6, 2e-9)
+    on = time >= 1e-6
+    columns = [("time", time), ("v_en", np.where(on, VDD, 0)), ("v_hg", np.full(len(time), VDD)),
+               ("idd", np.where(on, 7.25e-3, 1e-9)), ("i_m1", np.where(on, 1.7e-3, 0)),
+               ("i_tail", np.where(on, 1.7e-3, 0)), ("i_core", np.where(on, 0.04e-3, 0))]
+    write_wrdata(folder / "supply.dat", columns)
+    figures = measure.measure_supply(folder, "ss_cold", VDD, measure.read_prediction(PREDICTION, "ss_cold"))
+    assert figures == pytest.approx({"idd_hg_ma": 7.25}, rel=1e-9)
+
+
+def startup_run(folder, share_a=1.0, share_b=1.0, idd_b=7.0e-3, device_on=None):
+    """Supply ramp with en high (state A), en low from 10 to 12 us, then state B to 20 us."""
+    time = transient_time(20e-6, 2e-9)
+    ramp = np.interp(time, [0, 2e-6], [0, VDD])
+    v_en = ramp * np.interp(time, [0, 10e-6, 10.001e-6, 12e-6, 12.001e-6], [1, 1, 0, 0, 1])
+
+    # the currents follow en 10 ns late, and the core starts within 3 us of the ramp
+    off = (time >= 10.01e-6) & (time < 12.01e-6)
+    in_b = time >= 12.01e-6
+    start = np.clip(time / 3e-6, 0, 1)
+
+    def state_wave(value_a, value_b):
+        return np.where(off, 0, np.where(in_b, value_b, value_a) * start)
+
+    columns = [("time", time), ("v_en", v_en), ("v_hg", ramp), ("idd", state_wave(7.0e-3, idd_b))]
+    for name, predicted in (("i_m1", 2e-3), ("i_tail", 2e-3), ("i_core", 0.05e-3)):
+        columns.append((name, state_wave(share_a * predicted, share_b * predicted)))
+    device = np.where(time < 1e-6, 0.2e-3, 0)
+    if device_on is not None:
+        device = device + np.where(in_b == (device_on == "B"), 2.5e-6, 0)
+    columns.append(("i_start", device))
+    write_wrdata(folder / "startup.dat", columns)
+
+
+def test_startup_ratio(folder):
+    startup_run(folder, idd_b=7.07e-3)
+    figures = measure.measure_startup(folder, "tt", VDD, measure.read_prediction(PREDICTION, "tt"))
+    assert figures["idd_ratio"] == pytest.approx(7.0 / 7.07, rel=1e-9)
+
+
+def test_two_equal_wrong_states_fail(folder):
+    startup_run(folder, share_a=0.3, share_b=0.3)
+    expect_error(r"state A: i_m1 final 0\.6 mA is 30 % of the prediction 2 mA at tt",
+                 measure.measure_startup, folder, "tt", VDD, measure.read_prediction(PREDICTION, "tt"))
+
+
+@pytest.mark.parametrize("state", ["A", "B"])
+def test_startup_device_left_on_fails(folder, state):
+    startup_run(folder, device_on=state)
+    expect_error(rf"state {state}: start-up device still on", measure.measure_startup, folder, "tt", VDD,
+                 measure.read_prediction(PREDICTION, "tt"))
+
+
+# FUNCTION
+
+def function_run(folder, sign=1.0):
+    time = transient_time(200e-9, 10e-12)
+    tone = 0.05 * np.cos(2 * np.pi * 500e6 * time + 0.3)
+    v_hg = np.clip((101e-9 - time) / 1e-9, 0, 1) * VDD
+    gain = np.where(time < 100.5e-9, 6.4, 3.2) * sign
+    output = gain * 0.05 * np.cos(2 * np.pi * 500e6 * time + 0.3 - 0.4)
+    v_en = np.clip((time - 5e-9) / 1e-9, 0, 1) * VDD
+    write_wrdata(folder / "function.dat", [("time", time), ("v_in", 0.6 + tone), ("v_outp", 0.5 + output / 2),
+                                           ("v_outn", 0.5 - output / 2), ("v_hg", v_hg), ("v_en", v_en)])
+
+
+def test_function_gains(folder):
+    function_run(folder)
+    figures = measure.measure_function(folder, VDD)
+    assert figures["gain_hg_db"] == pytest.approx(20 * math.log10(6.4), abs=1e-3)
+    assert figures["gain_lg_db"] == pytest.approx(20 * math.log10(3.2), abs=1e-3)
+    assert figures["step_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+
+
+def test_function_wrong_sign_fails(folder):
+    function_run(folder, sign=-1.0)
+    expect_error(r"high-gain window: wrong output sign", measure.measure_function, folder, VDD)
+
+
+# IIP3
+
+F1, F2 = 495e6, 505e6
+SOURCE_AMPLITUDE = math.sqrt(8 * 50 * 1e-5)  # -20 dBm available per tone
+CS_DELAY = 50e-12
+CG_GAIN, CS_GAIN = 4.0, 2.4
+
+
+def two_tone_time(duration=200e-9, jitter=False):
+    time = np.linspace(0, duration, 20001)
+    if jitter:
+        rng = np.random.default_rng(7)
+        time[1:-1] += rng.uniform(-0.3, 0.3, len(time) - 2) * (time[1] - time[0])
+    return time
+
+
+def pin(time):
+    return SOURCE_AMPLITUDE / 2 * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+
+
+def two_tone_output(time, cubic, cubic_path):
+    """CG path less the inverting CS path, which lags by CS_DELAY; one of them has the cubic."""
+    now, late = pin(time), pin(time - CS_DELAY)
+    cg, cs = CG_GAIN * now, -CS_GAIN * late
+    if cubic_path == "cg":
+        cg = cg + cubic * now ** 3
+    else:
+        cs = cs - cubic * late ** 3
+    return cg - cs
+
+
+def cubic_iip3_dbm(cubic, cubic_path):
+    """Closed form for two_tone_output: each IM3 side against its neighbouring tone, the worse side."""
+    amplitude = SOURCE_AMPLITUDE / 2
+    compression = 9 / 4 * cubic * amplitude ** 2
+    product = abs(3 / 4 * cubic * amplitude ** 3)
+    sides = []
+    for frequency in (F1, F2):
+        lag = np.exp(-2j * np.pi * frequency * CS_DELAY)
+        if cubic_path == "cg":
+            tone = amplitude * (CG_GAIN + compression + CS_GAIN * lag)
+        else:
+            tone = amplitude * (CG_GAIN + (CS_GAIN + compression) * lag)
+        sides.append(10 * math.log10(abs(tone) / product))
+    return -20 + min(sides)
+
+
+@pytest.mark.parametrize("jitter", [False, True])
+@pytest.mark.parametrize("cubic", [140.0, -140.0])
+@pytest.mark.parametrize("cubic_path", ["cg", "cs"])
+def test_iip3_of_exact_cubic(cubic_path, cubic, jitter):
+    time = two_tone_time(jitter=jitter)
+    result = measure.iip3_dbm(time, two_tone_output(time, cubic, cubic_path), SOURCE_AMPLITUDE, F1, F2)
+    assert result == pytest.approx(cubic_iip3_dbm(cubic, cubic_path), abs=1e-3)
+
+
+@pytest.mark.parametrize("lower, upper", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_iip3_takes_worse_side(lower, upper):
+    time = two_tone_time()
+    output = 0.2 * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    output += lower * np.cos(2 * np.pi * (2 * F1 - F2) * time + 1.0)
+    output += upper * np.cos(2 * np.pi * (2 * F2 - F1) * time - 0.5)
+    expected = -20 + 10 * math.log10(0.2 / 2e-3)
+    assert measure.iip3_dbm(time, output, SOURCE_AMPLITUDE, F1, F2) == pytest.approx(expected, abs=1e-6)
+
+
+def test_iip3_refuses_part_periods():
+    time = two_tone_time(duration=150e-9)
+    expect_error("not a whole number", measure.iip3_dbm, time, two_tone_output(time, 140.0, "cg"),
+                 SOURCE_AMPLITUDE, F1, F2)

@@ -1,0 +1,113 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dataclasses import replace
+
+from lna import lut, schematic, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "lut"
+PREDICTION = ROOT / "lna" / "prediction.csv"
+TOLERANCE_DB = 0.010
+
+# A table small enough to build in a few seconds: two lengths, two body biases, coarse sweeps.
+TINY = lut.Grid(lengths=(0.15, 0.5), vsb=(0.0, 0.4), vgs_step=0.1, vds_step=0.3, vmax=1.8,
+                noise_vgs=(0.6, 0.9, 1.2), noise_vds=(0.3, 0.9), noise_freq=(1e8, 1e9))
+
+
+@pytest.fixture(scope="module")
+def model():
+    if not TABLES.is_dir():
+        pytest.fail(f"{TABLES} is missing: build the tables with python3 -m lna.lut first")
+    return sizing.Model(TABLES)
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    return sizing.read_sizes(PREDICTION)
+
+
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lut")
+    lut.build(folder, jobs=1, devices=("nfet_01v8",), corners=("tt",), grid=TINY, passives=False, log=lambda *_: None)
+    return lut.Table(folder / "nfet_01v8_tt.npz")
+
+
+# SIZING
+
+
+def test_chosen_sizes_match_both_ranges_at_tt(model, chosen):
+    figures = sizing.evaluate(chosen, "tt", model)
+    assert abs(figures["mismatch_hg_db"]) < TOLERANCE_DB
+    assert abs(figures["mismatch_lg_db"]) < TOLERANCE_DB
+
+
+def test_schematic_carries_the_chosen_point(chosen):
+    drawn = schematic.core_sizes(ROOT / "xschem")
+    for name, value in drawn.items():
+        assert value == pytest.approx(getattr(chosen, name), abs=1e-6), name
+
+
+def test_schematic_sizes_match_both_ranges_at_tt(model, chosen):
+    figures = sizing.evaluate(replace(chosen, **schematic.core_sizes(ROOT / "xschem")), "tt", model)
+    assert abs(figures["mismatch_hg_db"]) < TOLERANCE_DB
+    assert abs(figures["mismatch_lg_db"]) < TOLERANCE_DB
+
+
+def test_chosen_sizes_match_the_input(model, chosen):
+    figures = sizing.evaluate(chosen, "tt", model)
+    assert figures["rin_hg_ohm"] == pytest.approx(50.0, abs=1.0)
+
+
+def test_prediction_table_belongs_to_its_sizes(model, chosen):
+    table = sizing.read_predictions(PREDICTION)
+    assert set(table) == set(lut.CORNERS)
+    assert all(set(sizing.PREDICTED) <= set(rows) for rows in table.values())
+    figures = sizing.evaluate(chosen, "tt", model)
+    for name in ("gain_hg_db", "nf_hg_500m_db", "mismatch_hg_db", "mismatch_lg_db", "i_m1_ma", "idd_hg_ma"):
+        assert table["tt"][name] == pytest.approx(figures[name], abs=2e-4)
+
+
+def test_beta_multiplier_follows_the_corner(model):
+    assert model.unit_current("tt") == pytest.approx(25e-6, rel=1e-3)
+    # Slow devices and high poly give less current, fast and low poly more.
+    assert model.unit_current("ss_cold") < model.unit_current("tt") < model.unit_current("ff_hot")
+
+
+def test_sizes_line_is_required(tmp_path):
+    stale = tmp_path / "prediction.csv"
+    stale.write_text("# no sizes here\ncorner,quantity,value,unit\ntt,gain_hg_db,16.0,dB\n")
+    with pytest.raises(ValueError):
+        sizing.read_sizes(stale)
+
+
+# LOOKUP
+
+
+def test_lookup_returns_tabulated_values_at_grid_points(tiny):
+    rng = np.random.default_rng(20241)
+    for _ in range(12):
+        i, j, k, m = (int(rng.integers(n)) for n in (tiny.length.size, tiny.vsb.size, tiny.vds.size, tiny.vgs.size))
+        point = tiny.at(tiny.length[i], tiny.vgs[m], tiny.vds[k], tiny.vsb[j])
+        for name in ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd"):
+            assert float(point[name]) == pytest.approx(float(tiny.data[name][i, j, k, m]), rel=1e-9, abs=1e-25)
+
+
+def test_noise_lookup_returns_tabulated_values_at_grid_points(tiny):
+    for k, vds in enumerate(tiny.noise_vds):
+        for m, vgs in enumerate(tiny.noise_vgs):
+            value = tiny.noise(0.5, vgs, vds, 0.4, tiny.freq)
+            assert np.allclose(value, tiny.data["sid"][1, 1, k, m], rtol=1e-9)
+
+
+def test_lookup_between_grid_points_lies_between_them(tiny):
+    low, high = tiny("id", 0.15, 0.8, 0.9), tiny("id", 0.15, 0.9, 0.9)
+    assert low < tiny("id", 0.15, 0.85, 0.9) < high
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        lut.Table(tmp_path / "nfet_01v8_tt.npz")
