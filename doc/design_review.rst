@@ -26,8 +26,8 @@ the plan or the circuit; the last column names the test or signoff row that now 
      - Low-gain NF at 85 C comes out 6.6 to 6.8 dB against 6.5 dB, because the tail term was
        below its floor and follower gm falls when hot.
      - blocker
-     - Tail budgeted at its floor with VX near 0.55 V. Followers raised to 1.5 mA each, total
-       near 9.5 mA against the 12 mA row. Sizing predicts NF at ss_hot and ff_hot_lowvdd.
+     - Tail budgeted at its floor with VX near 0.55 V. Followers raised to 1.6 mA each, total
+       9.7 mA at tt against the 12 mA row. Sizing predicts NF at every corner.
      - rows nf_lg_500m at every corner and nf_lg_500m_mismatch
    * - R3
      - nfet_01v8 at L = 0.15 um may put M2's 1/f corner near 0.5 GHz, so high-gain NF at

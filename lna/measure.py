@@ -572,7 +572,17 @@ def run(arguments):
         raise MeasureError(f"{folder}: run folder missing")
     bench = arguments.bench
     if bench == "ac":
-        return measure_ac(folder)
+        figures = measure_ac(folder)
+        # The sizing's predicted path mismatch is printed beside the simulated one, for the record.
+        corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
+        if corner:
+            prediction = read_prediction(arguments.prediction, corner)
+            for gain_range in ("hg", "lg"):
+                name = f"mismatch_{gain_range}_500m_db"
+                if name not in prediction:
+                    raise MeasureError(f"{arguments.prediction}: no {name} at {corner}")
+                figures[f"path_mismatch_{gain_range}_sizing_db"] = prediction[name][0]
+        return figures
     if bench == "noise":
         return measure_noise(folder)
     if bench == "stability":

@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 620 1030 0 0 {name=l89 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l90 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l91 sig_type=std_logic lab=vdd}
 T {Fingers of 5 uA: tail reference 16 (80 uA), sink reference 9 (45 uA),
-CS copy 50 (220 uA to the copy and 25 uA on through Mfeed), VX reference 2, buffer tail 3.} 0 1070 0 0 0.25 0.25 {}
+CS copy 19 (70 uA to the copy and 25 uA on through Mfeed), CG copy 9 (45 uA).} 0 1070 0 0 0.25 0.25 {}
 
 T {TAIL REFERENCE} 1160 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=Mtailunit
@@ -465,9 +465,9 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 470 0 0 {name=l106 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 1550 530 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {One finger of the lna_tail device at 80 uA, 1/25 of 2.0 mA. The finger is 9.6 um
-wide so that it falls in the same W bin of the model as the 240 um tail (one bin
-holds W of 7 um and up). Rtaildeg is 25 times the tail's 150 ohm at the same L.
+T {One finger of the lna_tail device at 80 uA, 1/22 of 1.76 mA. The finger is 9.6 um
+wide so that it falls in the same W bin of the model as the 211 um tail (one bin
+holds W of 7 um and up). Rtaildeg is 22 times the tail's 171 ohm at the same L.
 Rtailup holds the drain 0.55 V below the gate, so the unit runs near the tail's
 VDS (0.29 against 0.22 V at tt) and keeps out of triode at ff_hot.} 1160 860 0 0 0.25 0.25 {}
 
@@ -516,9 +516,9 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2150 470 0 0 {name=l118 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 2150 530 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {One finger of a follower sink at 45 uA, 1/20 of 0.9 mA, with 20 times
-its 111 ohm. Rsinkup puts the drain near 0.5 V, the sink's own VDS.
-Csink (10 pF) filters the mirror noise that the 20:1 ratio multiplies.} 1760 860 0 0 0.25 0.25 {}
+T {One finger of a follower sink at 45 uA, 1/36 of 1.6 mA, with 36 times
+its degeneration. Rsinkup puts the drain near 0.5 V, the sink's own VDS.
+Csink (10 pF) filters the mirror noise that the 36:1 ratio multiplies.} 1760 860 0 0 0.25 0.25 {}
 
 T {CG GATE REFERENCE} -40 1220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=Mcgcopy
@@ -548,8 +548,8 @@ mult=1}
 C {devices/lab_pin.sym} 20 1670 0 0 {name=l127 sig_type=std_logic lab=cg_source}
 C {devices/lab_pin.sym} 20 1730 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 1700 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {Mcgcopy is one M1 finger (lvt, as M1) at I1/40 = 50 uA, diode-connected on Rvx.
-Rvx drops VX, about 0.52 V at tt, so vbcg = VX + VGS1 with no amplifier in the loop.
+T {Mcgcopy is one M1 finger (lvt, as M1) at 45 uA, near I1/38, diode-connected on Rvx.
+Rvx drops VX, about 0.55 V at tt, so vbcg = VX + VGS1 with no amplifier in the loop.
 A copy standing on a copy of the tail would leave VX to two output resistances.
 The lvt flavour keeps vbcg near 1.3 V at 1.62 V, which leaves Mvxref 0.3 V.
 vbcg sees about 12 kohm, so the g1 decoupling in lna_tail stays near 5 pF to settle.} -40 1780 0 0 0.25 0.25 {}
@@ -680,11 +680,11 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1410 0 0 {name=l200 sig_type=std_logic lab=vbcs}
 C {devices/lab_pin.sym} 2400 1470 0 0 {name=l201 sig_type=std_logic lab=vss}
-T {Mcscopy is three M2 fingers at 3 x I2/44 = 220 uA. One finger would fall in another
+T {Mcscopy is three M2 fingers at 3 x I2/171, about 70 uA. One finger would fall in another
 W bin of the model and carry 15 to 38 % less than an M2 finger, depending on corner.
 Its drain is held at vdd - 25 uA x Rcsload, so it tracks M2's own VDS = vdd - I2 x RLn
-over supply and corner. Rcsload is 20 kohm = (I2 / 25 uA) x RLn for RLn near 160 ohm.
+over supply and corner. Rcsload is near (I2 / 25 uA) x RLn, 18 kohm for RLn of 111 ohm.
 Mfeed copies Mfeedref at equal current and VSD and returns the 25 uA of Mcsbias to vbcs,
-so vbcs can take the whole 245 uA of Mcsref while it charges.
+so vbcs can take the whole current of Mcsref while it charges.
 Mclamp conducts only when a kick through Cc lifts vbcs and Mcscopy pulls cs_drain low.
 Ccs is 5 pF for the stability of this local loop.} 1560 1680 0 0 0.25 0.25 {}

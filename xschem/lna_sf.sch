@@ -13,7 +13,8 @@ C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -400 -110 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 -80 0 0 {name=p7 lab=vbsf}
 T {FOLLOWERS} 0 -300 0 0 0.3 0.3 {}
-T {lvt: gm 22 mS at 1.2 mA, and a lower VGS leaves the sink its headroom at ff_hot_lowvdd} 60 -260 0 0 0.2 0.2 {}
+T {Follower sizes from python3 -m lna.sizing: the chosen point in lna/prediction.csv} 0 -340 0 0 0.2 0.2 {}
+T {lvt at 1.6 mA: follower noise counts four times in low gain; a lower VGS leaves the sink its headroom at ff_hot_lowvdd} 60 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MSFP L=0.18 W=152.5 nf=61 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=cgo}
@@ -25,7 +26,7 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 lab=cso}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l8 lab=vss}
 T {SINKS} 0 -60 0 0 0.3 0.3 {}
-T {33 fingers of the 7.5 um sink reference in lna_bias, 1.5 mA; 0.1 V across the degeneration, as the reference} 60 -20 0 0 0.2 0.2 {}
+T {36 fingers of the 7.5 um sink reference in lna_bias, 1.6 mA; 0.1 V across the degeneration, as the reference} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSKP L=0.5 W=270 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=vbsf}

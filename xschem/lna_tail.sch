@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 60 -330 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l2 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 60 -270 0 0 {name=l3 sig_type=std_logic lab=tail_source}
 C {devices/lab_pin.sym} 60 -300 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {25 fingers of the 9.6 um unit in lna_bias, 2.0 mA at tt.
-L = 0.35 and W = 240 keep VDS 50 mV or more above VDSAT at
+T {22 fingers of the 9.6 um unit in lna_bias, 1.76 mA at tt.
+L = 0.35 and W = 211 keep VDS 50 mV or more above VDSAT at
 every corner while Cgs stays small enough to hold the
 degeneration up to 1 GHz.} 120 -380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 60 -180 0 0 {name=Rdeg
@@ -45,8 +45,8 @@ mult=1}
 C {devices/lab_pin.sym} 60 -210 0 0 {name=l5 sig_type=std_logic lab=tail_source}
 C {devices/lab_pin.sym} 60 -150 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 40 -180 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {150 ohm, 0.30 V at 2.0 mA. Same L as the reference
-resistor and 25 times its width, so the ratio holds.} 120 -200 0 0 0.25 0.25 {}
+T {171 ohm, 0.30 V at 1.76 mA. Same L as the reference
+resistor and 22 times its width, so the ratio holds.} 120 -200 0 0 0.25 0.25 {}
 
 T {GATE FILTER} -20 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 60 0 0 0 {name=Rfilter

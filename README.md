@@ -21,7 +21,32 @@ supply 1.62 to 1.98 V, -40 to 85 C, no trim.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistor level with estimated wire loads, no
+layout), from `signoff run signoff/lna.toml` run by `.ci/run` in a clean clone of commit 4274d1e.
+The same run prints SIGNOFF OPEN: the three rows judged on the Verilog-A model are open, since
+the model is not built yet (see signoff/pending).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowvdd | Unit |
+|---|---|---|---|---|---|---|---|
+| High-gain gain, 500 MHz | at least 14 | 18.7 | 18.4 | 18.3 | 18.6 | 17.8 | dB |
+| High-gain flatness, 0.1 to 1 GHz | at most 3 | 0.38 | 0.55 | 0.57 | 0.24 | 0.27 | dB |
+| S11, high gain, 0.1 to 1 GHz | at most -10 | -12.3 | -12.2 | -11.6 | -12.2 | -12.0 | dB |
+| S11, low gain, 0.1 to 1 GHz | at most -10 | -14.5 | -14.3 | -13.9 | -13.7 | -13.9 | dB |
+| Gain step, high less low | 5 to 7 | 5.92 | 6.08 | 5.92 | 5.67 | 5.51 | dB |
+| NF, high gain, 500 MHz | at most 5.0 | 3.84 | 3.10 | 4.45 | 4.52 | 4.64 | dB |
+| NF, high gain, 100 MHz | at most 5.5 | 3.98 | 3.16 | 4.48 | 4.77 | 4.85 | dB |
+| NF, high gain, 1 GHz | at most 5.5 | 4.02 | 3.30 | 4.73 | 4.66 | 4.81 | dB |
+| NF, low gain, 500 MHz | at most 6.5 | 5.12 | 4.31 | 5.87 | 5.87 | 6.07 | dB |
+| Bias settling after en | at most 1.0 | 0.73 | 0.91 | 0.88 | 0.57 | 0.53 | us |
+| Supply current, ramp over toggle | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | |
+| Input reflection, 10 MHz to 10 GHz | at most 0 | -1.94 | -1.89 | -1.86 | -1.94 | -1.85 | dB |
+| Output resistance, least, 10 MHz to 10 GHz | at least 0 | 23.0 | 22.2 | 20.1 | 22.9 | 20.5 | ohm |
+| Function bench, 500 MHz tone, high gain | at least 14 | 18.7 | 18.4 | 18.3 | 18.6 | 17.8 | dB |
+
+At typical only: supply current in high gain 9.73 mA (limit 12 mA). Over 10 mismatch samples at
+tt the worst NF is 3.92 dB (high gain, 500 MHz), 4.04 dB (100 MHz), 4.11 dB (1 GHz) and 5.25 dB
+(low gain, 500 MHz). The stretch row, high-gain NF at most 3.8 dB at 500 MHz and tt, is missed at
+3.84 dB. Not yet measured: low-gain IIP3 and the model's gain agreement, which need the model.
 
 ## Set-up and use
 
@@ -38,3 +63,33 @@ figure against the specification's limits. Only its last line SIGNOFF PASS means
 SIGNOFF OPEN means every failing item is on the list in signoff/pending.
 
 Python needs numpy, scipy, scikit-rf, pytest and matplotlib (`.ci/run` installs them).
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| in | in | about 0.55 V DC at tt | RF input, behind an external DC block (the benches use 470 pF) |
+| outp, outn | out | source-follower outputs, DC coupled | differential output; outp follows the CG path, outn the CS path |
+| en | in | CMOS | 1 enables; 0 cuts every current |
+| hg | in | CMOS | 1 high gain, 0 low gain (about 6 dB less) |
+| vdd, vss | supply | 1.62 to 1.98 V | one supply |
+
+Gain is v(outp, outn) over v(in). The low-gain outputs sit higher than the high-gain ones, because
+the loads fall. The DC block charges through the source and the input after en rises. By the settling budget
+a block of up to 1 nF keeps the 1 us enable time; that has not been simulated, since the
+benches use 470 pF.
+
+## Cells
+
+| Cell | Source | Contents |
+|---|---|---|
+| lna_core | xschem/lna_core.sch | M1 (CG), M2 (CS), the two switched load networks |
+| lna_tail | xschem/lna_tail.sch | CG tail, its gate filter, the CG gate decoupling |
+| lna_cscoup | xschem/lna_cscoup.sch | Cc from in to the CS gate, Rb from its bias |
+| lna_sf | xschem/lna_sf.sch | two source followers with degenerated sinks |
+| lna_bias | xschem/lna_bias.sch | constant-gm beta multiplier, start-up, enable, reference devices |
+| lna | spice/lna.spice | hand-written top level |
+
+The sizes come from `lna/sizing.py` (gm/ID tables from `lna/lut.py`), which writes its
+predictions to lna/prediction.csv. The benches are plain ngspice decks in benches/, measured by
+`lna/measure.py`. doc/design_review.rst holds the review's findings and what covers each,
+doc/design_notes.rst the design failures met on the way.
