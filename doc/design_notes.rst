@@ -1,13 +1,16 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from
-schematic simulations (ngspice, kit models) unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Every figure here is
+from a schematic simulation (ngspice with the kit's models), and each entry names the run: early
+exploration decks with ideal bias sources, which were not kept; the bias block's first-cut block
+bench, which was not kept; or the project's own benches through ``signoff sim`` at a named corner.
 
 M2 flicker noise at 0.1 GHz
 ---------------------------
 
-The first CS device was nfet_01v8 at L = 0.15 um, 48 um wide, with ideal bias sources. The
+The first CS device was nfet_01v8 at L = 0.15 um, 48 um wide, in an exploration deck with ideal
+bias sources at tt. The
 high-gain NF at 0.1 GHz came out 7.7 dB against 5.5 dB at tt, and M2's flicker term was 58 % of
 the output noise there (32 % even at 0.5 GHz). M2's noise is not cancelled, so its 1/f corner sets
 the low band edge. A longer channel (L = 0.5 um) cut the flicker share to 14 % but added 1 pF of
@@ -18,7 +21,7 @@ the same ideal bias; the sizing later chose L = 0.18 um for M1 and M2.
 Range step too small with RB near RA
 ------------------------------------
 
-With RB = 0.8 RA in both paths the step came out 4.6 dB at tt. In low gain both drains rise, M2's
+With RB = 0.8 RA in both paths the step came out 4.6 dB at tt (exploration deck, ideal bias). In low gain both drains rise, M2's
 current follows its VDS up, and A2 falls less than the load. RB is now about 0.5 RA in the CG path
 and 0.6 RA in the CS path, where the CS value was iterated separately: with one ratio for both
 paths the low-gain path mismatch was -0.8 dB, and with separate values it is within 0.05 dB at tt
@@ -28,16 +31,16 @@ Follower noise in low gain
 --------------------------
 
 With the follower sinks biased near 0.35 mA, the followers gave 45 % of the low-gain output noise
-and the low-gain NF was 7.7 dB at tt. In low gain the path gain is halved, so the followers count
+and the low-gain NF was 7.7 dB at tt (noise bench with ideal bias stand-ins). In low gain the path gain is halved, so the followers count
 four times as much. The followers are nfet_01v8_lvt at 1.6 mA each (61 fingers of 2.5 um,
 L = 0.18 um, from the sizing). Each now gives about 12 % of F - 1 in low gain at tt (noise
-bench, schematic). The lvt flavour also sits about 0.15 V lower in VGS, which
+bench through ``signoff sim``). The lvt flavour also sits about 0.15 V lower in VGS, which
 keeps the sinks out of triode at ff_hot_lowvdd.
 
 CG gate reference needed an amplifier
 -------------------------------------
 
-The first bias block drove the CG gate (g1) with an OTA, because a 320 pF decoupling capacitor
+The first bias block (block bench, all five corners) drove the CG gate (g1) with an OTA, because a 320 pF decoupling capacitor
 could not be charged in time through the replica's 12 kohm, and the M1 copy had only 0.15 V of
 PMOS headroom at 1.62 V. That made a feedback amplifier the plan did not have. The g1 decoupling
 needs only 5 pF: noise on g1 acts on M1 alone and cancels with M1's own noise, and at 100 MHz the
@@ -68,7 +71,7 @@ Path mismatch from the CS reference
 -----------------------------------
 
 After the core took the sizing's point, the simulated high-gain path mismatch was 0.85 dB at
-tt, with A2 low. M2 carried 3.25 mA against the 3.9 mA of the sizing, because the PMOS mirror
+tt (ac bench through ``signoff sim``), with A2 low. M2 carried 3.25 mA against the 3.9 mA of the sizing, because the PMOS mirror
 that feeds the M2 copy gives less than its width ratio at the copy's drain level. The mirror
 was widened from 18 to 19 fingers of 5 um, found by simulation (22 fingers overshot to
 -0.35 dB). The simulated mismatch is now -0.11 dB in high gain and 0.00 dB in low gain at tt,
@@ -85,7 +88,7 @@ that point, and a test now checks that the schematic carries the sizing's chosen
 High-gain window of the function bench
 --------------------------------------
 
-At ff_hot the function bench refused its own high-gain window: the fit residual of v(in) was
+At ff_hot the function bench (through ``signoff sim``) refused its own high-gain window: the fit residual of v(in) was
 11 % of the tone. The window ended at the half-vdd crossing of hg, but the range switches start
 to conduct as soon as hg leaves vdd by one PMOS threshold, and the edge couples into the input.
 The window now ends where hg leaves 98 % of vdd, and the start-up bench's first state ends where

@@ -33,7 +33,8 @@ the plan or the circuit; the last column names the test or signoff row that now 
      - nfet_01v8 at L = 0.15 um may put M2's 1/f corner near 0.5 GHz, so high-gain NF at
        0.1 GHz would reach about 7 dB.
      - blocker, confirmed
-     - Confirmed at tt: M2's flicker was 58 % of the output noise at 0.1 GHz (NF 7.7 dB).
+     - Confirmed at tt in an exploration deck with ideal bias (schematic): M2's flicker was 58 % of
+       the output noise at 0.1 GHz (NF 7.7 dB).
        M2 and the followers are nfet_01v8_lvt. The LUTs hold drain noise at 0.1, 0.5 and 1 GHz.
      - LUT noise tables, rows nf_hg_100m at every corner and nf_hg_100m_mismatch
    * - R4
