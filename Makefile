@@ -5,9 +5,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= 3
 BENCHES := ac noise supply enable startup stability function
 
-.PHONY: all netlist lut size typical signoff test clean
+.PHONY: all deps netlist lut size typical signoff test clean
 
-all: netlist lut size typical
+all: deps netlist lut size typical
+
+# Python packages, from PyPI when missing
+deps:
+	@python3 -c "import numpy, scipy, skrf, pytest, matplotlib" 2>/dev/null || \
+		python3 -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf pytest matplotlib
 
 netlist: $(NETLISTS)
 
@@ -19,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 
-lut: build/lut/.done
+lut: deps build/lut/.done
 
 build/lut/.done: lna/lut.py
 	python3 -m lna.lut --out build/lut --jobs $(JOBS)
@@ -36,7 +41,7 @@ typical: netlist
 signoff: netlist lut
 	signoff run signoff/lna.toml
 
-test: netlist lut
+test: deps netlist lut
 	python3 -m pytest -q tests
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^$$'

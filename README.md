@@ -62,21 +62,23 @@ and `signoff`.
 figure against the specification's limits. Only its last line SIGNOFF PASS means signed off.
 SIGNOFF OPEN means every failing item is on the list in signoff/pending.
 
-Python needs numpy, scipy, scikit-rf, pytest and matplotlib (`.ci/run` installs them).
+Python needs numpy, scipy, scikit-rf, pytest and matplotlib; both commands install them from PyPI
+when they are missing.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | in | in | about 0.55 V DC at tt | RF input, behind an external DC block (the benches use 470 pF) |
 | outp, outn | out | source-follower outputs, DC coupled | differential output; outp follows the CG path, outn the CS path |
-| en | in | CMOS | 1 enables; 0 cuts every current |
+| en | in | CMOS | 1 enables; 0 turns the bias and every branch off |
 | hg | in | CMOS | 1 high gain, 0 low gain (about 6 dB less) |
 | vdd, vss | supply | 1.62 to 1.98 V | one supply |
 
-Gain is v(outp, outn) over v(in). The low-gain outputs sit higher than the high-gain ones, because
-the loads fall. The DC block charges through the source and the input after en rises. By the settling budget
-a block of up to 1 nF keeps the 1 us enable time; that has not been simulated, since the
-benches use 470 pF.
+Gain is v(outp, outn) over v(in). The low-gain outputs sit higher than the high-gain ones,
+because the loads fall. The DC block charges through the source and the input after en rises.
+By the settling budget a block of up to 1 nF keeps the 1 us enable time; that has not been
+simulated, since the benches use 470 pF.
 
 ## Cells
 
