@@ -34,7 +34,7 @@ size: lut
 	python3 -m lna.sizing
 
 # the benches at typical, with the results table
-typical: netlist
+typical: deps netlist
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 

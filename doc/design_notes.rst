@@ -93,3 +93,13 @@ At ff_hot the function bench (through ``signoff sim``) refused its own high-gain
 to conduct as soon as hg leaves vdd by one PMOS threshold, and the edge couples into the input.
 The window now ends where hg leaves 98 % of vdd, and the start-up bench's first state ends where
 en does the same.
+
+Tail headroom at ff_hot_lowvdd
+------------------------------
+
+The operating points of the final noise runs (CI run of commit 42df60f, schematic) put the tail's
+VDS only 25 mV above its VDSAT at ff_hot_lowvdd (0.207 against 0.182 V), where the first cut of
+the tail had kept 50 mV at every corner. VX sits near 0.57 V there while the degeneration
+drops 0.36 V at 2.4 mA. Every row still holds at that corner, but the margin is thin and is to be
+widened before the corners close, for example by a smaller degeneration drop or a lower tail
+VDSAT.

@@ -33,9 +33,10 @@ C {devices/lab_pin.sym} 20 -300 0 0 {name=l2 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 60 -270 0 0 {name=l3 sig_type=std_logic lab=tail_source}
 C {devices/lab_pin.sym} 60 -300 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {22 fingers of the 9.6 um unit in lna_bias, 1.76 mA at tt.
-L = 0.35 and W = 211 keep VDS 50 mV or more above VDSAT at
-every corner while Cgs stays small enough to hold the
-degeneration up to 1 GHz.} 120 -380 0 0 0.25 0.25 {}
+L = 0.35 and W = 211 leave VDS 25 mV above VDSAT at
+ff_hot_lowvdd and 50 mV or more at the other corners,
+while Cgs stays small enough to hold the degeneration
+up to 1 GHz.} 120 -380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 60 -180 0 0 {name=Rdeg
 W=22
 L=10.25
