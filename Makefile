@@ -3,11 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_tail lna_cscoup lna_sf lna_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= 3
-BENCHES := ac noise supply enable startup stability function
+BENCHES := ac noise supply enable startup stability function csloop
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lut size typical signoff test clean
+.PHONY: all deps netlist lut size typical crossings signoff test clean layout layout-plot
 
-all: deps netlist lut size typical
+all: deps netlist lut layout size typical
 
 # Python packages, from PyPI when missing
 deps:
@@ -34,18 +35,48 @@ size: lut
 	python3 -m lna.sizing
 
 # the benches at typical, with the results table
-typical: deps netlist
+typical: deps netlist layout
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
-signoff: netlist lut
-	signoff run signoff/lna.toml
+# each block's shortest bench once at the four crossings, with a table in build/crossings;
+# VIEW=--schematic runs the schematic of lna_core in place of its extraction
+CROSSINGS := ss_hot_rlow,ff_cold_rhigh,ff_cold_lowvdd_rhigh,ss_cold_hivdd
+CROSSING_BENCHES := ac noise enable startup function
+VIEW ?=
 
-test: deps netlist lut
+# The table is printed even when a row is missed, and the missed row still fails the target.
+crossings: deps netlist layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) $(VIEW) \
+		--out build/crossings; status=$$?; cat build/crossings/spec/table.md; exit $$status
+
+# every configuration in signoff/, each run whole even when an earlier one fails
+define signoff_all
+@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+endef
+
+signoff: netlist lut layout
+	$(signoff_all)
+
+test: deps netlist lut layout
 	python3 -m pytest -q tests
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
-	signoff run signoff/lna.toml
+	$(signoff_all)
+
+# lna_core drawn by Magic's device generators; the old GDS goes first so a failed run leaves none
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for lna_core"; exit 1; }
+
+layout-plot: build/layout/lna_core.gds
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build

@@ -15,7 +15,8 @@ set wr_vecnames
 op
 let vx_v = v(in)
 let vds1_v = v(xdut.cgo) - v(in)
-print vx_v vds1_v
+let tail_margin_v = @m.xdut.xtail.xmtail0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtail.xmtail0.msky130_fd_pr__nfet_01v8[vdsat]
+print vx_v vds1_v tail_margin_v
 
 * HIGH GAIN
 ac dec 100 10meg 10g

@@ -1,4 +1,5 @@
 import argparse
+import copy
 import os
 import re
 import shutil
@@ -29,7 +30,15 @@ CORNERS = {
     "ss_hot": Corner("ss", 1.62, 85.0, "high"),
     "ff_hot": Corner("ff", 1.98, 85.0, "low"),
     "ff_hot_lowvdd": Corner("ff", 1.62, 85.0, "low"),
+    "ss_hot_rlow": Corner("ss", 1.62, 85.0, "low"),
+    "ff_cold_rhigh": Corner("ff", 1.98, -40.0, "high"),
+    "ff_cold_lowvdd_rhigh": Corner("ff", 1.62, -40.0, "high"),
+    "ss_cold_hivdd": Corner("ss", 1.98, -40.0, "high"),
 }
+
+# The design is judged at the first five. The crossings pair a process with the other resistor
+# corner or supply, and are predicted only, for the measurement to compare against.
+DESIGN_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_lowvdd")
 
 # Polarity of each tabulated flavour. Tables hold magnitudes (VGS, VDS, VSB and ID of a PMOS are
 # taken source to gate, source to drain, bulk to source and source to drain).
@@ -40,10 +49,10 @@ DIFFUSION = 0.29  # um, the kit symbols' source and drain extension
 
 # The kit's corner threshold shift (delvto) scales with the instance's total W and W*L, so at ss and
 # ff a lone finger does not behave like one finger of a wide device. Each sweep therefore holds a
-# 40-finger instance, tabulated per finger (wide devices, with capacitance and noise), and a lone
-# finger (DC only, for single-finger references). Other widths blend the two linearly in 1/W.
+# 40-finger instance, tabulated per finger, and a lone finger, both with capacitance and noise.
+# Devices drawn as repeated single fingers (M1, M2, the switches and their copies) read the lone
+# finger. Other widths blend the two linearly in 1/W.
 WIDE_FINGERS = 40
-SINGLE_QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat")
 
 
 @dataclass(frozen=True)
@@ -137,18 +146,22 @@ def mos_deck(device, corner, grid):
                 f"eg{k} g{k} s{k} g 0 1",
                 f"ed{k} d{k} s{k} d 0 1",
                 f"vm{k} d{k} n{k} 0",
+                f"vmu{k} d{k} nu{k} 0",
                 f"x{k} n{k} g{k} s{k} 0 sky130_fd_pr__{device} L={length:g} W={FINGER_W * WIDE_FINGERS:g} "
                 f"nf={WIDE_FINGERS} {junctions(FINGER_W * WIDE_FINGERS, WIDE_FINGERS)}",
-                f"xu{k} d{k} g{k} s{k} 0 sky130_fd_pr__{device} L={length:g} W={FINGER_W:g} nf=1 {junctions(FINGER_W)}",
+                f"xu{k} nu{k} g{k} s{k} 0 sky130_fd_pr__{device} L={length:g} W={FINGER_W:g} nf=1 {junctions(FINGER_W)}",
                 f"hm{k} o{k} o{k + 1} vm{k} 1",
+                f"hmu{k} p{k} p{k + 1} vmu{k} 1",
             ]
-    lines.append(f"vo o{len(units)} 0 0")
+    lines.append(f"vo o{len(units)} p0 0")
+    lines.append(f"vp p{len(units)} 0 0")
 
     # Drain noise of every unit flows only through its own sense source, so one .noise run at the
-    # summed output gives each unit's spectrum as its own contribution.
+    # summed output gives each unit's spectrum as its own contribution. The lone fingers have their
+    # own chain (p), stacked under the first, so v(o0) carries both.
     lines += [".control", "set wr_singlescale", "set appendwrite"]
-    noise_vectors = " ".join(f"onoise.m.x{k}.msky130_fd_pr__{device} onoise.m.x{k}.msky130_fd_pr__{device}.1overf"
-                             for _, _, k in units)
+    noise_vectors = " ".join(f"onoise.m.{prefix}{k}.msky130_fd_pr__{device} onoise.m.{prefix}{k}.msky130_fd_pr__{device}.1overf"
+                             for prefix in ("x", "xu") for _, _, k in units)
     count = len(grid.noise_freq)
     for vds in grid.noise_vds:
         for vgs in grid.noise_vgs:
@@ -165,7 +178,7 @@ def mos_deck(device, corner, grid):
         name = f"@m.x{k}.msky130_fd_pr__{device}"
         lines.append("save " + " ".join(f"{name}[{q}]" for q in OP_QUANTITIES))
         name = f"@m.xu{k}.msky130_fd_pr__{device}"
-        lines.append("save " + " ".join(f"{name}[{q}]" for q in SINGLE_OP))
+        lines.append("save " + " ".join(f"{name}[{q}]" for q in OP_QUANTITIES))
     lines += [
         f"dc vg 0 {sign * grid.vmax:g} {sign * grid.vgs_step:g} vd 0 {sign * grid.vmax:g} {sign * grid.vds_step:g}",
         "write dc.raw",
@@ -179,7 +192,6 @@ OP_QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgb", "cdg", "
                  "csb", "cgso", "cgdo", "capbd", "capbs", "vgs", "vds", "vbs", "vth", "vdsat")
 # Intrinsic capacitance matrix, dQ(row)/dV(column), non-reciprocal; the bulk row follows from the others.
 MATRIX = tuple(f"{row}{column}" for row in "gds" for column in "gdsb")
-SINGLE_OP = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vbs", "vth", "vdsat")
 
 
 def passive_deck(corner):
@@ -294,36 +306,41 @@ def build_mos(device, corner, folder, grid):
         return {"id": current / fingers, "gm": gm / degeneration / fingers, "gds": gds / degeneration / fingers,
                 "gmb": gmb / degeneration / fingers, "vth": np.abs(op["vth"]), "vdsat": np.abs(op["vdsat"])}, source_res
 
-    op = collect("x", OP_QUANTITIES)
-    tables, source_res = terminal(op, WIDE_FINGERS)
-    n = WIDE_FINGERS
-    tables.update({
-        "cgg": (op["cgg"] + op["cgso"] + op["cgdo"]) / n,
-        "cgs": (op["cgso"] - op["cgs"]) / n,
-        "cgd": (op["cgdo"] - op["cgd"]) / n,
-        "cdd": (op["cdd"] + op["cgdo"] + op["capbd"]) / n,
-        "css": (op["css"] + op["cgso"] + op["capbs"]) / n,
-        "cdb": op["capbd"] / n,
-        "csb": op["capbs"] / n,
-        "cgso": op["cgso"] / n,
-        "cgdo": op["cgdo"] / n,
-    })
-    tables.update({f"c_{pair}": op[f"c{pair}"] / n for pair in MATRIX})
-    single, _ = terminal(collect("xu", SINGLE_OP), 1)
+    def per_finger(op, fingers):
+        values, res = terminal(op, fingers)
+        n = fingers
+        values.update({
+            "cgg": (op["cgg"] + op["cgso"] + op["cgdo"]) / n,
+            "cgs": (op["cgso"] - op["cgs"]) / n,
+            "cgd": (op["cgdo"] - op["cgd"]) / n,
+            "cdd": (op["cdd"] + op["cgdo"] + op["capbd"]) / n,
+            "css": (op["css"] + op["cgso"] + op["capbs"]) / n,
+            "cdb": op["capbd"] / n,
+            "csb": op["capbs"] / n,
+            "cgso": op["cgso"] / n,
+            "cgdo": op["cgdo"] / n,
+        })
+        values.update({f"c_{pair}": op[f"c{pair}"] / n for pair in MATRIX})
+        return values, res
+
+    tables, source_res = per_finger(collect("x", OP_QUANTITIES), WIDE_FINGERS)
+    single, _ = per_finger(collect("xu", OP_QUANTITIES), 1)
 
     noise = np.loadtxt(folder / "noise.dat", ndmin=2)
     count = len(grid.noise_freq)
     runs = len(grid.noise_vds) * len(grid.noise_vgs)
-    if noise.shape != (runs * count, 1 + 2 * len(units)):
-        raise RuntimeError(f"{device} {corner}: noise.dat has shape {noise.shape}, expected {(runs * count, 1 + 2 * len(units))}")
+    columns = 1 + 4 * len(units)
+    if noise.shape != (runs * count, columns):
+        raise RuntimeError(f"{device} {corner}: noise.dat has shape {noise.shape}, expected {(runs * count, columns)}")
     if not np.allclose(noise[:count, 0], grid.noise_freq, rtol=1e-9):
         raise RuntimeError(f"{device} {corner}: noise frequencies do not match the grid")
-    noise = noise[:, 1:].reshape(len(grid.noise_vds), len(grid.noise_vgs), count, len(units), 2)
-    sid = np.zeros((len(grid.lengths), len(grid.vsb), len(grid.noise_vds), len(grid.noise_vgs), count))
-    sfl = np.zeros_like(sid)
-    for i, j, k in units:
-        sid[i, j] = noise[:, :, :, k, 0] ** 2 / WIDE_FINGERS
-        sfl[i, j] = noise[:, :, :, k, 1] ** 2 / WIDE_FINGERS
+    noise = noise[:, 1:].reshape(len(grid.noise_vds), len(grid.noise_vgs), count, 2, len(units), 2)
+    shape = (len(grid.lengths), len(grid.vsb), len(grid.noise_vds), len(grid.noise_vgs), count)
+    for chain, (target, fingers) in enumerate(((tables, WIDE_FINGERS), (single, 1))):
+        target["sid"], target["sfl"] = np.zeros(shape), np.zeros(shape)
+        for i, j, k in units:
+            target["sid"][i, j] = noise[:, :, :, chain, k, 0] ** 2 / fingers
+            target["sfl"][i, j] = noise[:, :, :, chain, k, 1] ** 2 / fingers
 
     # The raw sweeps are large and are not needed once the tables hold them.
     (folder / "dc.raw").unlink()
@@ -331,7 +348,6 @@ def build_mos(device, corner, folder, grid):
 
     arrays = {q: value.astype(np.float32) for q, value in tables.items()}
     arrays.update({f"single_{q}": value.astype(np.float32) for q, value in single.items()})
-    arrays.update(sid=sid.astype(np.float32), sfl=sfl.astype(np.float32))
     return dict(arrays, length=np.array(grid.lengths), vsb=np.array(grid.vsb), vds=vds_axis, vgs=vgs_axis,
                 noise_vds=np.array(grid.noise_vds), noise_vgs=np.array(grid.noise_vgs), freq=np.array(grid.noise_freq),
                 source_res=source_res * WIDE_FINGERS, finger_w=FINGER_W, fingers=WIDE_FINGERS,
@@ -476,10 +492,13 @@ class Point:
                     t = self.table
                     self._noise = self._weights((t.length, t.vsb, t.noise_vds, t.noise_vgs), cubic=(False,) * 4)
                 value = self._interpolate(values, self._noise)
+                if self.blend is not None:
+                    single = self._interpolate(self.table.flat("single_" + name), self._noise)
+                    value = value + self.blend[:, None] * (single - value)
                 value = (np.exp(value) if log else value).reshape(*self.shape, -1)
             else:
                 value = self._interpolate(values, self._dc)
-                if self.blend is not None and name in SINGLE_QUANTITIES:
+                if self.blend is not None:
                     value = value + self.blend * (self._interpolate(self.table.flat("single_" + name), self._dc) - value)
                 value = (np.exp(value) if log else value).reshape(self.shape)
             self._cache[name] = value
@@ -502,7 +521,14 @@ class Table:
         self.temp = float(self.data["temp"])
         self.fingers = int(self.data["fingers"])
         self.path = path
+        self.width = None
         self._flat = {}
+
+    def lone(self):
+        """The same table read as one lone finger, for devices drawn as repeated single fingers."""
+        view = copy.copy(self)
+        view.width = FINGER_W
+        return view
 
     def flat(self, name):
         """A quantity flattened over the four bias axes, as logarithms where it spans decades."""
@@ -521,8 +547,8 @@ class Table:
         return np.clip(inverse, -FINGER_W / wide / (1 - FINGER_W / wide), 1.0)
 
     def at(self, length, vgs, vds, vsb=0.0, width=None):
-        """Per-finger values. width (um) is the instance's total width; None takes a wide instance."""
-        return Point(self, length, vgs, vds, vsb, width)
+        """Per-finger values. width (um) is the instance's total width; None takes the table's own."""
+        return Point(self, length, vgs, vds, vsb, self.width if width is None else width)
 
     def __call__(self, name, length, vgs, vds, vsb=0.0, width=None):
         return self.at(length, vgs, vds, vsb, width)[name]

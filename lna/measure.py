@@ -1,5 +1,6 @@
 import argparse
 import csv
+import dataclasses
 import math
 import os
 import re
@@ -12,7 +13,10 @@ from scipy.interpolate import CubicSpline
 from skrf.mathFunctions import complex_2_db, complex_2_db10
 
 PREDICTION = Path(__file__).with_name("prediction.csv")
-BENCHES = ("ac", "noise", "stability", "supply", "enable", "startup", "function")
+BENCHES = ("ac", "noise", "stability", "supply", "enable", "startup", "function", "csloop")
+PREDICTION_HEADER = ["corner", "process", "vdd", "temp", "res", "quantity", "value", "unit"]
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RESISTOR_CORNERS = ("typ", "low", "high")
 
 SOURCE_OHM = 50.0
 BAND_HZ = (100e6, 1e9)
@@ -35,6 +39,8 @@ AC_COLUMNS = ("frequency", "vport", "vport", "vin", "vin", "voutp", "voutp", "vo
               "vcgo", "vcgo", "vcso", "vcso")
 NOISE_COLUMNS = ("frequency", "onoise_spectrum", "inoise_spectrum")
 STABILITY_COLUMNS = ("frequency", "vport", "vport", "zoutp", "zoutp", "zoutn", "zoutn")
+LOOP_COLUMNS = ("frequency", "vgate", "vgate", "vdrain", "vdrain")
+LOOP_START_DEG = 30  # largest phase of the loop gain at the first point of the sweep
 TRANSIENT_COLUMNS = ("time", "v_en", "v_hg", "idd")
 EDGE_START_SHARE = 0.98  # of vdd: where a falling control edge begins
 FUNCTION_COLUMNS = ("time", "v_in", "v_outp", "v_outn", "v_hg", "v_en")
@@ -122,7 +128,28 @@ def read_table(path, columns, extra=None):
     return Table(path, columns)
 
 
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+
+    def matches(self, process, vdd, temp, res):
+        return (process == self.process and res == self.res and math.isclose(vdd, self.vdd, abs_tol=1e-6)
+                and math.isclose(temp, self.temp, abs_tol=1e-6))
+
+    def __str__(self):
+        return f"{self.name} ({self.process}, {self.vdd:g} V, {self.temp:g} C, res {self.res})"
+
+
 def read_prediction(path, corner):
+    """Rows of the prediction table whose process, supply, temperature and resistor corner are the corner's.
+
+    The corner's name is not used to pick rows, so a corner that the table names differently still
+    finds its prediction. An empty result means the table has nothing for this corner.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: prediction table missing")
@@ -130,25 +157,41 @@ def read_prediction(path, corner):
     lines = [line for line in lines if line.strip()]
     reader = csv.reader(lines)
     header = next(reader, None)
-    if header is None or [field.strip() for field in header] != ["corner", "quantity", "value", "unit"]:
-        raise MeasureError(f"{path}: header must be 'corner,quantity,value,unit'")
+    if header is None or [field.strip() for field in header] != PREDICTION_HEADER:
+        raise MeasureError(f"{path}: header must be '{','.join(PREDICTION_HEADER)}'")
     table = {}
     for row in reader:
         row = [field.strip() for field in row]
-        if len(row) != 4:
-            raise MeasureError(f"{path}: row '{','.join(row)}' does not have 4 fields")
-        row_corner, quantity, value, unit = row
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}: {row_corner} {quantity}: value '{value}' is not a number") from None
-        if not math.isfinite(number):
-            raise MeasureError(f"{path}: {row_corner} {quantity}: value is not finite")
-        if row_corner != corner:
+        if len(row) != len(PREDICTION_HEADER):
+            raise MeasureError(f"{path}: row '{','.join(row)}' does not have {len(PREDICTION_HEADER)} fields")
+        name, process, vdd, temp, res, quantity, value, unit = row
+        where = f"{path}: {name} {quantity}"
+        if process not in PROCESSES:
+            raise MeasureError(f"{where}: process '{process}' is not one of {', '.join(PROCESSES)}")
+        if res not in RESISTOR_CORNERS:
+            raise MeasureError(f"{where}: resistor corner '{res}' is not one of {', '.join(RESISTOR_CORNERS)}")
+        numbers = []
+        for label, text in (("vdd", vdd), ("temp", temp), ("value", value)):
+            try:
+                number = float(text)
+            except ValueError:
+                raise MeasureError(f"{where}: {label} '{text}' is not a number") from None
+            if not math.isfinite(number):
+                raise MeasureError(f"{where}: {label} is not finite")
+            numbers.append(number)
+        if not corner.matches(process, numbers[0], numbers[1], res):
             continue
         if quantity in table:
-            raise MeasureError(f"{path}: {corner} {quantity} given twice")
-        table[quantity] = (number, unit)
+            raise MeasureError(f"{path}: {quantity} given twice for corner {corner}")
+        table[quantity] = (numbers[2], unit)
+    return table
+
+
+def corner_prediction(path, corner):
+    table = read_prediction(path, corner)
+    if not table:
+        raise MeasureError(f"{path}: no prediction for corner {corner}; the sizing must predict "
+                           "every corner that is measured")
     return table
 
 
@@ -274,6 +317,52 @@ def measure_stability(folder):
     return {"s11_peak_db": float(max(peaks)), "zout_re_min_ohm": float(min(resistances))}
 
 
+# LOCAL LOOP
+
+def measure_loop(folder):
+    """Loop gain of a loop through two nodes, from a test current injected at each node in turn.
+
+    With the rest of the circuit reduced to the two nodes, T = -Y12 Y21 / (Y11 Y22). Each run gives
+    one ratio of node voltages, -Y21/Y22 from the gate run and -Y12/Y11 from the drain run, so
+    T = -(v_drain/v_gate)_gate run * (v_gate/v_drain)_drain run, with no break in the loop.
+    """
+    gate = read_table(Path(folder, "loop_gate.dat"), LOOP_COLUMNS)
+    drain = read_table(Path(folder, "loop_drain.dat"), LOOP_COLUMNS)
+    frequency = gate["frequency"]
+    if len(frequency) != len(drain["frequency"]) or not np.allclose(frequency, drain["frequency"], rtol=1e-6):
+        raise MeasureError(f"{drain.path}: frequencies differ from {gate.path}")
+    if frequency[0] <= 0:
+        raise MeasureError(f"{gate.path}: frequency must be positive")
+    for table, name in ((gate, "vgate"), (drain, "vdrain")):
+        if np.any(table[name] == 0):
+            raise MeasureError(f"{table.path}: {name} is zero where the test current goes in")
+    gain = -(gate["vdrain"] / gate["vgate"]) * (drain["vgate"] / drain["vdrain"])
+
+    if gain[0].real <= 0 or abs(np.angle(gain[0], deg=True)) > LOOP_START_DEG:
+        raise MeasureError(f"{gate.path}: loop gain at {frequency[0]:.4g} Hz is {gain[0]:.4g}, not near the "
+                           "positive real axis: no negative feedback there, or the sweep starts too high")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"{gate.path}: loop gain at {frequency[0]:.4g} Hz is {magnitude[0]:.4g}, under 1")
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"{gate.path}: loop gain at {frequency[-1]:.4g} Hz is {magnitude[-1]:.4g}, "
+                           "the sweep ends before unity")
+
+    # every unity crossing counts, and the least margin is kept
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    level = np.log(magnitude)
+    index = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    margins, unity = [], []
+    for start in index:
+        share = level[start] / (level[start] - level[start + 1])
+        axis = np.log(frequency[start:start + 2])
+        unity.append(float(np.exp(axis[0] + share * (axis[1] - axis[0]))))
+        margins.append(180 + float(phase[start] + share * (phase[start + 1] - phase[start])))
+    worst = int(np.argmin(margins))
+    return {"phase_margin_deg": margins[worst], "unity_mhz": unity[worst] / 1e6,
+            "loop_gain_db": float(complex_2_db(magnitude[0]))}
+
+
 # TRANSIENTS
 
 def crossings(time, values, level, rising):
@@ -361,10 +450,10 @@ def enable_edge(table, vdd):
     return float(rises[0])
 
 
-def measure_supply(folder, corner, vdd, prediction):
+def measure_supply(folder, corner, prediction):
     table = read_table(Path(folder, "supply.dat"), TRANSIENT_COLUMNS, CURRENT_NAME)
-    start = enable_edge(table, vdd)
-    if np.any(table["v_hg"][table["time"] >= start] < 0.5 * vdd):
+    start = enable_edge(table, corner.vdd)
+    if np.any(table["v_hg"][table["time"] >= start] < 0.5 * corner.vdd):
         raise MeasureError(f"{table.path}: hg is not high over the whole run after en rises")
     stop = table["time"][-1]
     where = f"{table.path}: "
@@ -372,13 +461,13 @@ def measure_supply(folder, corner, vdd, prediction):
     return {"idd_hg_ma": supply_final(table, start, stop, where) * 1e3}
 
 
-def measure_enable(folder, corner, vdd, prediction):
+def measure_enable(folder, corner, prediction):
     table = read_table(Path(folder, "enable.dat"), TRANSIENT_COLUMNS, CURRENT_NAME)
     currents = bias_currents(table)
     if "i_m1" not in currents:
         raise MeasureError(f"{table.path}: no i_m1 column")
     time = table["time"]
-    start = enable_edge(table, vdd)
+    start = enable_edge(table, corner.vdd)
     finals = bias_finals(table, start, time[-1], prediction, corner, f"{table.path}: ")
 
     latest = start
@@ -397,19 +486,19 @@ def measure_enable(folder, corner, vdd, prediction):
     return {"settle_us": (latest - start) * 1e6}
 
 
-def measure_startup(folder, corner, vdd, prediction):
+def measure_startup(folder, corner, prediction):
     table = read_table(Path(folder, "startup.dat"), TRANSIENT_COLUMNS, CURRENT_NAME)
     for name in (STARTUP_DEVICE, CORE_CURRENT):
         if name not in table:
             raise MeasureError(f"{table.path}: no {name} column")
     time, enable = table["time"], table["v_en"]
-    falls = crossings(time, enable, 0.5 * vdd, rising=False)
+    falls = crossings(time, enable, 0.5 * corner.vdd, rising=False)
     if len(falls) != 1:
         raise MeasureError(f"{table.path}: en must fall once, it falls {len(falls)} times")
     # State A ends where en leaves its high level, before the bias starts to turn off.
-    leaves = crossings(time, enable, EDGE_START_SHARE * vdd, rising=False)
+    leaves = crossings(time, enable, EDGE_START_SHARE * corner.vdd, rising=False)
     leaves = leaves[leaves <= falls[0]]
-    rises = crossings(time, enable, 0.5 * vdd, rising=True)
+    rises = crossings(time, enable, 0.5 * corner.vdd, rising=True)
     rises = rises[rises > falls[0]]
     if len(rises) != 1:
         raise MeasureError(f"{table.path}: en must rise once after it falls, it rises {len(rises)} times")
@@ -566,6 +655,31 @@ def environment(value, name, what):
     return value
 
 
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{what} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{what} '{text}' is not finite")
+    return value
+
+
+def supply_voltage(arguments):
+    vdd = number(environment(arguments.vdd, "SIGNOFF_VDD", "supply voltage"), "supply voltage")
+    if not vdd > 0:
+        raise MeasureError(f"supply voltage {vdd} is not positive")
+    return vdd
+
+
+def run_corner(arguments):
+    return Corner(name=environment(arguments.corner, "SIGNOFF_CORNER", "corner"),
+                  process=environment(arguments.process, "SIGNOFF_PROCESS", "process"),
+                  vdd=supply_voltage(arguments),
+                  temp=number(environment(arguments.temp, "SIGNOFF_TEMP", "temperature"), "temperature"),
+                  res=environment(arguments.res, "SIGNOFF_RES", "resistor corner"))
+
+
 def run(arguments):
     folder = Path(environment(arguments.dir, "SIGNOFF_DIR", "run folder"))
     if not folder.is_dir():
@@ -573,35 +687,35 @@ def run(arguments):
     bench = arguments.bench
     if bench == "ac":
         figures = measure_ac(folder)
+
         # The sizing's predicted path mismatch is printed beside the simulated one, for the record.
-        corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
-        if corner:
+        # A corner the sizing does not predict (a crossing) still gives its simulated figures.
+        if arguments.corner or os.environ.get("SIGNOFF_CORNER"):
+            corner = run_corner(arguments)
             prediction = read_prediction(arguments.prediction, corner)
+            if not prediction:
+                print(f"measure: ac: note: {arguments.prediction} has no prediction for corner {corner}, "
+                      "so the sizing's path mismatch is not printed", file=sys.stderr)
+                return figures
             for gain_range in ("hg", "lg"):
                 name = f"mismatch_{gain_range}_500m_db"
                 if name not in prediction:
-                    raise MeasureError(f"{arguments.prediction}: no {name} at {corner}")
+                    raise MeasureError(f"{arguments.prediction}: no {name} for corner {corner}")
                 figures[f"path_mismatch_{gain_range}_sizing_db"] = prediction[name][0]
         return figures
     if bench == "noise":
         return measure_noise(folder)
     if bench == "stability":
         return measure_stability(folder)
-
-    text = environment(arguments.vdd, "SIGNOFF_VDD", "supply voltage")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise MeasureError(f"supply voltage '{text}' is not a number") from None
-    if not vdd > 0:
-        raise MeasureError(f"supply voltage {vdd} is not positive")
+    if bench == "csloop":
+        return measure_loop(folder)
     if bench == "function":
-        return measure_function(folder, vdd)
+        return measure_function(folder, supply_voltage(arguments))
 
-    corner = environment(arguments.corner, "SIGNOFF_CORNER", "corner")
-    prediction = read_prediction(arguments.prediction, corner)
+    corner = run_corner(arguments)
+    prediction = corner_prediction(arguments.prediction, corner)
     benches = {"supply": measure_supply, "enable": measure_enable, "startup": measure_startup}
-    return benches[bench](folder, corner, vdd, prediction)
+    return benches[bench](folder, corner, prediction)
 
 
 def main(argv=None):
@@ -611,7 +725,10 @@ def main(argv=None):
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--dir")
     parser.add_argument("--corner")
+    parser.add_argument("--process")
     parser.add_argument("--vdd")
+    parser.add_argument("--temp")
+    parser.add_argument("--res")
     parser.add_argument("--prediction", default=str(PREDICTION))
     try:
         arguments = parser.parse_args(argv)

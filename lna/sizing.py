@@ -33,7 +33,11 @@ HALF_GHZ = 4  # index of 500 MHz in FREQUENCIES
 
 FLAVOUR = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "tail": "nfet_01v8", "follower": "nfet_01v8_lvt",
            "sink": "nfet_01v8", "switch": "pfet_01v8", "unit": "nfet_01v8"}
+LONE = ("m1", "m2", "switch", "tail", "sink")  # drawn as repeated single fingers, read from the lone-finger tables
+UNIT_W = 2.85  # um, the load unit (a width that the kit's generator draws)
+LOAD_UNITS = (3, 4, 7, 12)  # RAp, RBp, RAn, RBn
 RANGES = ("hg", "lg")
+MIRROR_STEP = 5e-6  # A, one finger of the bias block's PMOS mirrors at tt
 
 
 # SIZES
@@ -51,12 +55,12 @@ class Sizes:
     tail_l: float
     tail_rdeg_w: float
     tail_rdeg_l: float
-    rlp_w: float  # RAp and RBp share one width
-    rap_l: float
-    rbp_l: float
-    rln_w: float  # RAn and RBn share one width
-    ran_l: float
-    rbn_l: float
+    unit_w: float  # every load is parallel units of one res_high_po
+    unit_l: float
+    rap_units: float
+    rbp_units: float
+    ran_units: float
+    rbn_units: float
     swp_fingers: float
     swn_fingers: float
     sw_l: float
@@ -78,10 +82,16 @@ class Sizes:
     isf_ma: float  # each follower
     tail_ref_ua: float = 0.0  # reference currents from the bias block at tt
     replica_ua: float = 0.0
-    cs_ref_ua: float = 0.0
+    cs_ref_ua: float = 0.0  # into the CS copy
     sink_ref_ua: float = 0.0
-    cs_shift_v: float = 0.0  # CS reference drain above its gate at tt
-    cs_shift_ua: float = 10.0  # current that sets cs_shift_v in the bias block
+    tail_ref_res_w: float = 1.0  # diode reference of one tail finger
+    tail_ref_res_l: float = 10.0
+    sink_ref_res_w: float = 1.0  # diode reference of one sink finger
+    sink_ref_res_l: float = 10.0
+    cs_copy_fingers: float = 3.0  # M2 fingers in the CS reference
+    cs_load_res_w: float = 1.0  # Rcsload, sets the CS copy's drain
+    cs_load_res_l: float = 50.0
+    cs_feed_ua: float = 25.0  # through Rcsload, and through the feed device to vbcs
     vx_v: float = 0.6  # CG source at tt, the target of the g1 replica
 
     def arrays(self):
@@ -164,7 +174,8 @@ class Model:
         self._scale = {}
 
     def table(self, part, corner):
-        return self.tables[FLAVOUR[part]][corner]
+        table = self.tables[FLAVOUR[part]][corner]
+        return table.lone() if part in LONE else table
 
     def unit_current(self, corner):
         if corner not in self._scale:
@@ -207,10 +218,10 @@ def shares(fingers):
             (np.floor((whole + 2) / 2) / whole) / (((wide + 2) // 2) / wide))
 
 
-def mos_stamps(drain, gate, source, bulk, q, fingers, label):
+def mos_stamps(drain, gate, source, bulk, q, fingers, label, lone=False):
     """Conductances, the intrinsic capacitance matrix (non-reciprocal), overlaps, junctions and
-    drain noise of a multi-finger device."""
-    drain_share, source_share = shares(fingers)
+    drain noise of a multi-finger device, or of repeated lone fingers."""
+    drain_share, source_share = (1.0, 1.0) if lone else shares(fingers)
     n = fingers
     nodes = {"d": drain, "g": gate, "s": source, "b": bulk}
     stamps = [
@@ -231,10 +242,10 @@ def mos_stamps(drain, gate, source, bulk, q, fingers, label):
     return stamps
 
 
-def degenerated_stamps(drain, q, fingers, rdeg, kelvin, label, frequencies=FREQUENCIES):
+def degenerated_stamps(drain, q, fingers, rdeg, kelvin, label, frequencies=FREQUENCIES, lone=False):
     """Norton equivalent at the drain of a device whose gate is at AC ground and whose source
     stands on rdeg to ground."""
-    drain_share, source_share = shares(fingers)
+    drain_share, source_share = (1.0, 1.0) if lone else shares(fingers)
     n = fingers
     omega = 2 * np.pi * frequencies
     source_cap = n * (q["css"] - q["csb"] + q["csb"] * source_share)
@@ -361,20 +372,18 @@ def references(s, corner, model):
     passives = model.passives[corner]
     scale = model.bias_scale(corner)
     res = passives.resistance
+    unit = res(s.unit_w, s.unit_l)
     r = {
-        "rap": res(s.rlp_w, s.rap_l), "rbp": res(s.rlp_w, s.rbp_l),
-        "ran": res(s.rln_w, s.ran_l), "rbn": res(s.rln_w, s.rbn_l),
+        "rap": unit / s.rap_units, "rbp": unit / s.rbp_units, "ran": unit / s.ran_units, "rbn": unit / s.rbn_units,
         "tail_rdeg": res(s.tail_rdeg_w, s.tail_rdeg_l), "sink_rdeg": res(s.sink_rdeg_w, s.sink_rdeg_l),
-        "vx": res(s.vx_res_w, s.vx_res_l), "rb": res(s.rb_w, s.rb_l),
+        "vx": res(s.vx_res_w, s.vx_res_l), "rb": res(s.rb_w, s.rb_l), "tail_ref": res(s.tail_ref_res_w, s.tail_ref_res_l),
+        "sink_ref": res(s.sink_ref_res_w, s.sink_ref_res_l), "cs_load": res(s.cs_load_res_w, s.cs_load_res_l),
         "cc": s.cc_count * passives.mim(s.cc_w, s.cc_l),
         "cbp": mim_bottom_plate(s.cc_w, s.cc_l, s.cc_count),
     }
-    # Poly that sets the CS reference's drain shift tracks the loads.
-    tracking = float(passives.resistance(1.0, 10.0) / model.passives["tt"].resistance(1.0, 10.0))
-
     tail = model.table("tail", corner)
     tail_ref = s.tail_ref_ua * 1e-6 * scale
-    tail_drop = tail_ref * s.tail_fingers * r["tail_rdeg"]
+    tail_drop = tail_ref * r["tail_ref"]
     vbtail = tail.vgs_for_current(tail_ref, s.tail_l, 0.0, tail_drop, vds_follows_vgs=1, width=FINGER) + tail_drop
 
     m1 = model.table("m1", corner)
@@ -384,16 +393,18 @@ def references(s, corner, model):
 
     m2 = model.table("m2", corner)
     cs_ref = s.cs_ref_ua * 1e-6 * scale
-    shift = s.cs_shift_v * scale * tracking
-    vbcs = m2.vgs_for_current(cs_ref, s.m2_l, shift, 0.0, vds_follows_vgs=1, width=FINGER)
+    cs_feed = s.cs_feed_ua * 1e-6 * scale
+    copy_drain = vdd - cs_feed * r["cs_load"]
+    vbcs = m2.vgs_for_current(cs_ref / s.cs_copy_fingers, s.m2_l, copy_drain, 0.0, width=FINGER)
 
     sink = model.table("sink", corner)
     sink_ref = s.sink_ref_ua * 1e-6 * scale
-    sink_drop = sink_ref * s.sink_fingers * r["sink_rdeg"]
+    sink_drop = sink_ref * r["sink_ref"]
     vbsf = sink.vgs_for_current(sink_ref, s.sink_l, 0.0, sink_drop, vds_follows_vgs=1, width=FINGER) + sink_drop
 
     unit = model.unit_current(corner)
-    bias_supply = 2 * unit + tail_ref + replica + cs_ref + s.cs_shift_ua * 1e-6 * scale + sink_ref
+    # Mcsref carries the copy's current and the feed current, and Rcsload the feed current again.
+    bias_supply = 2 * unit + tail_ref + replica + cs_ref + 2 * cs_feed + sink_ref
     return dict(r, vdd=vdd, scale=scale, kelvin=lut.CORNERS[corner].temp + 273.15, vbtail=vbtail, g1=g1,
                 vbcs=vbcs, vbsf=vbsf, unit=unit, bias_supply=bias_supply, corner=corner)
 
@@ -539,15 +550,16 @@ def range_stamps(s, model, refs, op, columns=slice(None)):
               ("c", "in", "g2", refs["cc"]), ("g", "g2", None, 1 / refs["rb"]),
               ("noise", "g2", None, np.broadcast_to((thermal / refs["rb"])[:, None], (refs["rb"].size, len(frequencies))), "rb"),
               ("c", "outp", None, np.full_like(refs["cc"], LOAD_CAP)), ("c", "outn", None, np.full_like(refs["cc"], LOAD_CAP))]
-    stamps += mos_stamps("cgo", None, "in", None, cg["m1"], s.m1_fingers, "m1")
-    stamps += degenerated_stamps("in", cg["tail"], s.tail_fingers, refs["tail_rdeg"], kelvin, "tail", frequencies)
-    stamps += mos_stamps("cso", "g2", None, None, cs["m2"], s.m2_fingers, "m2")
-    for node, out, side, load, w, la, lb in (("cgo", "outp", cg, op["load_p"], s.rlp_w, s.rap_l, s.rbp_l),
-                                             ("cso", "outn", cs, op["load_n"], s.rln_w, s.ran_l, s.rbn_l)):
-        stamps += load_stamps(node, load, passives.resistor_cap(w, la), passives.resistor_cap(w, lb), kelvin, frequencies)
+    stamps += mos_stamps("cgo", None, "in", None, cg["m1"], s.m1_fingers, "m1", lone=True)
+    stamps += degenerated_stamps("in", cg["tail"], s.tail_fingers, refs["tail_rdeg"], kelvin, "tail", frequencies, lone=True)
+    stamps += mos_stamps("cso", "g2", None, None, cs["m2"], s.m2_fingers, "m2", lone=True)
+    unit_cap = passives.resistor_cap(s.unit_w, s.unit_l)
+    for node, out, side, load, units_a, units_b in (("cgo", "outp", cg, op["load_p"], s.rap_units, s.rbp_units),
+                                                    ("cso", "outn", cs, op["load_n"], s.ran_units, s.rbn_units)):
+        stamps += load_stamps(node, load, units_a * unit_cap, units_b * unit_cap, kelvin, frequencies)
         stamps += mos_stamps(None, node, out, None, side["follower"]["follower"], s.sf_fingers, "followers")
         stamps += degenerated_stamps(out, side["follower"]["sink"], s.sink_fingers, refs["sink_rdeg"], kelvin, "sinks",
-                                     frequencies)
+                                     frequencies, lone=True)
     return stamps
 
 
@@ -561,8 +573,7 @@ def load_stamps(node, load, cap_a, cap_b, kelvin, frequencies=FREQUENCIES):
     ra, rb = load["ra"], load["rb"]
     switch = load["switch"]
     q = switch["q"]
-    drain_share, _ = shares(load["fingers"])
-    switch_cap = load["fingers"] * (q["cdd"] - q["cdb"] + q["cdb"] * drain_share)
+    switch_cap = load["fingers"] * q["cdd"]
     z_switch = 1 / (switch["g_ac"][:, None] + 1j * omega * (switch_cap + cap_b / 2)[:, None])
     z_branch = rb[:, None] + z_switch
     count = ra.size
@@ -708,12 +719,18 @@ class Space:
     ratio: tuple = (1.7, 2.0, 2.3, 2.6, 3.0)  # ID2/ID1
     drop: tuple = (0.25, 0.30, 0.35, 0.40, 0.45)  # load drop, both paths, V
     tail_gmid: tuple = (6.0, 9.0, 12.0)
-    tail_margin: tuple = (0.08, 0.14)  # tail VDS above its VDSAT, V
+    tail_margin: tuple = (0.08, 0.14, 0.20, 0.26)  # tail VDS above its VDSAT, V
     follower_ma: tuple = (1.6, 2.0, 2.4, 2.8)
     follower_l: tuple = (0.18, 0.25, 0.5)
     vx: tuple = (0.50, 0.55, 0.60)  # CG source, V
     out_level: tuple = (0.50, 0.60, 0.70)  # follower outputs in high gain, V
     sink_drop: tuple = (0.10, 0.15)  # across the sink degeneration, V
+
+
+# The core is drawn at this point (M1 38 and M2 171 fingers), so the sizing stays on it and sizes
+# the rest around it. The whole space is searched with --explore.
+DRAWN = Space(gmid1=(12.0,), length=(0.18,), ratio=(2.3,), drop=(0.45,), vx=(0.55,), follower_ma=(1.6,),
+              follower_l=(0.18,))
 
 
 @dataclass(frozen=True)
@@ -723,12 +740,22 @@ class Choices:
     sink_gmid: float = 10.0
     cc: float = 10e-12
     cc_count: int = 4
-    rb: float = 7.5e3
+    rb: float = 3.75e3  # sets how fast g2 recovers after en rises, against its noise at 100 MHz
     sw_l: float = 0.15
     switch_share: float = 0.10  # Rsw over RB at ss_cold
     resistor_length: float = 2.0  # um, sets the width of load and degeneration resistors
     bias_resistor_w: float = 1.0  # um, Rb and the g1 replica resistor
+    m1_fingers: float = 38  # drawn core, kept when the tables move; None lets the sizing round its own
+    m2_fingers: float = 171
+    unit_l: float = 5.47
+    swp_fingers: float = 124
+    swn_fingers: float = 186
 
+
+# The tail is judged against 0.1 V and a guard band. The tables hold no pfet_01v8_lvt, so the bias
+# mirrors are taken as ideal, but at 1.62 V the CG replica's mirror (Mvxref) has under 0.3 V across it
+# and loses current, which costs about 60 mV of VX at ff_hot_lowvdd on the schematic.
+TAIL_MARGIN = 0.17
 
 # Stage-one limits are tighter than the specification's, since the corners at 85 C are noisier
 # and the gain falls there. Candidates are then judged at every corner against the limits themselves.
@@ -738,7 +765,7 @@ SCREEN = {"nf_hg_500m_db": ("max", 4.1, 1.0), "nf_hg_100m_db": ("max", 4.6, 1.0)
 LIMITS = {"nf_hg_500m_db": ("max", 5.0, 1.0), "nf_hg_100m_db": ("max", 5.5, 1.0), "nf_hg_1g_db": ("max", 5.5, 1.0),
           "nf_lg_500m_db": ("max", 6.5, 1.0), "gain_hg_db": ("min", 14.0, 1.0), "gain_hg_dev_db": ("max", 3.0, 1.0),
           "s11_hg_db": ("max", -10.0, 4.0), "s11_lg_db": ("max", -10.0, 4.0), "step_db": ("band", (5.0, 7.0), 1.0),
-          "iip3_lg_dbm": ("min", -8.0, 2.0), "margin_tail_v": ("min", 0.05, 0.1), "margin_m1_v": ("min", 0.05, 0.1),
+          "iip3_lg_dbm": ("min", -8.0, 2.0), "margin_tail_v": ("min", TAIL_MARGIN, 0.1), "margin_m1_v": ("min", 0.05, 0.1),
           "margin_m2_v": ("min", 0.05, 0.1), "margin_sf_v": ("min", 0.05, 0.1), "margin_sink_v": ("min", 0.05, 0.1)}
 TT_LIMITS = {"idd_hg_ma": ("max", 12.0, 2.0)}
 
@@ -917,10 +944,10 @@ def _explore(model, space, choices, log):
                       ("c", "in", "g2", cc[part]), ("g", "g2", None, np.full(size, 1 / choices.rb)),
                       ("noise", "g2", None, np.full((size, 3), 4 * BOLTZMANN * kelvin / choices.rb), "rb"),
                       ("c", "outp", None, np.full(size, LOAD_CAP)), ("c", "outn", None, np.full(size, LOAD_CAP))]
-            stamps += mos_stamps("cgo", None, "in", None, gather(q1_unique, inverse), n1[part], "m1")
+            stamps += mos_stamps("cgo", None, "in", None, gather(q1_unique, inverse), n1[part], "m1", lone=True)
             stamps += degenerated_stamps("in", gather(qt_unique, tail_index), tail_fingers[part], tail_rdeg[part], kelvin,
-                                         "tail", frequencies)
-            stamps += mos_stamps("cso", "g2", None, None, take(q2), n2[part], "m2")
+                                         "tail", frequencies, lone=True)
+            stamps += mos_stamps("cso", "g2", None, None, take(q2), n2[part], "m2", lone=True)
             for node, out, ra, rb, fingers in (("cgo", "outp", rap[part], rbp[part], switch_p[part]),
                                                ("cso", "outn", ran[part], rbn[part], switch_n[part])):
                 load = {"ra": ra, "rb": rb, "fingers": fingers,
@@ -928,7 +955,7 @@ def _explore(model, space, choices, log):
                 stamps += load_stamps(node, load, cap_of(ra), cap_of(rb), kelvin, frequencies)
                 stamps += mos_stamps(None, node, out, None, gather(qf_unique, f_index), n_f[part], "followers")
                 stamps += degenerated_stamps(out, gather(qs_unique, s_index), n_s[part], sink_rdeg[part], kelvin, "sinks",
-                                             frequencies)
+                                             frequencies, lone=True)
             parts.append(summarize(network(stamps, size, frequencies), frequencies))
         results[gain_range] = {key: np.concatenate([p[key] for p in parts]) for key in ("gain", "nf_db", "s11")}
 
@@ -1020,50 +1047,84 @@ def diode_current(table, length, gate, rdeg):
     return np.exp(_bisect(error, np.log(1e-9) + 0 * gate, np.log(5e-3) + 0 * gate, 44))
 
 
-def retarget_shift(s, model):
-    """CS reference at M2's own VDS at tt in high gain, carrying one finger's share of I2."""
+def mirrored(current, drawn):
+    """A reference current as the bias block delivers it: whole PMOS mirror fingers once drawn."""
+    return np.maximum(np.round(current / MIRROR_STEP), 1) * MIRROR_STEP if drawn else current
+
+
+def diode_resistor(passives, table, length, gate, current, width, drawn):
+    """Geometry of the resistor under a diode-connected lone finger that puts its gate at a given
+    voltage while it carries a given current."""
+    vgs = table.vgs_for_current(current, length, 0.0, gate, vds_follows_vgs=1, vsb_follows_vgs=-1, width=FINGER)
+    resistance = (gate - vgs) / current
+    if np.any(resistance <= 0):
+        raise RuntimeError("a diode reference has no room for its resistor")
+    length = passives.length_for(resistance, width)
+    return width * np.ones_like(length), (snap(length) if drawn else length)
+
+
+def retarget_shift(s, model, drawn=False):
+    """CS reference for M2's current at tt in high gain. Its copy of M2 fingers carries cs_ref_ua
+    with the drain at vdd less the feed current times Rcsload. Before the reference is drawn the
+    copy carries its fingers' share of I2 at M2's own VDS; once drawn the current is whole mirror
+    fingers and Rcsload moves the drain to keep the gate voltage."""
     vdd = lut.CORNERS["tt"].vdd
-    ran = model.passives["tt"].resistance(s.rln_w, s.ran_l)
+    tt = model.passives["tt"]
+    ran = load_unit(s, model, "tt") / s.ran_units
     vds2 = vdd - s.i2_ma * 1e-3 * ran
     m2 = model.table("m2", "tt")
     vgs2 = m2.vgs_for_current(s.i2_ma * 1e-3 / s.m2_fingers, s.m2_l, vds2, 0.0)
-    reference = m2("id", s.m2_l, vgs2, vds2, 0.0, width=FINGER)
-    return replace(s, cs_shift_v=vds2 - vgs2, cs_ref_ua=1e6 * reference)
+    finger = m2("id", s.m2_l, vgs2, vds2, 0.0, width=FINGER)
+    reference = mirrored(s.cs_copy_fingers * finger, drawn)
+    target = reference / s.cs_copy_fingers
+    drain = _bisect(lambda v: target - m2("id", s.m2_l, vgs2, v, 0.0, width=FINGER), 0.05 + 0 * vgs2, vdd + 0 * vgs2)
+    if np.any(drain > vdd - 0.01):
+        raise RuntimeError("the CS copy needs its drain at vdd")
+    length = tt.length_for((vdd - drain) / (s.cs_feed_ua * 1e-6), s.cs_load_res_w)
+    return replace(s, cs_ref_ua=1e6 * reference, cs_load_res_l=snap(length) if drawn else length)
 
 
-def calibrate(s, model, round_replica=False):
-    """Reference currents and the g1 replica for the design branch currents at tt in high gain.
-    The tail and sink references are diodes, so at their VDS a mirror of N units is not exactly N
-    times the reference, and the reference is set for the branch current instead."""
+def calibrate(s, model, drawn=False):
+    """Reference currents, the g1 replica and the diode references for the design branch currents
+    at tt in high gain. The tail and sink references are lone diode fingers, so at their VDS a
+    mirror of N fingers is not exactly N times the reference, and each reference is set for the
+    branch current instead. Once drawn every reference current is whole mirror fingers, and its
+    resistor takes up the difference."""
     tt = model.passives["tt"]
     vdd = lut.CORNERS["tt"].vdd
     m1, tail, follower, sink = (model.table(part, "tt") for part in ("m1", "tail", "follower", "sink"))
     i1, isf, vx = s.i1_ma * 1e-3, s.isf_ma * 1e-3, s.vx_v
 
     finger = i1 / s.m1_fingers
-    v_cgo = vdd - i1 * tt.resistance(s.rlp_w, s.rap_l)
+    v_cgo = vdd - i1 * load_unit(s, model, "tt") / s.rap_units
     g1 = vx + m1.vgs_for_current(finger, s.m1_l, v_cgo - vx, vx)
-    resistance = np.full_like(finger, vx / finger)
-    for _ in range(4):
-        vgs = m1.vgs_for_current(finger, s.m1_l, 0.0, finger * resistance, vds_follows_vgs=1, width=FINGER)
-        resistance = (g1 - vgs) / finger
-    length = tt.length_for(resistance, s.vx_res_w)
-    s = replace(s, vx_res_l=snap(length) if round_replica else length, replica_ua=1e6 * finger)
-    g1 = vgs + finger * tt.resistance(s.vx_res_w, s.vx_res_l)
+    replica = mirrored(finger, drawn)
+    width, length = diode_resistor(tt, m1, s.m1_l, g1, replica, s.vx_res_w, drawn)
+    s = replace(s, vx_res_l=length, replica_ua=1e6 * replica)
+    drop = replica * tt.resistance(s.vx_res_w, s.vx_res_l)
+    g1 = drop + m1.vgs_for_current(replica, s.m1_l, 0.0, drop, vds_follows_vgs=1, width=FINGER)
     v_in = g1 - m1.vgs_for_current(finger, s.m1_l, v_cgo - g1, g1, vds_follows_vgs=1, vsb_follows_vgs=-1)
 
     rdeg = tt.resistance(s.tail_rdeg_w, s.tail_rdeg_l)
     drop = i1 * rdeg
     vbtail = tail.vgs_for_current(i1 / s.tail_fingers, s.tail_l, v_in - drop, drop) + drop
-    tail_ref = diode_current(tail, s.tail_l, vbtail, s.tail_fingers * rdeg)
+    tail_ref = mirrored(diode_current(tail, s.tail_l, vbtail, s.tail_fingers * rdeg), drawn)
+    tail_w, tail_l = diode_resistor(tt, tail, s.tail_l, vbtail, tail_ref, s.tail_ref_res_w, drawn)
 
     rdeg = tt.resistance(s.sink_rdeg_w, s.sink_rdeg_l)
     v_out = v_cgo - follower.vgs_for_current(isf / s.sf_fingers, s.sf_l, vdd - v_cgo, v_cgo,
                                              vds_follows_vgs=1, vsb_follows_vgs=-1)
     drop = isf * rdeg
     vbsf = sink.vgs_for_current(isf / s.sink_fingers, s.sink_l, v_out - drop, drop) + drop
-    sink_ref = diode_current(sink, s.sink_l, vbsf, s.sink_fingers * rdeg)
-    return retarget_shift(replace(s, tail_ref_ua=1e6 * tail_ref, sink_ref_ua=1e6 * sink_ref), model)
+    sink_ref = mirrored(diode_current(sink, s.sink_l, vbsf, s.sink_fingers * rdeg), drawn)
+    sink_w, sink_l = diode_resistor(tt, sink, s.sink_l, vbsf, sink_ref, s.sink_ref_res_w, drawn)
+    s = replace(s, tail_ref_ua=1e6 * tail_ref, sink_ref_ua=1e6 * sink_ref, tail_ref_res_w=tail_w, tail_ref_res_l=tail_l,
+                sink_ref_res_w=sink_w, sink_ref_res_l=sink_l)
+    return retarget_shift(s, model, drawn)
+
+
+def load_unit(s, model, corner):
+    return model.passives[corner].resistance(s.unit_w, s.unit_l)
 
 
 def _fixed_load(resistance):
@@ -1095,19 +1156,20 @@ def size_switches(s, model, share):
     corner = "ss_cold"
     cold = model.passives[corner]
     g = model.table("switch", corner)("gds", s.sw_l, lut.CORNERS[corner].vdd, 0.02, 0.0)
-    rbp, rbn = cold.resistance(s.rlp_w, s.rbp_l), cold.resistance(s.rln_w, s.rbn_l)
+    unit = cold.resistance(s.unit_w, s.unit_l)
+    rbp, rbn = unit / s.rbp_units, unit / s.rbn_units
     ratio = s.i2_ma / s.i1_ma
     p_fingers = np.ceil(np.maximum(1 / (share * rbp * g), 1 / (share * rbn * g * ratio)))
     return replace(s, swp_fingers=p_fingers, swn_fingers=np.round(p_fingers * ratio))
 
 
 def tune_cs_hg(s, model, a1):
-    """RAn (its length) for A2 = A1 in high gain, with the CS reference following M2's VDS."""
-    def error(length):
-        trial = retarget_shift(replace(s, ran_l=length), model)
-        return 20 * np.log10(a1 / cs_gains(trial, model, "tt", "hg")["a2"])
-    length = _secant(error, s.ran_l, 1.02 * s.ran_l, 0.05, 1e3)
-    return retarget_shift(replace(s, ran_l=length), model)
+    """RAn (its unit count, continuous here) for A2 = A1 in high gain, with the CS reference following M2's VDS."""
+    def error(units):
+        trial = retarget_shift(replace(s, ran_units=units), model)
+        return 20 * np.log10(cs_gains(trial, model, "tt", "hg")["a2"] / a1)
+    units = _secant(error, s.ran_units, 1.02 * s.ran_units, 0.05, 1e3)
+    return retarget_shift(replace(s, ran_units=units), model)
 
 
 def tune_ranges(s, model, share, passes=3):
@@ -1118,7 +1180,8 @@ def tune_ranges(s, model, share, passes=3):
     cg_hg = cg_gains(s, model, "tt", "hg", refs)
     cs_hg = cs_gains(s, model, "tt", "hg", refs)
     av_hg = cg_hg["a1"] * cg_hg["asf"] + cs_hg["a2"] * cs_hg["asf"]
-    rap, ran = tt.resistance(s.rlp_w, s.rap_l), tt.resistance(s.rln_w, s.ran_l)
+    unit = load_unit(s, model, "tt")
+    rap, ran = unit / s.rap_units, unit / s.ran_units
     follower_ratio = cs_hg["asf"] / cg_hg["asf"]
     current1, current2 = cg_hg["current"], cs_hg["current"]
     rp_lg, rn_lg = rap / 2, ran / 2
@@ -1138,24 +1201,23 @@ def tune_ranges(s, model, share, passes=3):
 
     branch_p = 1 / (1 / rp_lg - 1 / rap)
     branch_n = 1 / (1 / rn_lg - 1 / ran)
-    s = replace(s, rbp_l=tt.length_for(branch_p, s.rlp_w), rbn_l=tt.length_for(branch_n, s.rln_w))
+    s = replace(s, rbp_units=unit / branch_p, rbn_units=unit / branch_n)
     for _ in range(2):
         s = size_switches(s, model, share)
         refs = references(s, "tt", model)
         sw_p = load_network(s, model, refs, "p", "lg", current1)["switch"]
         sw_n = load_network(s, model, refs, "n", "lg", current2)["switch"]
-        s = replace(s, rbp_l=tt.length_for(branch_p - 1 / sw_p["g_ac"], s.rlp_w),
-                    rbn_l=tt.length_for(branch_n - 1 / sw_n["g_ac"], s.rln_w))
+        s = replace(s, rbp_units=unit / (branch_p - 1 / sw_p["g_ac"]), rbn_units=unit / (branch_n - 1 / sw_n["g_ac"]))
     return s
 
 
 def polish_lg(s, model):
-    """Low-gain match on the whole network, switch included: RBn by its length."""
+    """Low-gain match on the whole network, switch included: RBn by its unit count."""
     a1 = cg_gains(s, model, "tt", "lg")["a1"]
 
-    def error(length):
-        return 20 * np.log10(a1 / cs_gains(replace(s, rbn_l=length), model, "tt", "lg")["a2"])
-    return replace(s, rbn_l=_secant(error, s.rbn_l, 1.02 * s.rbn_l, 0.05, 1e3, 6))
+    def error(units):
+        return 20 * np.log10(cs_gains(replace(s, rbn_units=units), model, "tt", "lg")["a2"] / a1)
+    return replace(s, rbn_units=_secant(error, s.rbn_units, 1.02 * s.rbn_units, 0.05, 1e3, 6))
 
 
 def gain_500m(s, model, corner, gain_range):
@@ -1170,15 +1232,15 @@ def gain_500m(s, model, corner, gain_range):
 
 
 def polish_step(s, model):
-    """RBp length for a 6.0 dB step at 500 MHz, switch included, RBn following for the low-gain match.
+    """RBp units for a 6.0 dB step at 500 MHz, switch included, RBn following for the low-gain match.
     The step is taken from the network, since the off switch's drain capacitance hangs on each
     drain through RB in high gain."""
     hg = gain_500m(s, model, "tt", "hg")
 
-    def error(length):
-        trial = polish_lg(replace(s, rbp_l=length), model)
-        return hg - gain_500m(trial, model, "tt", "lg") - STEP_DB
-    return polish_lg(replace(s, rbp_l=_secant(error, s.rbp_l, 1.02 * s.rbp_l, 0.05, 1e3, 4)), model)
+    def error(units):
+        trial = polish_lg(replace(s, rbp_units=units), model)
+        return gain_500m(trial, model, "tt", "lg") + STEP_DB - hg
+    return polish_lg(replace(s, rbp_units=_secant(error, s.rbp_units, 1.02 * s.rbp_units, 0.05, 1e3, 4)), model)
 
 
 def path_gains(s, model, corner, gain_range):
@@ -1193,8 +1255,8 @@ def to_sizes(design, index, model, choices):
     tt = model.passives["tt"]
     d = {key: np.asarray(value)[index] for key, value in design.items()}
     length = choices.resistor_length
-    rlp_w, rap_l = geometry(tt, d["rap"], length=length)
-    rln_w, ran_l = geometry(tt, d["ran"], length=length)
+    unit_l = tt.length_for(d["rap"] * LOAD_UNITS[0], UNIT_W)
+    unit = tt.resistance(UNIT_W, unit_l)
     tail_w, tail_l = geometry(tt, d["tail_rdeg"], length=length)
     sink_w, sink_l = geometry(tt, d["sink_rdeg"], length=length)
     rb_w, rb_l = geometry(tt, np.full_like(d["rap"], choices.rb), width=choices.bias_resistor_w)
@@ -1203,8 +1265,8 @@ def to_sizes(design, index, model, choices):
     s = Sizes(
         m1_fingers=d["n1"], m1_l=d["length"], m2_fingers=d["n2"], m2_l=d["length"],
         tail_fingers=d["n_t"], tail_l=choices.tail_l * count, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l,
-        rlp_w=rlp_w, rap_l=rap_l, rbp_l=tt.length_for(d["rbp"], rlp_w),
-        rln_w=rln_w, ran_l=ran_l, rbn_l=tt.length_for(d["rbn"], rln_w),
+        unit_w=UNIT_W * count, unit_l=unit_l, rap_units=unit / d["rap"], rbp_units=unit / d["rbp"],
+        ran_units=unit / d["ran"], rbn_units=unit / d["rbn"],
         swp_fingers=count * 40, swn_fingers=np.round(count * 40 * d["ratio"]), sw_l=choices.sw_l * count,
         cc_w=side * count, cc_l=side * count, cc_count=choices.cc_count * count, rb_w=rb_w, rb_l=rb_l,
         sf_fingers=d["n_f"], sf_l=d["follower_l"], sink_fingers=d["n_s"], sink_l=choices.sink_l * count,
@@ -1222,52 +1284,64 @@ def complete(s, model, choices=Choices()):
     return polish_step(s, model)
 
 
+def trim(s, model, log=print, drawn=None, spread=(0.3, 2.0)):
+    """Drawn loads: every CS switch finger count near the rule's, each with the I2 (through the CS
+    reference) that matches the paths in high gain, and the count that leaves the least low-gain
+    mismatch."""
+    s = s.scalar()
+    middle = int(s.swn_fingers)
+    counts = np.arange(max(1, int(middle * spread[0])), int(middle * spread[1]) + 1, dtype=float)
+    if drawn is not None:
+        counts = np.array([float(drawn)])
+    trial = replace(s, **{f.name: np.full(counts.size, getattr(s, f.name)) for f in fields(s)})
+    trial = replace(trial, swn_fingers=counts)
+    a1 = cg_gains(trial, model, "tt", "hg")["a1"]
+
+    def error(i2):
+        shifted = retarget_shift(replace(trial, i2_ma=i2), model)
+        return 20 * np.log10(cs_gains(shifted, model, "tt", "hg")["a2"] / a1)
+    i2 = _secant(error, trial.i2_ma, 1.01 * trial.i2_ma, 0.5 * trial.i2_ma, 2.0 * trial.i2_ma)
+    trial = retarget_shift(replace(trial, i2_ma=i2), model)
+    worst = np.maximum(np.abs(path_gains(trial, model, "tt", "hg")["mismatch_db"]),
+                       np.abs(path_gains(trial, model, "tt", "lg")["mismatch_db"]))
+    best = int(np.argmin(worst))
+    log(f"CS switch: {counts.size} finger counts, the best ({int(counts[best])}) leaves {1e3 * worst[best]:.2f} mdB")
+    if worst[best] >= TOLERANCE_DB:
+        raise RuntimeError(f"no CS switch count matches the paths within {1e3 * TOLERANCE_DB:.0f} mdB")
+    return trial.pick(np.array([best]))
+
+
 def finalize(s, model, choices=Choices(), log=print):
-    """Drawable sizes: whole fingers, resistor W and L on the drawing grid, then the CS network
-    re-tuned to the rounded CG side and picked from nearby grid points."""
+    """Drawable sizes: whole fingers, resistors on the drawing grid, every load a whole number of one
+    unit, then I2 and the CS switch trimmed for the match."""
     tt = model.passives["tt"]
     whole = lambda x: np.maximum(np.round(x), 1)
     values = {name: tt.resistance(*pair) for name, pair in {
-        "tail": (s.tail_rdeg_w, s.tail_rdeg_l), "sink": (s.sink_rdeg_w, s.sink_rdeg_l), "rb": (s.rb_w, s.rb_l),
-        "rap": (s.rlp_w, s.rap_l), "ran": (s.rln_w, s.ran_l)}.items()}
-    s = replace(s, m1_fingers=whole(s.m1_fingers), m2_fingers=whole(s.m2_fingers), tail_fingers=whole(s.tail_fingers),
-                sf_fingers=whole(s.sf_fingers), sink_fingers=whole(s.sink_fingers),
+        "tail": (s.tail_rdeg_w, s.tail_rdeg_l), "sink": (s.sink_rdeg_w, s.sink_rdeg_l), "rb": (s.rb_w, s.rb_l)}.items()}
+    pinned = lambda x, drawn: whole(x) if drawn is None else np.full_like(x, drawn)
+    s = replace(s, m1_fingers=pinned(s.m1_fingers, choices.m1_fingers), m2_fingers=pinned(s.m2_fingers, choices.m2_fingers),
+                tail_fingers=whole(s.tail_fingers), sf_fingers=whole(s.sf_fingers), sink_fingers=whole(s.sink_fingers),
                 cc_w=snap(s.cc_w), cc_l=snap(s.cc_l))
     tail_w, tail_l = geometry(tt, values["tail"], length=choices.resistor_length, rounded=True)
     sink_w, sink_l = geometry(tt, values["sink"], length=choices.resistor_length, rounded=True)
     rb_w, rb_l = geometry(tt, values["rb"], width=s.rb_w, rounded=True)
-    rlp_w, rap_l = geometry(tt, values["rap"], length=choices.resistor_length, rounded=True)
-    s = replace(s, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l, sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, rb_w=rb_w, rb_l=rb_l,
-                rlp_w=rlp_w, rap_l=rap_l, rln_w=snap(s.rln_w))
-    s = calibrate(s, model, round_replica=True)
+    s = replace(s, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l, sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, rb_w=rb_w, rb_l=rb_l)
 
-    a1 = cg_gains(s, model, "tt", "hg")["a1"]
-    s = calibrate(tune_cs_hg(s, model, a1), model, round_replica=True)
-    s = tune_ranges(s, model, choices.switch_share)
-    s = polish_step(s, model)
-    s = polish_lg(replace(s, rbp_l=snap(s.rbp_l)), model)
-
-    # The CS network is drawn at the width and lengths on the grid that leave the least mismatch
-    # in both ranges. Its width is free within 20 % of the rule's, so the lengths can land closely.
-    s = s.scalar()
-    ran, rbn = float(tt.resistance(s.rln_w, s.ran_l)), float(tt.resistance(s.rln_w, s.rbn_l))
-    candidates = set()
-    for w in snap(s.rln_w * np.linspace(0.8, 1.2, 81)):
-        a_l, b_l = float(snap(tt.length_for(ran, w))), float(snap(tt.length_for(rbn, w)))
-        for da in (-1, 0, 1):
-            for db in (-1, 0, 1):
-                candidates.add((round(float(w), 2), round(a_l + da * DRAW_GRID, 2), round(b_l + db * DRAW_GRID, 2)))
-    grid = np.array(sorted(candidates))
-    trial = replace(s, **{f.name: np.full(grid.shape[0], getattr(s, f.name)) for f in fields(s)})
-    trial = retarget_shift(replace(trial, rln_w=grid[:, 0], ran_l=grid[:, 1], rbn_l=grid[:, 2]), model)
-    worst = np.maximum(np.abs(path_gains(trial, model, "tt", "hg")["mismatch_db"]),
-                       np.abs(path_gains(trial, model, "tt", "lg")["mismatch_db"]))
-    best = int(np.argmin(worst))
-    log(f"CS network: {grid.shape[0]} drawable candidates, the best leaves {1e3 * worst[best]:.2f} mdB")
-    if worst[best] >= TOLERANCE_DB:
-        raise RuntimeError(f"no drawable CS network matches the paths within {1e3 * TOLERANCE_DB:.0f} mdB")
-    s = trial.pick(np.array([best]))
-    return retarget_shift(size_switches(s, model, choices.switch_share), model)
+    # The unit keeps RAp, and the counts are the drawn ones.
+    unit = load_unit(s, model, "tt")
+    log("continuous load units: " + ", ".join(f"{name} {float(np.ravel(getattr(s, name))[0]):.2f}"
+                                             for name in ("rap_units", "rbp_units", "ran_units", "rbn_units")))
+    unit_l = snap(tt.length_for(unit / s.rap_units * LOAD_UNITS[0], UNIT_W))
+    if choices.unit_l is not None:
+        unit_l = np.full_like(unit_l, choices.unit_l)
+    s = replace(s, unit_w=np.full_like(unit_l, UNIT_W), unit_l=unit_l,
+                **{name: np.full_like(unit_l, count) for name, count in
+                   zip(("rap_units", "rbp_units", "ran_units", "rbn_units"), LOAD_UNITS)})
+    s = calibrate(s, model, drawn=True)
+    s = size_switches(s, model, choices.switch_share)
+    if choices.swp_fingers is not None:
+        s = replace(s, swp_fingers=np.full_like(s.swp_fingers, choices.swp_fingers))
+    return retarget_shift(trim(s, model, log, choices.swn_fingers), model, drawn=True)
 
 
 # JUDGING
@@ -1315,7 +1389,7 @@ def design(model=None, space=Space(), choices=Choices(), size=48, log=print):
     if order.size == 0:
         raise RuntimeError("no design point is valid in the design space")
     candidates = complete(to_sizes(points, order, model, choices), model, choices)
-    predictions = {corner: evaluate(candidates, corner, model) for corner in lut.CORNERS}
+    predictions = {corner: evaluate(candidates, corner, model) for corner in lut.DESIGN_CORNERS}
     margins, limiting = judge(predictions)
     best = int(np.argmax(margins))
     log(f"stage two: {order.size} candidates at {len(lut.CORNERS)} corners in {time.time() - started - stage_one:.2f} s, "
@@ -1344,6 +1418,7 @@ SUMMARY = ("gain_hg_db", "step_db", "mismatch_hg_db", "mismatch_lg_db", "nf_hg_1
            "nf_hg_1g_db", "nf_lg_500m_db", "s11_hg_db", "s11_lg_db", "iip3_lg_dbm", "idd_hg_ma", "i_m1_ma",
            "i_m2_ma", "i_sfp_ma", "v_in_v", "v_outp_hg_v", "margin_m1_v", "margin_tail_v", "margin_sink_v")
 SIZES_TAG = "# sizes "
+HEADER = ("corner", "process", "vdd", "temp", "res", "quantity", "value", "unit")
 
 
 def describe(s, model):
@@ -1356,17 +1431,25 @@ def describe(s, model):
         ("M2 (CS)", mos(s.m2_fingers, s.m2_l, FLAVOUR["m2"]) + f", {s.i2_ma:.3f} mA"),
         ("tail", mos(s.tail_fingers, s.tail_l, FLAVOUR["tail"])
          + f", Rdeg W {s.tail_rdeg_w:.2f} L {s.tail_rdeg_l:.2f} ({res(s.tail_rdeg_w, s.tail_rdeg_l):.1f} ohm)"),
-        ("RAp, RBp", f"W {s.rlp_w:.2f}, L {s.rap_l:.2f} and {s.rbp_l:.2f} ({res(s.rlp_w, s.rap_l):.1f}, {res(s.rlp_w, s.rbp_l):.1f} ohm)"),
-        ("RAn, RBn", f"W {s.rln_w:.2f}, L {s.ran_l:.2f} and {s.rbn_l:.2f} ({res(s.rln_w, s.ran_l):.1f}, {res(s.rln_w, s.rbn_l):.1f} ohm)"),
+        ("load unit", f"res_high_po W {s.unit_w:.2f} L {s.unit_l:.2f} ({res(s.unit_w, s.unit_l):.1f} ohm)"),
+        ("RAp, RBp", f"{int(s.rap_units)} and {int(s.rbp_units)} units ({res(s.unit_w, s.unit_l) / s.rap_units:.1f}, "
+                     f"{res(s.unit_w, s.unit_l) / s.rbp_units:.1f} ohm)"),
+        ("RAn, RBn", f"{int(s.ran_units)} and {int(s.rbn_units)} units ({res(s.unit_w, s.unit_l) / s.ran_units:.1f}, "
+                     f"{res(s.unit_w, s.unit_l) / s.rbn_units:.1f} ohm)"),
         ("switches", f"{FLAVOUR['switch']}, {int(s.swp_fingers)} and {int(s.swn_fingers)} x {FINGER:g} um, L {s.sw_l:g} um"),
         ("Cc", f"{int(s.cc_count)} x cap_mim_m3_1 W {s.cc_w:.2f} L {s.cc_l:.2f} ({cc * 1e12:.2f} pF)"),
         ("Rb", f"W {s.rb_w:.2f} L {s.rb_l:.2f} ({res(s.rb_w, s.rb_l) / 1e3:.2f} kohm)"),
         ("followers", mos(s.sf_fingers, s.sf_l, FLAVOUR["follower"]) + f", {s.isf_ma:.3f} mA each"),
         ("sinks", mos(s.sink_fingers, s.sink_l, FLAVOUR["sink"])
          + f", Rdeg W {s.sink_rdeg_w:.2f} L {s.sink_rdeg_l:.2f} ({res(s.sink_rdeg_w, s.sink_rdeg_l):.1f} ohm)"),
-        ("g1 replica", f"one M1 finger on W {s.vx_res_w:.2f} L {s.vx_res_l:.2f} ({res(s.vx_res_w, s.vx_res_l) / 1e3:.2f} kohm), VX {s.vx_v:.2f} V"),
-        ("references", f"tail {s.tail_ref_ua:.2f} uA, replica {s.replica_ua:.2f} uA, CS {s.cs_ref_ua:.2f} uA "
-                       f"(drain {s.cs_shift_v:.3f} V above gate), sink {s.sink_ref_ua:.2f} uA"),
+        ("g1 replica", f"one M1 finger, {s.replica_ua:.2f} uA, on W {s.vx_res_w:.2f} L {s.vx_res_l:.2f} "
+                       f"({res(s.vx_res_w, s.vx_res_l) / 1e3:.2f} kohm), VX {s.vx_v:.2f} V"),
+        ("tail ref", f"one tail finger, {s.tail_ref_ua:.2f} uA, on W {s.tail_ref_res_w:.2f} L {s.tail_ref_res_l:.2f} "
+                     f"({res(s.tail_ref_res_w, s.tail_ref_res_l) / 1e3:.2f} kohm)"),
+        ("sink ref", f"one sink finger, {s.sink_ref_ua:.2f} uA, on W {s.sink_ref_res_w:.2f} L {s.sink_ref_res_l:.2f} "
+                     f"({res(s.sink_ref_res_w, s.sink_ref_res_l) / 1e3:.2f} kohm)"),
+        ("CS ref", f"{int(s.cs_copy_fingers)} M2 fingers, {s.cs_ref_ua:.2f} uA, drain below vdd by {s.cs_feed_ua:g} uA "
+                   f"on W {s.cs_load_res_w:.2f} L {s.cs_load_res_l:.2f} ({res(s.cs_load_res_w, s.cs_load_res_l) / 1e3:.2f} kohm)"),
     ]
     return "\n".join(f"  {name:11s} {text}" for name, text in rows)
 
@@ -1376,12 +1459,14 @@ def write_predictions(path, sizes, predictions):
         "# Generated by lna/sizing.py from the gm/ID tables in build/lut. Not to be edited: rerun python3 -m lna.sizing.",
         "# Values are the sizing model's (tables and a small-signal network), not a simulation of the circuit.",
         "# i_core_ma is the beta multiplier's two branches, idd_*_ma the whole supply, margin_*_v the least VDS - VDSAT.",
+        "# The crossings (every corner after ff_hot_lowvdd) are predicted only, the design is judged at the first five.",
         SIZES_TAG + " ".join(f"{f.name}={getattr(sizes, f.name):.6g}" for f in fields(sizes)),
-        "corner,quantity,value,unit",
+        ",".join(HEADER),
     ]
     for corner, figures in predictions.items():
+        c = lut.CORNERS[corner]
         for name in PREDICTED:
-            lines.append(f"{corner},{name},{figures[name]:.4f},{unit_of(name)}")
+            lines.append(f"{corner},{c.process},{c.vdd:g},{c.temp:g},{c.passives},{name},{figures[name]:.4f},{unit_of(name)}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -1400,10 +1485,13 @@ def read_sizes(path):
 def read_predictions(path):
     table = {}
     rows = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
-    if not rows or rows[0] != "corner,quantity,value,unit":
+    if not rows or rows[0] != ",".join(HEADER):
         raise ValueError(f"{path}: header is missing")
     for line in rows[1:]:
-        corner, name, value, _ = line.split(",")
+        fields_ = line.split(",")
+        if len(fields_) != len(HEADER):
+            raise ValueError(f"{path}: row '{line}' does not have {len(HEADER)} fields")
+        corner, _, _, _, _, name, value, _ = fields_
         table.setdefault(corner, {})[name] = float(value)
     return table
 
@@ -1413,6 +1501,7 @@ def main(argv=None):
     parser.add_argument("--lut", default="build/lut")
     parser.add_argument("--out", default="lna/prediction.csv")
     parser.add_argument("--shortlist", type=int, default=48)
+    parser.add_argument("--explore", action="store_true", help="search the whole design space, not the drawn point")
     args = parser.parse_args(argv)
     try:
         model = Model(args.lut)
@@ -1420,7 +1509,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    chosen, point, count, stage_one, total = design(model, size=args.shortlist)
+    chosen, point, count, stage_one, total = design(model, Space() if args.explore else DRAWN, size=args.shortlist)
     print(f"evaluated {count} design points in {stage_one:.2f} s; the whole sizing took {total:.1f} s")
     print("CHOSEN POINT")
     print("  " + ", ".join(f"{name} {point[name]:g}" for name in ("x1", "length", "ratio", "drop", "tail_gmid", "tail_margin",
@@ -1430,10 +1519,12 @@ def main(argv=None):
 
     predictions = {corner: evaluate(chosen, corner, model) for corner in lut.CORNERS}
     print("PREDICTIONS")
-    print("  " + "quantity".ljust(20) + "".join(corner.rjust(15) for corner in predictions))
-    for name in SUMMARY:
-        print("  " + name.ljust(20) + "".join(f"{figures[name]:15.3f}" for figures in predictions.values()))
-    margins, limiting = judge({corner: {k: np.atleast_1d(v) for k, v in f.items()} for corner, f in predictions.items()})
+    for group in (lut.DESIGN_CORNERS, [c for c in lut.CORNERS if c not in lut.DESIGN_CORNERS]):
+        print("  " + "quantity".ljust(20) + "".join(corner.rjust(22) for corner in group))
+        for name in SUMMARY:
+            print("  " + name.ljust(20) + "".join(f"{predictions[corner][name]:22.3f}" for corner in group))
+    margins, limiting = judge({corner: {k: np.atleast_1d(v) for k, v in predictions[corner].items()}
+                               for corner in lut.DESIGN_CORNERS})
     print(f"least margin {float(margins[0]):.3f} of a row's scale, set by {limiting[0]}")
     write_predictions(args.out, chosen, predictions)
     print(f"wrote {args.out}")

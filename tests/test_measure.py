@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 import skrf
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -22,6 +23,9 @@ from lna.measure import MeasureError  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 PREDICTION = CASES / "prediction.csv"
 VDD = 1.8
+TT = measure.Corner("tt", "tt", 1.8, 27, "typ")
+SS_COLD = measure.Corner("ss_cold", "ss", 1.62, -40, "high")
+FF_HOT = measure.Corner("ff_hot", "ff", 1.98, 85, "low")
 
 
 @pytest.fixture
@@ -260,15 +264,15 @@ def settling(time, start, final, tau):
     return np.where(time >= start, final * (1 - np.exp(-np.clip(time - start, 0, None) / tau)), 0)
 
 
-def enable_run(folder, tau_m1, tau_tail, drift=0.0):
+def enable_run(folder, tau_m1, tau_tail, drift=0.0, scale=1.0):
     time = transient_time(10e-6, 1e-9)
     v_en = np.clip((time - 1e-6) / 1e-9, 0, 1) * VDD
     start = 1e-6 + 0.5e-9
     columns = [("time", time), ("v_en", v_en), ("v_hg", np.full(len(time), VDD)),
                ("idd", settling(time, start, 7e-3, 0.1e-6)),
-               ("i_m1", settling(time, start, 2e-3, tau_m1)),
-               ("i_tail", settling(time, start, 2e-3, tau_tail) * (1 + drift * time / 10e-6)),
-               ("i_core", settling(time, start, 0.05e-3, 0.05e-6))]
+               ("i_m1", settling(time, start, 2e-3 * scale, tau_m1)),
+               ("i_tail", settling(time, start, 2e-3 * scale, tau_tail) * (1 + drift * time / 10e-6)),
+               ("i_core", settling(time, start, 0.05e-3 * scale, 0.05e-6))]
     write_wrdata(folder / "enable.dat", columns)
     return folder
 
@@ -276,20 +280,20 @@ def enable_run(folder, tau_m1, tau_tail, drift=0.0):
 @pytest.mark.parametrize("tau_m1, tau_tail", [(0.1e-6, 0.2e-6), (0.2e-6, 0.1e-6)])
 def test_settle_takes_slowest_current(folder, tau_m1, tau_tail):
     enable_run(folder, tau_m1, tau_tail)
-    figures = measure.measure_enable(folder, "tt", VDD, measure.read_prediction(PREDICTION, "tt"))
+    figures = measure.measure_enable(folder, TT, measure.read_prediction(PREDICTION, TT))
     assert figures["settle_us"] == pytest.approx(0.2 * math.log(50), abs=1e-3)
 
 
 def test_drifting_current_fails(folder):
     enable_run(folder, 0.1e-6, 0.1e-6, drift=0.1)
-    expect_error(r"enable\.dat: i_tail still drifting", measure.measure_enable, folder, "tt", VDD,
-                 measure.read_prediction(PREDICTION, "tt"))
+    expect_error(r"enable\.dat: i_tail still drifting", measure.measure_enable, folder, TT,
+                 measure.read_prediction(PREDICTION, TT))
 
 
 def test_current_without_prediction_fails(folder):
     enable_run(folder, 0.1e-6, 0.1e-6)
-    expect_error(r"i_m1 has no prediction i_m1_ma at corner ff_hot", measure.measure_enable, folder,
-                 "ff_hot", VDD, measure.read_prediction(PREDICTION, "ff_hot"))
+    expect_error(r"i_m1 has no prediction i_m1_ma at corner ff_hot \(ff, 1\.98 V, 85 C, res low\)",
+                 measure.measure_enable, folder, FF_HOT, measure.read_prediction(PREDICTION, FF_HOT))
 
 
 def test_supply_current(folder):
@@ -299,7 +303,7 @@ def test_supply_current(folder):
                ("idd", np.where(on, 7.25e-3, 1e-9)), ("i_m1", np.where(on, 1.7e-3, 0)),
                ("i_tail", np.where(on, 1.7e-3, 0)), ("i_core", np.where(on, 0.04e-3, 0))]
     write_wrdata(folder / "supply.dat", columns)
-    figures = measure.measure_supply(folder, "ss_cold", VDD, measure.read_prediction(PREDICTION, "ss_cold"))
+    figures = measure.measure_supply(folder, SS_COLD, measure.read_prediction(PREDICTION, SS_COLD))
     assert figures == pytest.approx({"idd_hg_ma": 7.25}, rel=1e-9)
 
 
@@ -329,21 +333,120 @@ def startup_run(folder, share_a=1.0, share_b=1.0, idd_b=7.0e-3, device_on=None):
 
 def test_startup_ratio(folder):
     startup_run(folder, idd_b=7.07e-3)
-    figures = measure.measure_startup(folder, "tt", VDD, measure.read_prediction(PREDICTION, "tt"))
+    figures = measure.measure_startup(folder, TT, measure.read_prediction(PREDICTION, TT))
     assert figures["idd_ratio"] == pytest.approx(7.0 / 7.07, rel=1e-9)
 
 
 def test_two_equal_wrong_states_fail(folder):
     startup_run(folder, share_a=0.3, share_b=0.3)
     expect_error(r"state A: i_m1 final 0\.6 mA is 30 % of the prediction 2 mA at tt",
-                 measure.measure_startup, folder, "tt", VDD, measure.read_prediction(PREDICTION, "tt"))
+                 measure.measure_startup, folder, TT, measure.read_prediction(PREDICTION, TT))
 
 
 @pytest.mark.parametrize("state", ["A", "B"])
 def test_startup_device_left_on_fails(folder, state):
     startup_run(folder, device_on=state)
-    expect_error(rf"state {state}: start-up device still on", measure.measure_startup, folder, "tt", VDD,
-                 measure.read_prediction(PREDICTION, "tt"))
+    expect_error(rf"state {state}: start-up device still on", measure.measure_startup, folder, TT,
+                 measure.read_prediction(PREDICTION, TT))
+
+
+# CORNERS BY THEIR CONDITIONS
+
+CROSSING_LOW = measure.Corner("crossing", "ss", 1.62, 85, "low")
+CROSSING_HIGH = measure.Corner("crossing", "ss", 1.62, 85, "high")
+
+
+def run_command(arguments, environment=None):
+    return subprocess.run([sys.executable, "-m", "lna.measure", *arguments], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60, env=None if environment is None else os.environ | environment)
+
+
+def corner_environment(folder, name, process, vdd, temp, res):
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": process,
+            "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp, "SIGNOFF_RES": res}
+
+
+def test_unnamed_corner_measures(folder):
+    # the table calls this point ss_hot_rlow; 1.2 mA there, 3 mA with resistors high
+    enable_run(folder, 0.1e-6, 0.1e-6, scale=0.6)
+    prediction = measure.corner_prediction(PREDICTION, CROSSING_LOW)
+    assert prediction["i_m1_ma"] == (1.2, "mA")
+    figures = measure.measure_enable(folder, CROSSING_LOW, prediction)
+    assert figures["settle_us"] == pytest.approx(0.1 * math.log(50), abs=1e-3)
+
+
+def test_resistor_corner_picks_rows(folder):
+    enable_run(folder, 0.1e-6, 0.1e-6, scale=0.6)
+    expect_error(r"i_m1 final 1\.2 mA is 40 % of the prediction 3 mA at crossing \(ss, 1\.62 V, 85 C, res high\)",
+                 measure.measure_enable, folder, CROSSING_HIGH, measure.corner_prediction(PREDICTION, CROSSING_HIGH))
+
+
+def test_name_alone_picks_nothing():
+    assert measure.read_prediction(PREDICTION, measure.Corner("tt", "tt", 1.62, 27, "typ")) == {}
+    assert measure.read_prediction(PREDICTION, measure.Corner("tt", "tt", 1.8, 85, "typ")) == {}
+    assert measure.read_prediction(PREDICTION, measure.Corner("tt", "ff", 1.8, 27, "typ")) == {}
+
+
+def test_corner_without_prediction_fails(folder):
+    enable_run(folder, 0.1e-6, 0.1e-6)
+    result = run_command(["enable", "--prediction", str(PREDICTION)],
+                         corner_environment(folder, "ff_cold", "ff", "1.98", "-40", "high"))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "no prediction for corner ff_cold (ff, 1.98 V, -40 C, res high)" in result.stderr
+
+
+def test_command_takes_corner_from_environment(folder):
+    # signoff passes res = typ for a corner that gives no res, as tt does
+    enable_run(folder, 0.1e-6, 0.2e-6)
+    result = run_command(["enable", "--prediction", str(PREDICTION)],
+                         corner_environment(folder, "tt", "tt", "1.8", "27.0", "typ"))
+    assert result.returncode == 0, result.stderr
+    assert re.fullmatch(r"settle_us = (\S+)\n", result.stdout)
+    assert float(result.stdout.split()[-1]) == pytest.approx(0.2 * math.log(50), abs=1e-3)
+
+
+def test_command_needs_resistor_corner(folder):
+    enable_run(folder, 0.1e-6, 0.1e-6)
+    environment = corner_environment(folder, "tt", "tt", "1.8", "27", "")
+    result = run_command(["enable", "--prediction", str(PREDICTION)], environment)
+    assert result.returncode == 1
+    assert "no resistor corner (set SIGNOFF_RES" in result.stderr
+
+
+@pytest.mark.parametrize("text, pattern", [
+    ("corner,quantity,value,unit\ntt,i_m1_ma,2.0,mA\n", "header must be 'corner,process,vdd,temp,res,"),
+    ("corner,process,vdd,temp,res,quantity,value,unit\ntt,nokit,1.8,27,typ,i_m1_ma,2.0,mA\n",
+     "process 'nokit' is not one of"),
+    ("corner,process,vdd,temp,res,quantity,value,unit\ntt,tt,1.8,27,nominal,i_m1_ma,2.0,mA\n",
+     "resistor corner 'nominal' is not one of"),
+    ("corner,process,vdd,temp,res,quantity,value,unit\ntt,tt,1.8V,27,typ,i_m1_ma,2.0,mA\n",
+     "vdd '1.8V' is not a number"),
+    ("corner,process,vdd,temp,res,quantity,value,unit\ntt,tt,1.8,27,typ,i_m1_ma,2.0\n",
+     "does not have 8 fields"),
+    ("corner,process,vdd,temp,res,quantity,value,unit\ntt,tt,1.8,27,typ,i_m1_ma,2.0,mA\n"
+     "typical,tt,1.80,27.0,typ,i_m1_ma,2.1,mA\n", "i_m1_ma given twice for corner tt"),
+])
+def test_garbled_prediction_fails(folder, text, pattern):
+    path = folder / "prediction.csv"
+    path.write_text(text)
+    expect_error(pattern, measure.read_prediction, path, TT)
+
+
+def test_ac_at_corner_without_prediction_notes_it(pad_run):
+    result = run_command(["ac", "--prediction", str(PREDICTION)],
+                         corner_environment(pad_run, "ff_cold", "ff", "1.98", "-40", "high"))
+    assert result.returncode == 0, result.stderr
+    assert "gain_hg_db = " in result.stdout
+    assert "sizing" not in result.stdout
+    assert "note: " in result.stderr and "ff_cold (ff, 1.98 V, -40 C, res high)" in result.stderr
+
+
+def test_ac_at_predicted_corner_needs_its_mismatch(pad_run):
+    result = run_command(["ac", "--prediction", str(PREDICTION)],
+                         corner_environment(pad_run, "tt", "tt", "1.8", "27", "typ"))
+    assert result.returncode == 1
+    assert "no mismatch_hg_500m_db for corner tt" in result.stderr
 
 
 # FUNCTION
@@ -442,3 +545,130 @@ def test_iip3_refuses_part_periods():
     time = two_tone_time(duration=150e-9)
     expect_error("not a whole number", measure.iip3_dbm, time, two_tone_output(time, 140.0, "cg"),
                  SOURCE_AMPLITUDE, F1, F2)
+
+
+# CS REFERENCE LOOP
+
+# resistor and capacitor of each node of the loop decks, in loop order; gains 1 mS, 1 mS and 10 mS
+LOOP_DECKS = {
+    "loop45.cir": ((10e3, 159e-12), (1e3, 3.55e-12), (1e3, 14.2e-12)),
+    "loop60.cir": ((10e3, 159e-12), (1e3, 1.98e-12), (1e3, 7.9e-12)),
+}
+LOOP_GAIN = 1e-3 * 1e-3 * 10e-3
+
+
+def loop_answer(nodes):
+    """Unity frequency and phase margin of the deck's loop gain, in closed form."""
+    dc = LOOP_GAIN * math.prod(resistance for resistance, _ in nodes)
+
+    def loop_gain(frequency):
+        return dc / np.prod([1 + 2j * math.pi * frequency * r * c for r, c in nodes])
+
+    unity = brentq(lambda frequency: abs(loop_gain(frequency)) - 1, 1, 1e10)
+    lag = sum(math.degrees(math.atan(2 * math.pi * unity * r * c)) for r, c in nodes)
+    return dc, unity, 180 - lag
+
+
+def run_loop_deck(name):
+    path = ROOT / "build" / "tests" / name.replace(".", "_")
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir(parents=True)
+    shutil.copy(CASES / name, path)
+    result = subprocess.run(["ngspice", "-b", name], cwd=path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return path
+
+
+@pytest.mark.parametrize("deck, margin", [("loop45.cir", 45), ("loop60.cir", 60)])
+def test_loop_margin_of_known_loop(deck, margin):
+    dc, unity, expected = loop_answer(LOOP_DECKS[deck])
+    assert expected == pytest.approx(margin, abs=0.5)
+    figures = measure.measure_loop(run_loop_deck(deck))
+    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert figures["loop_gain_db"] == pytest.approx(20 * math.log10(dc), abs=0.01)
+
+
+LOOP_FREQUENCY = np.logspace(0, 10, 201)
+
+
+def write_loop(folder, gain):
+    """Node voltages whose two-run product is exactly the given loop gain."""
+    ones = np.ones(len(LOOP_FREQUENCY), dtype=complex)
+    write_wrdata(folder / "loop_gate.dat", [("frequency", LOOP_FREQUENCY), ("vgate", ones), ("vdrain", -gain)])
+    write_wrdata(folder / "loop_drain.dat", [("frequency", LOOP_FREQUENCY), ("vgate", ones), ("vdrain", ones)])
+
+
+def three_crossing_gain(first, last):
+    """|T| crosses 1 near 3 kHz, 56 kHz and 4.6 MHz; the phase is flat around each crossing."""
+    axis = np.log10(LOOP_FREQUENCY)
+    level = np.interp(axis, [0, 4, 6, 8, 10], [2, -0.3, 0.5, -1, -2])
+    phase = np.interp(axis, [0, 3, 4, 4.5, 5, 6.5, 7, 10], [0, first - 180, first - 180, -90, -90,
+                                                            last - 180, last - 180, last - 200])
+    return 10 ** level * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, last", [(80.0, 50.0), (50.0, 80.0)])
+def test_loop_takes_least_margin(folder, first, last):
+    write_loop(folder, three_crossing_gain(first, last))
+    figures = measure.measure_loop(folder)
+    assert figures["phase_margin_deg"] == pytest.approx(min(first, last), abs=1e-6)
+    crossing = 10 ** (6 + 2 * 0.5 / 1.5) if last < first else 10 ** (4 * 2 / 2.3)
+    assert figures["unity_mhz"] == pytest.approx(crossing / 1e6, rel=1e-6)
+    assert figures["loop_gain_db"] == pytest.approx(40, abs=1e-6)
+
+
+def test_loop_positive_feedback_fails(folder):
+    write_loop(folder, -three_crossing_gain(80.0, 50.0))
+    expect_error("not near the positive real axis", measure.measure_loop, folder)
+
+
+def test_loop_sweep_ending_above_unity_fails(folder):
+    write_loop(folder, 100 / (1 + 1j * LOOP_FREQUENCY / 1e12))
+    expect_error("the sweep ends before unity", measure.measure_loop, folder)
+
+
+def test_loop_under_unity_fails(folder):
+    write_loop(folder, 0.5 / (1 + 1j * LOOP_FREQUENCY / 1e3))
+    expect_error("under 1", measure.measure_loop, folder)
+
+
+def test_loop_missing_run_fails(folder):
+    write_loop(folder, three_crossing_gain(80.0, 50.0))
+    (folder / "loop_drain.dat").unlink()
+    expect_error(r"loop_drain\.dat: missing", measure.measure_loop, folder)
+
+
+# LOAD PROBES
+
+def test_load_probes_read_known_currents():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    library = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    assert library.is_file(), f"{library} missing"
+    path = ROOT / "build" / "tests" / "probes"
+    shutil.rmtree(path, ignore_errors=True)
+    path.mkdir(parents=True)
+    shutil.copy(CASES / "probes.cir", path)
+    shutil.copy(ROOT / "benches" / "loads.spice", path)
+    (path / "kit.spice").write_text(f".lib {library} tt\n")
+    result = subprocess.run(["ngspice", "-b", "probes.cir"], cwd=path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    readings = dict(re.findall(r"v\((probe_m[12])\) = (\S+)", result.stdout))
+    assert float(readings["probe_m1"]) == pytest.approx(1.7e-3, rel=1e-4)
+    assert float(readings["probe_m2"]) == pytest.approx(4.1e-3, rel=1e-4)
+
+
+def test_load_probes_follow_the_core():
+    netlist = ROOT / "build" / "xschem" / "lna_core.spice"
+    assert netlist.is_file(), f"{netlist} missing: run make netlist"
+    units = {}
+    for name, model, length in re.findall(r"(?im)^x(ra[pn])(?:\[\d+\])?\s+\S+\s+\S+\s+\S+\s+(\S+)\s+l=(\S+)",
+                                           netlist.read_text()):
+        units.setdefault(name.lower(), []).append((model.lower(), float(length)))
+    probes = (ROOT / "benches" / "loads.spice").read_text()
+    values = {name: float(value) for name, value in re.findall(r"(\w+)=([\d.]+)", probes)}
+    assert "sky130_fd_pr__res_high_po_2p85" in probes
+    for name in ("rap", "ran"):
+        assert len(units.get(name, [])) == values[f"{name}_units"], name
+        assert set(units[name]) == {("sky130_fd_pr__res_high_po_2p85", values["unit_l"])}, name

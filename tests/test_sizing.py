@@ -62,6 +62,50 @@ def test_chosen_sizes_match_the_input(model, chosen):
     assert figures["rin_hg_ohm"] == pytest.approx(50.0, abs=1.0)
 
 
+def test_drawn_loads_are_whole_units_of_one_resistor(chosen):
+    drawn = schematic.core_sizes(ROOT / "xschem")
+    assert drawn["unit_w"] == sizing.UNIT_W
+    assert (drawn["rap_units"], drawn["rbp_units"], drawn["ran_units"], drawn["rbn_units"]) == sizing.LOAD_UNITS
+    assert all(float(getattr(chosen, name)).is_integer() for name in ("rap_units", "rbp_units", "ran_units", "rbn_units"))
+
+
+def test_multi_finger_devices_use_the_tabulated_finger():
+    for name, width in schematic.finger_widths(ROOT / "xschem").items():
+        assert width == pytest.approx(lut.FINGER_W), name
+
+
+def test_tail_keeps_its_margin_at_every_corner():
+    table = sizing.read_predictions(PREDICTION)
+    for corner in lut.DESIGN_CORNERS:
+        assert table[corner]["margin_tail_v"] >= 0.1, corner
+
+
+def test_prediction_rows_name_their_corner(model):
+    rows = [line.split(",") for line in PREDICTION.read_text().splitlines() if line and not line.startswith("#")]
+    assert tuple(rows[0]) == sizing.HEADER
+    for corner, process, vdd, temp, res, *_ in rows[1:]:
+        c = lut.CORNERS[corner]
+        assert (process, float(vdd), float(temp), res) == (c.process, c.vdd, c.temp, c.passives)
+
+
+def test_old_prediction_header_is_refused(tmp_path):
+    old = tmp_path / "prediction.csv"
+    old.write_text("corner,quantity,value,unit\ntt,gain_hg_db,16.0,dB\n")
+    with pytest.raises(ValueError):
+        sizing.read_predictions(old)
+
+
+def test_lone_finger_shifts_apart_from_a_wide_one_at_ss(model):
+    # The kit scales the ss threshold shift by the instance width, so a lone finger carries a
+    # different current than one finger of a wide instance at the same bias; at tt they agree.
+    wide = model.tables["nfet_01v8_lvt"]["ss_cold"]
+    lone = model.table("m2", "ss_cold")
+    ratio = float(lone("id", 0.18, 0.7, 1.0) / wide("id", 0.18, 0.7, 1.0))
+    assert abs(ratio - 1) > 0.01
+    typical = model.tables["nfet_01v8_lvt"]["tt"]
+    assert float(model.table("m2", "tt")("id", 0.18, 0.7, 1.0) / typical("id", 0.18, 0.7, 1.0)) == pytest.approx(1, rel=2e-3)
+
+
 def test_prediction_table_belongs_to_its_sizes(model, chosen):
     table = sizing.read_predictions(PREDICTION)
     assert set(table) == set(lut.CORNERS)
@@ -101,6 +145,17 @@ def test_noise_lookup_returns_tabulated_values_at_grid_points(tiny):
         for m, vgs in enumerate(tiny.noise_vgs):
             value = tiny.noise(0.5, vgs, vds, 0.4, tiny.freq)
             assert np.allclose(value, tiny.data["sid"][1, 1, k, m], rtol=1e-9)
+
+
+def test_lone_view_reads_the_lone_finger_tables(tiny):
+    lone = tiny.lone()
+    point = lone.at(tiny.length[1], tiny.vgs[5], tiny.vds[3], tiny.vsb[1])
+    for name in ("id", "gm", "cgg", "cdb"):
+        assert float(point[name]) == pytest.approx(float(tiny.data["single_" + name][1, 1, 3, 5]), rel=1e-6, abs=1e-25)
+    value = lone.noise(0.5, tiny.noise_vgs[1], tiny.noise_vds[1], 0.4, tiny.freq)
+    assert np.allclose(value, tiny.data["single_sid"][1, 1, 1, 1], rtol=1e-6)
+    # A lone finger has a whole drain to itself, a wide one shares it with a neighbour.
+    assert float(point["cdb"]) > 1.5 * float(tiny.at(tiny.length[1], tiny.vgs[5], tiny.vds[3], tiny.vsb[1])["cdb"])
 
 
 def test_lookup_between_grid_points_lies_between_them(tiny):

@@ -346,9 +346,9 @@ leaks well under 1 % of the core current. The core does not start without it.} 3
 
 T {MIRRORS} -40 920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=Mtailref
-W=80
+W=25
 L=1
-nf=16
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -364,9 +364,9 @@ C {devices/lab_pin.sym} 20 1030 0 0 {name=l77 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l78 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=Msinkref
-W=45
+W=20
 L=1
-nf=9
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -382,9 +382,9 @@ C {devices/lab_pin.sym} 220 1030 0 0 {name=l81 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l82 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=Mcsref
-W=95
+W=100
 L=1
-nf=19
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -417,13 +417,13 @@ C {devices/lab_pin.sym} 620 970 0 0 {name=l88 sig_type=std_logic lab=vdd_sw}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l89 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l90 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l91 sig_type=std_logic lab=vdd}
-T {Fingers of 5 uA: tail reference 16 (80 uA), sink reference 9 (45 uA),
-CS copy 19 (70 uA to the copy and 25 uA on through Mfeed), CG copy 9 (45 uA).} 0 1070 0 0 0.25 0.25 {}
+T {Fingers of 5 uA: tail reference 5 (25 uA), sink reference 4 (20 uA),
+CS copy 20 (75 uA to the copy and 25 uA on through Mfeed), CG copy 9 (45 uA).} 0 1070 0 0 0.25 0.25 {}
 
 T {TAIL REFERENCE} 1160 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=Mtailunit
-W=9.6
-L=0.35
+W=2.5
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -435,22 +435,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l96 sig_type=std_logic lab=tail_drain}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l96 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 1180 660 0 0 {name=l97 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 1220 690 0 0 {name=l98 sig_type=std_logic lab=tail_source}
 C {devices/lab_pin.sym} 1220 660 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 500 0 0 {name=Rtailup
-W=1
-L=19.95
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1400 470 0 0 {name=l100 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} 1400 530 0 0 {name=l101 sig_type=std_logic lab=tail_drain}
-C {devices/lab_pin.sym} 1380 500 0 0 {name=l102 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1220 800 0 0 {name=Rtaildeg
 W=1
-L=10.38
+L=20.83
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -465,15 +456,13 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 470 0 0 {name=l106 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 1550 530 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {One finger of the lna_tail device at 80 uA, 1/22 of 1.76 mA. The finger is 9.6 um
-wide so that it falls in the same W bin of the model as the 211 um tail (one bin
-holds W of 7 um and up). Rtaildeg is 22 times the tail's 171 ohm at the same L.
-Rtailup holds the drain 0.55 V below the gate, so the unit runs near the tail's
-VDS (0.29 against 0.22 V at tt) and keeps out of triode at ff_hot.} 1160 860 0 0 0.25 0.25 {}
+T {One finger of the lna_tail device, diode-connected, at 25 uA. The tail's 72
+fingers copy it at 1.77 mA from a lower VDS, so the sizing sets Rtaildeg for
+the tail current rather than 72 times the tail's 98.6 ohm.} 1160 860 0 0 0.25 0.25 {}
 
 T {SINK REFERENCE} 1760 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=Msinkunit
-W=7.5
+W=2.5
 L=0.5
 nf=1
 mult=1
@@ -486,22 +475,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l108 sig_type=std_logic lab=sink_drain}
+C {devices/lab_pin.sym} 1820 630 0 0 {name=l108 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 1780 660 0 0 {name=l109 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 1820 690 0 0 {name=l110 sig_type=std_logic lab=sink_source}
 C {devices/lab_pin.sym} 1820 660 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 500 0 0 {name=Rsinkup
-W=1
-L=23.46
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2000 470 0 0 {name=l112 sig_type=std_logic lab=vbsf}
-C {devices/lab_pin.sym} 2000 530 0 0 {name=l113 sig_type=std_logic lab=sink_drain}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1820 800 0 0 {name=Rsinkdeg
 W=1
-L=5.67
+L=14.85
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -509,16 +489,17 @@ C {devices/lab_pin.sym} 1820 770 0 0 {name=l115 sig_type=std_logic lab=sink_sour
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 800 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 500 0 0 {name=Csink
-W=70.7
-L=70.7
+W=35.21
+L=35.21
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2150 470 0 0 {name=l118 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 2150 530 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {One finger of a follower sink at 45 uA, 1/36 of 1.6 mA, with 36 times
-its degeneration. Rsinkup puts the drain near 0.5 V, the sink's own VDS.
-Csink (10 pF) filters the mirror noise that the 36:1 ratio multiplies.} 1760 860 0 0 0.25 0.25 {}
+T {One finger of a follower sink, diode-connected, at 20 uA. Each sink's 79
+fingers copy it at 1.6 mA, and Rsinkdeg is set for that current.
+Csink (2.5 pF) filters the mirror noise that the 79:1 ratio multiplies. The 20 uA
+reference charges it after en rises, so a larger Csink delays the sinks.} 1760 860 0 0 0.25 0.25 {}
 
 T {CG GATE REFERENCE} -40 1220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=Mcgcopy
@@ -541,7 +522,7 @@ C {devices/lab_pin.sym} 20 1590 0 0 {name=l125 sig_type=std_logic lab=cg_source}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l126 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 20 1700 0 0 {name=Rvx
 W=1
-L=36.8
+L=36.64
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -557,7 +538,7 @@ vbcg sees about 12 kohm, so the g1 decoupling in lna_tail stays near 5 pF to set
 T {CS GATE REFERENCE} 1560 1220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1620 1300 0 0 {name=Rcsload
 W=1
-L=55.7
+L=48.54
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -618,10 +599,10 @@ C {devices/lab_pin.sym} 1820 1410 0 0 {name=l184 sig_type=std_logic lab=cs_drain
 C {devices/lab_pin.sym} 1820 1470 0 0 {name=l185 sig_type=std_logic lab=vbcs}
 C {devices/lab_pin.sym} 1780 1440 0 0 {name=l186 sig_type=std_logic lab=cs_ref}
 C {devices/lab_pin.sym} 1820 1440 0 0 {name=l187 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1440 0 0 {name=Mcscopy
-W=7.5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1440 0 0 {name=Mcscopy[2:0]
+W=2.5
 L=0.18
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -680,10 +661,11 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1410 0 0 {name=l200 sig_type=std_logic lab=vbcs}
 C {devices/lab_pin.sym} 2400 1470 0 0 {name=l201 sig_type=std_logic lab=vss}
-T {Mcscopy is three M2 fingers at 3 x I2/171, about 70 uA. One finger would fall in another
-W bin of the model and carry 15 to 38 % less than an M2 finger, depending on corner.
+T {Mcscopy is three M2 fingers at 75 uA, near 3 x I2/171. They are three single-finger
+instances as M2 is, because the kit scales each corner's threshold shift by one instance's width.
 Its drain is held at vdd - 25 uA x Rcsload, so it tracks M2's own VDS = vdd - I2 x RLn
-over supply and corner. Rcsload is near (I2 / 25 uA) x RLn, 18 kohm for RLn of 111 ohm.
+over supply and corner. Rcsload (16.2 kohm) sets the copy's drain about 50 mV above M2's at tt,
+where the copy's 75 uA of whole mirror fingers gives M2's gate voltage.
 Mfeed copies Mfeedref at equal current and VSD and returns the 25 uA of Mcsbias to vbcs,
 so vbcs can take the whole current of Mcsref while it charges.
 Mclamp conducts only when a kick through Cc lifts vbcs and Mcscopy pulls cs_drain low.

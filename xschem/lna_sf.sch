@@ -26,22 +26,22 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 lab=cso}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l8 lab=vss}
 T {SINKS} 0 -60 0 0 0.3 0.3 {}
-T {36 fingers of the 7.5 um sink reference in lna_bias, 1.6 mA; 0.1 V across the degeneration, as the reference} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSKP L=0.5 W=270 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {79 single fingers, each a copy of Msinkunit in lna_bias, 1.6 mA; 0.1 V across the degeneration} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSKP[78:0] L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=vbsf}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=skp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 20 120 0 0 {name=RSKP W=36 L=5.67 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 120 0 0 {name=RSKP W=17.15 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l13 lab=skp}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSKN L=0.5 W=270 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MSKN[78:0] L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l16 lab=outn}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l17 lab=vbsf}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l18 lab=skn}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 120 0 0 {name=RSKN W=36 L=5.67 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 120 0 0 {name=RSKN W=17.15 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 90 0 1 {name=l20 lab=skn}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 400 120 0 0 {name=l22 lab=vss}

@@ -14,40 +14,32 @@ C {devices/ipin.sym} -360 -230 0 0 {name=p6 lab=vbcg}
 T {vdd is a port only: every device here returns to vss.} -400 -200 0 0 0.25 0.25 {}
 
 T {CG TAIL} -20 -440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 -300 0 0 {name=Mtail
-W=211.2
-L=0.35
-nf=22
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -300 0 0 {name=Mtail[71:1] L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=Mtail0 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 260 -330 0 0 {name=l18 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l19 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 260 -270 0 0 {name=l20 sig_type=std_logic lab=tail_source}
+C {devices/lab_pin.sym} 260 -300 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 -330 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l2 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 60 -270 0 0 {name=l3 sig_type=std_logic lab=tail_source}
 C {devices/lab_pin.sym} 60 -300 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {22 fingers of the 9.6 um unit in lna_bias, 1.76 mA at tt.
-L = 0.35 and W = 211 leave VDS 25 mV above VDSAT at
-ff_hot_lowvdd and 50 mV or more at the other corners,
-while Cgs stays small enough to hold the degeneration
-up to 1 GHz.} 120 -380 0 0 0.25 0.25 {}
+T {72 single fingers, each a copy of Mtailunit in lna_bias, 1.77 mA at tt.
+Finger 0 is placed on its own because ngspice can't name a device inside a
+vectored instance, and the ac bench reads the tail's VDSAT from it.
+L = 0.5 holds the output resistance that keeps Rin near 50 ohm. At gm/ID 9
+the tail is sized for 0.2 V above VDSAT at tt, which leaves 0.1 V at every
+corner once the CG replica's mirror loses current at 1.62 V.} 120 -380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 60 -180 0 0 {name=Rdeg
-W=22
-L=10.25
+W=10.85
+L=2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 60 -210 0 0 {name=l5 sig_type=std_logic lab=tail_source}
 C {devices/lab_pin.sym} 60 -150 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 40 -180 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {171 ohm, 0.30 V at 1.76 mA. Same L as the reference
-resistor and 22 times its width, so the ratio holds.} 120 -200 0 0 0.25 0.25 {}
+T {98.6 ohm, 0.17 V at 1.77 mA.} 120 -200 0 0 0.25 0.25 {}
 
 T {GATE FILTER} -20 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 60 0 0 0 {name=Rfilter
@@ -60,16 +52,16 @@ C {devices/lab_pin.sym} 60 -30 0 0 {name=l8 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 60 30 0 0 {name=l9 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Cfilter
-W=50
-L=50
+W=35.21
+L=35.21
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l11 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {8 kohm and 5 pF, 40 ns. The reference diode adds
-about 5 kohm in series, which sets most of the
-filtering of its own noise at 100 MHz.} 260 -20 0 0 0.25 0.25 {}
+T {8 kohm and 2.5 pF. The reference diode adds about 10 kohm in
+series, which sets most of the filtering of its own noise at 100 MHz.
+The 25 uA reference charges it after en rises, so it is kept small.} 260 -20 0 0 0.25 0.25 {}
 
 T {CG GATE} -20 120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 60 200 0 0 {name=Rgate
@@ -82,13 +74,14 @@ C {devices/lab_pin.sym} 60 170 0 0 {name=l13 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 60 230 0 0 {name=l14 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=Cgate
-W=50
-L=50
+W=35.2
+L=35.2
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l16 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {5 pF: 320 ohm at 100 MHz against Cgs1 near 0.1 pF, and a 60 ns charge
-through the 12 kohm of the vbcg replica. Noise on g1 acts as M1's own
-and cancels with it.} 260 180 0 0 0.25 0.25 {}
+T {2.5 pF: 640 ohm at 100 MHz against Cgs1 near 0.1 pF. It charges through the
+12 kohm of the vbcg replica, and the input follows g1 while it does, so a larger
+Cgate lifts the CS gate through Cc and delays the enable. Noise on g1 acts as
+M1's own and cancels with it.} 260 180 0 0 0.25 0.25 {}
