@@ -1,7 +1,7 @@
 * Load unit replica, so the benches read the currents of M1 and M2 from nets that extraction keeps
-.param unit_l=5.47
-.param rap_units=3 ran_units=7
-.param unit_ma=0.59
+.param unit_l=7.62
+.param rap_units=4 ran_units=10
+.param unit_ma=0.45
 
 * The unit is the kit's 2.85 um wide res_high_po, as in lna_core. The replica runs at the corner and
 * temperature of the run, and its current gives about the drop of a load in high gain, since the unit's

@@ -103,3 +103,73 @@ the tail had kept 50 mV at every corner. VX sits near 0.57 V there while the deg
 drops 0.36 V at 2.4 mA. Every row still holds at that corner, but the margin is thin and is to be
 widened before the corners close, for example by a smaller degeneration drop or a lower tail
 VDSAT.
+
+Loads and the drawn core
+------------------------
+
+- The generic res_high_po symbol at W = 2.85 um did not match the drawn units in LVS, because Magic
+  extracts the generator's units as res_high_po_2p85 and netgen keeps the two apart. The core now
+  uses the res_high_po_2p85 symbol, which simulates like res_high_po at that width (762.8 ohm at
+  L = 5.44 um, same noise and temperature drift, in a one-unit deck at tt).
+- With whole units (RAP 3, RBP 4, RAN 7, RBN 12) the low-gain path mismatch came out 0.29 dB at tt
+  (ac bench through ``signoff sim``, schematic). The sizing now trims I2 for the high-gain match and
+  the CS switch count for the low-gain match, which moved MSWN from 276 to 186 fingers and MSWP from
+  120 to 124, and left 0.10 dB at tt on the same bench.
+- With the single-finger tables a free search of the sizing chose another point, whose continuous
+  loads (RAN near 6 units, RBN near 10.3) left 102 mdB that no switch count could trim. The search is
+  now pinned to the drawn point and to 38 and 171 fingers for M1 and M2.
+
+Layout parasitics
+-----------------
+
+- With the generator's full-height metal 1 on every source and drain, the extraction gave swn 281 fF,
+  swp 142 fF and 24.6 fF from cgo to in, from side-wall coupling between neighbouring strips. Drain
+  metal now sits in the upper half of each finger and source metal in the lower half, which gave
+  217 fF, 110 fF and 15 fF and raised the step at tt from 5.48 to 5.57 dB (ac bench of the core's
+  own configuration, extracted).
+- The cgo and cso buses ran 0.5 um apart over 94 um and coupled 19 fF while swinging in opposite
+  phase. They are now 2 um apart, with the vdd bus between swp and swn.
+- Gate straps spread across the dummies put one past the end of a gate bar (Magic rule via.5a).
+  Straps are now spread over the real fingers of the shortest row only. Local interconnect on the tap
+  strips also needed 0.08 um past its contacts (li.5), and the metal 3 straps needed to pass their
+  end vias (m3.4).
+
+Tail headroom and the bias references
+-------------------------------------
+
+- With the sizing's tail judged against 0.1 V of margin, the schematic gave only 0.048 V at
+  ff_hot_lowvdd against a prediction of 0.124 V (ac bench through ``signoff sim``, schematic). The
+  PMOS mirror that feeds the g1 replica (Mvxref) has under 0.3 V across it at 1.62 V and loses
+  current, which lowers VX by about 60 mV. The tables hold no pfet_01v8_lvt, so the sizing cannot
+  model it, and it now judges the tail against a 0.17 V guard instead.
+- ngspice cannot name a device inside a vectored xschem instance in an @ probe. The tail's first
+  finger (Mtail0) is placed on its own for the margin probe, and the tail and sink currents are read
+  in the bodies of their degeneration resistors.
+- Once the tail and sink references became single-finger diodes at 25 and 20 uA, settling grew to
+  1.17 us at ss_cold, since those currents charge 5 pF and 10 pF. Cfilter and Csink are now 2.5 pF.
+
+Enable settling
+---------------
+
+At ss_cold the first circuit settled in 0.91 us, with M2's current last (enable bench through
+``signoff sim``, schematic). The input node keeps rising while g1 settles (the g1 decoupling of
+5 pF is fed through about 14 kohm of replica), and Cc carries that ramp onto g2, so I2 overshot by
+40 % and recovered through Rb (Cc + Cg2). Halving the g1 decoupling gave 0.73 us, and halving Rb too
+gave 0.51 us, on a copy of that run's deck. Both are in the circuit now.
+
+Function bench time
+-------------------
+
+On the single-finger core the function bench with its global 40 ps step cap took 201 s at tt. With
+the cap gone ngspice stepped straight over the sine source, with three points in a 20 ns window. The
+tone now runs only from 10 ns ahead of each window, and two pulse trains that drive nothing force a
+point every 100 ps while it is on. The bench takes 15 to 25 s on the extracted core and reads
+18.44 dB at tt against 18.45 dB from the ac bench (run of every bench at every corner through
+``signoff sim``, extracted core).
+
+Replica of the load unit
+------------------------
+
+The bench replica of the load unit was first written at L = 5.44 um, and read I1 0.45 % off once the
+core moved to 5.47 um. A test now compares the replica's length and unit counts with the netlist of
+the core.

@@ -105,3 +105,88 @@ the plan or the circuit; the last column names the test or signoff row that now 
        transistor gain, tested with errors of both signs.
      - rows model_gain_hg and model_gain_lg; the model is not built yet, and the case is on the
        pending list
+
+Review of the first circuit
+---------------------------
+
+Before the core was drawn, the first circuit was read again as a designer reads it (netlists,
+operating points, waveforms, a noise breakdown, a loop break of the CS reference, a two-tone and the
+crossings, on the schematic), and one more reviewer hunted what would break once the core is drawn
+and extracted. Its stand-in for the extraction wrote every multi-finger core device as 2.5 um single
+fingers. The cases D1 to D8 and what now covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The enable, supply and startup benches saved M1's and M2's currents by device name.
+       Extraction renumbers devices, so those vectors vanish and bias_settle, idd_hg and startup
+       fail at every corner.
+     - blocker
+     - In high gain I1 and I2 are read from the drops across RAP and RAN, scaled by a bench replica
+       of the load unit at the corner and temperature of the run (benches/loads.spice). settle_us
+       still watches M1. The tail and sink currents, in cells that stay schematic, are read in the
+       bodies of their degeneration resistors.
+     - rows bias_settle, idd_hg and startup on the extracted core; tests
+       test_load_probes_read_known_currents and test_load_probes_follow_the_core
+   * - D2
+     - With about 600 extracted instances the function transient, with its global step cap, ran
+       171 s at tt against its 2 minute limit, so a time-out would fail function_typical,
+       function_corners and the planted fault.
+     - blocker
+     - The tone is on only from 10 ns ahead of each 20 ns window, with no global step cap, and two
+       pulse trains that drive nothing force the time points while it is on. Every bench was timed
+       on the single-finger core and on the extracted core, and its minutes set from that.
+     - rows function_typical and function_corners on the extracted core; fault cs_bias_on_cg_line
+   * - D3
+     - LVS could not match lna_core as drawn: ideal wire-load capacitors, load widths that Magic's
+       generator does not draw, and RBN at L = 0.42 um, which it cannot draw at all.
+     - blocker
+     - The four loads are parallel units of one res_high_po_2p85 resistor. The schematic of the
+       drawn core has no wire-load capacitors, and the sizing checks its 10 mdB match on the units.
+     - drc and lvs of signoff/lna_core.toml; tests test_drawn_loads_are_whole_units_of_one_resistor
+       and test_chosen_sizes_match_both_ranges_at_tt
+   * - D4
+     - lna/measure.py refused every corner that lna/prediction.csv did not name, so the crossings
+       gave no figures.
+     - major
+     - The prediction is selected by process, supply, temperature and resistor corner, and the
+       sizing predicts the four crossings too.
+     - tests test_unnamed_corner_measures and test_corner_without_prediction_fails; make crossings
+   * - D5
+     - The sizing's tail, sinks, Cc and Rb were not the schematic's, and the schematic's tail had
+       25 mV of VDS above VDSAT at ff_hot_lowvdd.
+     - major
+     - The sizing sizes the tail, sinks, Cc, Rb, the g1 replica resistor and the references, and the
+       schematics carry them. The tail keeps at least 0.1 V of margin at every corner.
+     - test test_schematic_carries_the_chosen_point; own row tail_margin_mismatch_lowvdd (10 samples
+       at ff_hot_lowvdd)
+   * - D6
+     - The PMOS follower around the M2 copy is a feedback amplifier whose stability nothing showed.
+     - major
+     - The csloop bench injects test currents into the copy's gate and drain from outside the cell
+       and takes the loop gain and phase margin from the two runs. The method recovers the margin of
+       loops of 45 and 60 degrees.
+     - own row cs_loop_margin at every corner; test test_loop_margin_of_known_loop
+   * - D7
+     - The kit scales each corner's threshold shift by the width of one instance, so a wide
+       schematic M2 and its extracted fingers shift differently at ss and ff.
+     - minor
+     - M1, M2, the switches and their bias copies are single fingers in the schematics, the tables
+       and the sizing.
+     - test test_lone_finger_shifts_apart_from_a_wide_one_at_ss; the ac bench's path mismatch at
+       every corner
+   * - D8
+     - Thin margins that extraction eats: S11 at ss_hot, and bias_settle at 0.91 us at ss_cold
+       with M2's current last.
+     - minor
+     - The wiring on in is about 26 fF against a 100 fF budget. g2 overshot because in still rose
+       while g1 settled; the g1 decoupling and Rb were reduced, which brings settling under 0.8 us
+       at every corner.
+     - rows s11_hg and bias_settle on the extracted core

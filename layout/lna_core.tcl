@@ -8,13 +8,13 @@ set m2_per_row 57
 
 set switch_w 2.5
 set switch_l 0.15
-set swp_fingers 124
-set swn_fingers 186
+set swp_fingers 141
+set swn_fingers 395
 set switch_per_row 62
 
 set unit_w 2.85
-set unit_l 5.47
-set load_units {rap 3 rbp 4 ran 7 rbn 12}
+set unit_l 7.62
+set load_units {rap 4 rbp 6 ran 10 rbn 18}
 array set load_ends {
     rap {cgo vdd}
     rbp {cgo swp}

@@ -35,7 +35,7 @@ FLAVOUR = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "tail": "nfet_01v8", "f
            "sink": "nfet_01v8", "switch": "pfet_01v8", "unit": "nfet_01v8"}
 LONE = ("m1", "m2", "switch", "tail", "sink")  # drawn as repeated single fingers, read from the lone-finger tables
 UNIT_W = 2.85  # um, the load unit (a width that the kit's generator draws)
-LOAD_UNITS = (3, 4, 7, 12)  # RAp, RBp, RAn, RBn
+LOAD_UNITS = (4, 6, 10, 18)  # RAp, RBp, RAn, RBn
 RANGES = ("hg", "lg")
 MIRROR_STEP = 5e-6  # A, one finger of the bias block's PMOS mirrors at tt
 
@@ -729,27 +729,27 @@ class Space:
 
 # The core is drawn at this point (M1 38 and M2 171 fingers), so the sizing stays on it and sizes
 # the rest around it. The whole space is searched with --explore.
-DRAWN = Space(gmid1=(12.0,), length=(0.18,), ratio=(2.3,), drop=(0.45,), vx=(0.55,), follower_ma=(1.6,),
-              follower_l=(0.18,))
+DRAWN = Space(gmid1=(12.0,), length=(0.18,), ratio=(2.3,), drop=(0.45,), vx=(0.60,), follower_ma=(1.6,),
+              follower_l=(0.18,), tail_gmid=(12.0,), tail_margin=(0.23,))
 
 
 @dataclass(frozen=True)
 class Choices:
-    tail_l: float = 0.5
+    tail_l: float = 0.25  # short, so VDSAT leaves room for a larger Rdeg drop
     sink_l: float = 0.5
     sink_gmid: float = 10.0
     cc: float = 10e-12
     cc_count: int = 4
-    rb: float = 3.75e3  # sets how fast g2 recovers after en rises, against its noise at 100 MHz
+    rb: float = 5.6e3  # sets how fast g2 recovers after en rises, against its noise at 100 MHz
     sw_l: float = 0.15
     switch_share: float = 0.10  # Rsw over RB at ss_cold
     resistor_length: float = 2.0  # um, sets the width of load and degeneration resistors
     bias_resistor_w: float = 1.0  # um, Rb and the g1 replica resistor
     m1_fingers: float = 38  # drawn core, kept when the tables move; None lets the sizing round its own
     m2_fingers: float = 171
-    unit_l: float = 5.47
-    swp_fingers: float = 124
-    swn_fingers: float = 186
+    unit_l: float = 7.62
+    swp_fingers: float = 141
+    swn_fingers: float = 395
 
 
 # The tail is judged against 0.1 V and a guard band. The tables hold no pfet_01v8_lvt, so the bias

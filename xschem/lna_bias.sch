@@ -382,9 +382,9 @@ C {devices/lab_pin.sym} 220 1030 0 0 {name=l81 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l82 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=Mcsref
-W=100
+W=105
 L=1
-nf=20
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -418,12 +418,12 @@ C {devices/lab_pin.sym} 620 1030 0 0 {name=l89 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l90 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 620 1000 0 0 {name=l91 sig_type=std_logic lab=vdd}
 T {Fingers of 5 uA: tail reference 5 (25 uA), sink reference 4 (20 uA),
-CS copy 20 (75 uA to the copy and 25 uA on through Mfeed), CG copy 9 (45 uA).} 0 1070 0 0 0.25 0.25 {}
+CS copy 21 (80 uA to the copy and 25 uA on through Mfeed), CG copy 9 (45 uA).} 0 1070 0 0 0.25 0.25 {}
 
 T {TAIL REFERENCE} 1160 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=Mtailunit
 W=2.5
-L=0.5
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 1220 690 0 0 {name=l98 sig_type=std_logic lab=tail_sourc
 C {devices/lab_pin.sym} 1220 660 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1220 800 0 0 {name=Rtaildeg
 W=1
-L=20.83
+L=29.61
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -456,9 +456,9 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1550 470 0 0 {name=l106 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 1550 530 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {One finger of the lna_tail device, diode-connected, at 25 uA. The tail's 72
-fingers copy it at 1.77 mA from a lower VDS, so the sizing sets Rtaildeg for
-the tail current rather than 72 times the tail's 98.6 ohm.} 1160 860 0 0 0.25 0.25 {}
+T {One finger of the lna_tail device, diode-connected, at 25 uA. The tail's 70
+fingers copy it at 1.78 mA from a lower VDS, so the sizing sets Rtaildeg for
+the tail current rather than 70 times the tail's 135 ohm.} 1160 860 0 0 0.25 0.25 {}
 
 T {SINK REFERENCE} 1760 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=Msinkunit
@@ -481,7 +481,7 @@ C {devices/lab_pin.sym} 1820 690 0 0 {name=l110 sig_type=std_logic lab=sink_sour
 C {devices/lab_pin.sym} 1820 660 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1820 800 0 0 {name=Rsinkdeg
 W=1
-L=14.85
+L=14.84
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -522,7 +522,7 @@ C {devices/lab_pin.sym} 20 1590 0 0 {name=l125 sig_type=std_logic lab=cg_source}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l126 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 20 1700 0 0 {name=Rvx
 W=1
-L=36.64
+L=40.22
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -530,7 +530,7 @@ C {devices/lab_pin.sym} 20 1670 0 0 {name=l127 sig_type=std_logic lab=cg_source}
 C {devices/lab_pin.sym} 20 1730 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 1700 0 0 {name=l129 sig_type=std_logic lab=vss}
 T {Mcgcopy is one M1 finger (lvt, as M1) at 45 uA, near I1/38, diode-connected on Rvx.
-Rvx drops VX, about 0.55 V at tt, so vbcg = VX + VGS1 with no amplifier in the loop.
+Rvx drops VX, about 0.6 V at tt, so vbcg = VX + VGS1 with no amplifier in the loop.
 A copy standing on a copy of the tail would leave VX to two output resistances.
 The lvt flavour keeps vbcg near 1.3 V at 1.62 V, which leaves Mvxref 0.3 V.
 vbcg sees about 12 kohm, so the g1 decoupling in lna_tail stays near 5 pF to settle.} -40 1780 0 0 0.25 0.25 {}
@@ -538,7 +538,7 @@ vbcg sees about 12 kohm, so the g1 decoupling in lna_tail stays near 5 pF to set
 T {CS GATE REFERENCE} 1560 1220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1620 1300 0 0 {name=Rcsload
 W=1
-L=48.54
+L=56.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -661,11 +661,11 @@ model=cap_mim_m3_1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1410 0 0 {name=l200 sig_type=std_logic lab=vbcs}
 C {devices/lab_pin.sym} 2400 1470 0 0 {name=l201 sig_type=std_logic lab=vss}
-T {Mcscopy is three M2 fingers at 75 uA, near 3 x I2/171. They are three single-finger
+T {Mcscopy is three M2 fingers at 80 uA, near 3 x I2/171. They are three single-finger
 instances as M2 is, because the kit scales each corner's threshold shift by one instance's width.
 Its drain is held at vdd - 25 uA x Rcsload, so it tracks M2's own VDS = vdd - I2 x RLn
-over supply and corner. Rcsload (16.2 kohm) sets the copy's drain about 50 mV above M2's at tt,
-where the copy's 75 uA of whole mirror fingers gives M2's gate voltage.
+over supply and corner. Rcsload (18.7 kohm) sets the copy's drain about 50 mV above M2's at tt,
+where the copy's 80 uA of whole mirror fingers gives M2's gate voltage.
 Mfeed copies Mfeedref at equal current and VSD and returns the 25 uA of Mcsbias to vbcs,
 so vbcs can take the whole current of Mcsref while it charges.
 Mclamp conducts only when a kick through Cc lifts vbcs and Mcscopy pulls cs_drain low.

@@ -6,7 +6,7 @@ S {}
 E {}
 T {CG PATH} 180 -720 0 0 0.4 0.4 {}
 T {CS PATH} 780 -720 0 0 0.4 0.4 {}
-T {Every load is parallel units of one res_high_po_2p85 (W 2.85 um, L 5.47 um)} 180 -780 0 0 0.25 0.25 {}
+T {Every load is parallel units of one res_high_po_2p85 (W 2.85 um, L 7.62 um)} 180 -780 0 0 0.25 0.25 {}
 T {M1, M2 and the switches are single fingers of W 2.5 um, so each corner's threshold shift is the drawn one} 180 -760 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -40 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -40 0 0 0 {name=p2 lab=vss}
@@ -17,14 +17,14 @@ C {devices/opin.sym} 100 -370 0 1 {name=p6 lab=cgo}
 C {devices/opin.sym} 700 -370 0 1 {name=p7 lab=cso}
 C {devices/ipin.sym} -40 -640 0 0 {name=p8 lab=hg}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -300 0 0 {name=M1[37:0] L=0.18 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -520 0 0 {name=MSWP[123:0] L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_2p85.sym} 200 -440 0 0 {name=RAP[2:0] L=5.47 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 400 -440 0 1 {name=RBP[3:0] L=5.47 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -520 0 0 {name=MSWP[140:0] L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_2p85.sym} 200 -440 0 0 {name=RAP[3:0] L=7.62 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 400 -440 0 1 {name=RBP[5:0] L=7.62 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 400 -480 0 1 {name=l0 lab=swp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -300 0 0 {name=M2[170:0] L=0.18 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 980 -520 0 0 {name=MSWN[185:0] L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_2p85.sym} 800 -440 0 0 {name=RAN[6:0] L=5.47 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1000 -440 0 1 {name=RBN[11:0] L=5.47 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -520 0 0 {name=MSWN[394:0] L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_2p85.sym} 800 -440 0 0 {name=RAN[9:0] L=7.62 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1000 -440 0 1 {name=RBN[17:0] L=7.62 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 1000 -480 0 1 {name=l600 lab=swn}
 N -40 -600 1080 -600 {}
 N -40 0 1080 0 {}

@@ -14,8 +14,8 @@ C {devices/ipin.sym} -360 -230 0 0 {name=p6 lab=vbcg}
 T {vdd is a port only: every device here returns to vss.} -400 -200 0 0 0.25 0.25 {}
 
 T {CG TAIL} -20 -440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 -300 0 0 {name=Mtail[71:1] L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=Mtail0 L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -300 0 0 {name=Mtail[69:1] L=0.25 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -300 0 0 {name=Mtail0 L=0.25 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -330 0 0 {name=l18 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l19 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 260 -270 0 0 {name=l20 sig_type=std_logic lab=tail_source}
@@ -24,14 +24,14 @@ C {devices/lab_pin.sym} 60 -330 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l2 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 60 -270 0 0 {name=l3 sig_type=std_logic lab=tail_source}
 C {devices/lab_pin.sym} 60 -300 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {72 single fingers, each a copy of Mtailunit in lna_bias, 1.77 mA at tt.
+T {70 single fingers, each a copy of Mtailunit in lna_bias, 1.78 mA at tt.
 Finger 0 is placed on its own because ngspice can't name a device inside a
 vectored instance, and the ac bench reads the tail's VDSAT from it.
-L = 0.5 holds the output resistance that keeps Rin near 50 ohm. At gm/ID 9
-the tail is sized for 0.2 V above VDSAT at tt, which leaves 0.1 V at every
-corner once the CG replica's mirror loses current at 1.62 V.} 120 -380 0 0 0.25 0.25 {}
+The tail's noise falls with the drop across Rdeg, so L = 0.25 keeps VDSAT low
+and leaves 0.24 V for Rdeg. At gm/ID 12 the tail has 0.23 V above VDSAT at tt,
+and about 0.13 V at ff_hot_lowvdd, where the CG replica's mirror loses current.} 120 -380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 60 -180 0 0 {name=Rdeg
-W=10.85
+W=7.9
 L=2
 model=res_high_po
 spiceprefix=X
@@ -39,7 +39,7 @@ mult=1}
 C {devices/lab_pin.sym} 60 -210 0 0 {name=l5 sig_type=std_logic lab=tail_source}
 C {devices/lab_pin.sym} 60 -150 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 40 -180 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {98.6 ohm, 0.17 V at 1.77 mA.} 120 -200 0 0 0.25 0.25 {}
+T {135 ohm, 0.24 V at 1.78 mA.} 120 -200 0 0 0.25 0.25 {}
 
 T {GATE FILTER} -20 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 60 0 0 0 {name=Rfilter

@@ -9,6 +9,7 @@
 xrap0 cgo vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
 xrap1 cgo vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
 xrap2 cgo vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
+xrap3 cgo vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
 xran0 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
 xran1 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
 xran2 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
@@ -16,6 +17,9 @@ xran3 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
 xran4 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
 xran5 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
 xran6 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
+xran7 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
+xran8 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
+xran9 cso vdd 0 sky130_fd_pr__res_high_po_2p85 l={unit_l}
 im1 cgo 0 1.7m
 im2 cso 0 4.1m
 .ends
