@@ -97,12 +97,12 @@ en does the same.
 Tail headroom at ff_hot_lowvdd
 ------------------------------
 
-The operating points of the final noise runs (CI run of commit 42df60f, schematic) put the tail's
-VDS only 25 mV above its VDSAT at ff_hot_lowvdd (0.207 against 0.182 V), where the first cut of
-the tail had kept 50 mV at every corner. VX sits near 0.57 V there while the degeneration
-drops 0.36 V at 2.4 mA. Every row still holds at that corner, but the margin is thin and is to be
-widened before the corners close, for example by a smaller degeneration drop or a lower tail
-VDSAT.
+The operating points of the final noise runs of the first circuit (CI run of commit 42df60f,
+schematic) put the tail's VDS only 25 mV above its VDSAT at ff_hot_lowvdd (0.207 against 0.182 V),
+where VX sat near 0.57 V and the degeneration dropped 0.36 V at 2.4 mA. The tail is now 70 fingers
+at L = 0.25 um on a 0.24 V drop, with VX near 0.6 V, and keeps at least 0.12 V over ten mismatch
+samples at that corner (own row tail_margin_mismatch_lowvdd). The noise this cost is in the section
+on noise at ff_hot_lowvdd below.
 
 Loads and the drawn core
 ------------------------
@@ -113,8 +113,9 @@ Loads and the drawn core
   L = 5.44 um, same noise and temperature drift, in a one-unit deck at tt).
 - With whole units (RAP 3, RBP 4, RAN 7, RBN 12) the low-gain path mismatch came out 0.29 dB at tt
   (ac bench through ``signoff sim``, schematic). The sizing now trims I2 for the high-gain match and
-  the CS switch count for the low-gain match, which moved MSWN from 276 to 186 fingers and MSWP from
-  120 to 124, and left 0.10 dB at tt on the same bench.
+  the CS switch count for the low-gain match, which first moved MSWN from 276 to 186 fingers and MSWP
+  from 120 to 124, and left 0.10 dB at tt on the same bench. The loads were later cut into smaller
+  units (see the range step below).
 - With the single-finger tables a free search of the sizing chose another point, whose continuous
   loads (RAN near 6 units, RBN near 10.3) left 102 mdB that no switch count could trim. The search is
   now pinned to the drawn point and to 38 and 171 fingers for M1 and M2.
@@ -155,7 +156,8 @@ At ss_cold the first circuit settled in 0.91 us, with M2's current last (enable 
 ``signoff sim``, schematic). The input node keeps rising while g1 settles (the g1 decoupling of
 5 pF is fed through about 14 kohm of replica), and Cc carries that ramp onto g2, so I2 overshot by
 40 % and recovered through Rb (Cc + Cg2). Halving the g1 decoupling gave 0.73 us, and halving Rb too
-gave 0.51 us, on a copy of that run's deck. Both are in the circuit now.
+gave 0.51 us, on a copy of that run's deck. The g1 decoupling is now 2.5 pF and Rb 5.6 kohm, a
+compromise with the Rb noise at 100 MHz (see the next sections).
 
 Function bench time
 -------------------
@@ -173,3 +175,47 @@ Replica of the load unit
 The bench replica of the load unit was first written at L = 5.44 um, and read I1 0.45 % off once the
 core moved to 5.47 um. A test now compares the replica's length and unit counts with the netlist of
 the core.
+
+Noise at ff_hot_lowvdd
+----------------------
+
+Widening the tail's margin first cost noise. With 72 fingers at gm/ID 9 on 98.6 ohm (0.17 V drop)
+the high-gain NF at ff_hot_lowvdd read 4.96 dB at 500 MHz and 5.47 dB at 100 MHz, and Rb at
+3.75 kohm for settling added about 0.2 dB at 100 MHz (every bench at every corner through
+``signoff sim``, extracted core). A ``.noise`` breakdown at 500 MHz in high gain (F - 1 = 2.13) gave
+M2 0.87, the tail with its degeneration 0.60, RAP 0.28, followers and sinks 0.26, and Rb 0.25 at
+100 MHz only. The tail's term goes as I1 over the drop across Rdeg.
+
+- More tail fingers at gm/ID near 12 did not help: 118 fingers on a 0.22 V drop gave only 33 mV less
+  VDSAT, S11 fell to -10.95 dB and NF improved by 0.07 dB.
+- A shorter tail (L = 0.25 um) lowers VDSAT by about 70 mV at the same finger count, so the drop
+  could grow to 0.24 V. With VX raised slightly this gave 4.74 dB at 500 MHz.
+- VX barely follows Rvx at ff_hot_lowvdd, because the mirror Mvxref has 0.26 V across it against a
+  VDSAT of 0.25 V and delivers 54.6 uA against about 60 uA. Rvx 9 % longer raised VX by only 24 mV.
+- A 5 pF tail filter with Rb at 5.6 kohm settled in 0.94 us at ss_cold, and 0.86 us with Rb at
+  3.75 kohm. With the filter at 2.5 pF, Rb at 5.6 kohm settles in 0.60 us and its 100 MHz term is
+  smaller than at 3.75 kohm.
+
+Every NF row now has at least 0.29 dB of margin at every corner on the extracted core (hg 500 MHz
+4.69 dB, 100 MHz 5.08 dB, 1 GHz 5.03 dB, lg 6.21 dB at the worst corners).
+
+Range step
+----------
+
+With loads of 3, 4, 7 and 12 units the extracted step was 5.02 dB at ff_hot_lowvdd, and ten
+mismatch samples there reached 4.65 dB on the schematic. One more RBP unit would add about 1.1 dB
+and overshoot at ss_cold. Units of 4/3 the resistance (L = 7.62 um) give 4, 6, 10 and 18 units, so
+RBP/RAP is 1.5 in place of 1.33, at about twice the resistor area where doubled units would need
+four times.
+
+- With RAN at 9 units the load came out 3.6 % high, so the sizing cut I2 to 3.93 mA, which raised
+  the high-gain NF at ff_hot_lowvdd to 4.84 dB and the low-gain NF to 6.32 dB. RAN is 10 units, with
+  I2 at 4.57 mA and 0.5 mA more supply current.
+- The low-gain trim then chose 395 CS switch fingers (against 155 with RAN at 9), close to the
+  I2/I1 ratio of the switches, and MSWP 141. The larger switch's drain capacitance costs 0.15 to
+  0.2 dB of step at every corner.
+
+The step is now 5.37 to 5.88 dB over the five corners (extracted), 5.03 to 5.55 dB over ten mismatch
+samples at ff_hot_lowvdd. Its spread comes from M1's output resistance at low VDS. A finer RBP
+(four units in parallel with two strings of three, a ratio of 4.67) and less switch capacitance are
+left for a later pass, and no row judges the step under mismatch.

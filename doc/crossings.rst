@@ -1,0 +1,144 @@
+Crossings
+=========
+
+Each block's shortest bench (ac, noise, enable, startup, function) was run once, outside CI, at the
+four crossings of process, supply, temperature and passives that the five sign-off corners leave out.
+The crossings are the corners of ``benches/crossings.toml``, which adds them to the sign-off
+configuration, and ``make crossings`` runs them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd
+     - Temperature
+     - res_high_po and MIM
+   * - ss_hot_rlow
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_cold_rhigh
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff_cold_lowvdd_rhigh
+     - ff
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_cold_hivdd
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+
+Results
+-------
+
+Both runs are of commit 2b6e715. Each cell gives the schematic figure first (``make crossings
+VIEW=--schematic``, lna_core as its schematic without wire loads) and the extracted figure second
+(``make crossings``, lna_core extracted from its layout). The other cells are schematic in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot_rlow
+     - ff_cold_rhigh
+     - ff_cold_lowvdd_rhigh
+     - ss_cold_hivdd
+   * - High-gain gain, 500 MHz (dB)
+     - at least 14
+     - 16.95 / 16.75
+     - 19.21 / 18.95
+     - 18.43 / 18.16
+     - 18.84 / 18.57
+   * - High-gain flatness (dB)
+     - at most 3
+     - 0.73 / 1.11
+     - 0.82 / 1.34
+     - 0.88 / 1.40
+     - 1.05 / 1.54
+   * - S11, high gain (dB)
+     - at most -10
+     - -12.54 / -11.89
+     - -12.15 / -11.54
+     - -12.28 / -11.77
+     - -12.64 / -12.11
+   * - S11, low gain (dB)
+     - at most -10
+     - -14.82 / -14.03
+     - -14.57 / -13.70
+     - -14.77 / -13.91
+     - -14.79 / -13.98
+   * - Gain step (dB)
+     - 5 to 7
+     - 5.67 / 5.44
+     - 5.90 / 5.59
+     - 5.91 / 5.60
+     - 6.23 / 5.92
+   * - NF, high gain, 500 MHz (dB)
+     - at most 5.0
+     - 4.69 / 4.74
+     - 2.94 / 2.98
+     - 3.06 / 3.11
+     - 3.00 / 3.04
+   * - NF, high gain, 100 MHz (dB)
+     - at most 5.5
+     - 5.10 / 5.10
+     - 3.14 / 3.14
+     - 3.24 / 3.25
+     - 3.18 / 3.19
+   * - NF, high gain, 1 GHz (dB)
+     - at most 5.5
+     - 4.92 / 5.07
+     - 3.12 / 3.25
+     - 3.27 / 3.43
+     - 3.21 / 3.35
+   * - NF, low gain, 500 MHz (dB)
+     - at most 6.5
+     - 6.31 / 6.33
+     - 4.03 / 4.05
+     - 4.26 / 4.27
+     - 4.18 / 4.20
+   * - Bias settling (us)
+     - at most 1.0
+     - 0.27 / 0.26
+     - 0.49 / 0.49
+     - 0.45 / 0.45
+     - 0.44 / 0.44
+   * - Supply current, ramp over toggle
+     - 0.98 to 1.02
+     - 1.00 / 1.00
+     - 1.00 / 1.00
+     - 1.00 / 1.00
+     - 1.00 / 1.00
+   * - Function bench, high gain (dB)
+     - at least 14
+     - 16.92 / 16.73
+     - 19.20 / 18.94
+     - 18.42 / 18.15
+     - 18.83 / 18.56
+
+Every row holds at every crossing in both views. The stretch row (high-gain NF at most 3.8 dB, set
+at typical only) is printed by these runs too and reads 4.74 dB at ss_hot_rlow, which judges
+nothing. ss_hot_rlow is the noisiest case: the devices are slow and hot while the loads are low, so
+the path gains fall (16.75 dB, extracted) while the tail and follower noise stays that of a hot
+corner. Its low-gain NF has 0.17 dB of margin, against 0.29 dB at the worst sign-off corner.
+
+An earlier run at the same crossings, on the first single-finger schematic, missed bias settling at
+the three cold crossings (1.005 us at ff_cold_rhigh, 1.108 us at ff_cold_lowvdd_rhigh, 1.047 us at
+ss_cold_hivdd), with the follower sinks last. The tail and sink reference filters were then reduced
+to 2.5 pF (see the design notes), and the runs above settle in 0.49 us at most.
+
+The follower sinks have the least headroom at ss_hot_rlow, where the slow and hot followers drop
+their largest VGS. An operating point of that crossing's ac deck
+(extracted core, high gain) puts the CS-side sink at VDS 0.235 V against a VDSAT of 0.222 V (one
+finger at the same terminal voltages), 13 mV inside saturation, and the CG-side sink about 30 mV inside.
+The sizing predicts -0.058 V there and 0.051 V at ff_hot_lowvdd. No row is lost, since the sink's
+degeneration keeps its output resistance, but this is the first margin to widen when the followers
+are next sized.

@@ -50,17 +50,28 @@ tt the worst NF is 3.92 dB (high gain, 500 MHz), 4.04 dB (100 MHz), 4.11 dB (1 G
 
 ## Set-up and use
 
-Both commands run from a fresh clone on a machine with the kit under `PDK_ROOT`, ngspice, xschem
-and `signoff`.
+Both commands run from a fresh clone on a machine with the kit under `PDK_ROOT`, ngspice, xschem,
+Magic, netgen, KLayout and `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, builds the gm/ID tables, runs the sizing, and runs every bench at typical with the results table (build/typical/spec/table.md) |
-| `make test` | builds from source, runs the pytest tests, prints the open items and runs `signoff run signoff/lna.toml` over every corner and the mismatch samples |
+| `make` | netlists the schematics, builds the gm/ID tables, draws lna_core in Magic, runs the sizing, and runs every bench at typical with the results table (build/typical/spec/table.md) |
+| `make test` | builds from source, runs the pytest tests, prints the open items and runs `signoff run` on each configuration in signoff/ over every corner and the mismatch samples |
 
 `signoff` is a tool that the project needs: it runs the benches at every corner and judges each
-figure against the specification's limits. Only its last line SIGNOFF PASS means signed off.
-SIGNOFF OPEN means every failing item is on the list in signoff/pending.
+figure against the specification's limits, and for the drawn core it runs DRC, LVS and the
+extraction. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means every failing item
+is on the list in signoff/pending.
+
+| Configuration | Kind | Judges |
+|---|---|---|
+| signoff/lna.toml | models | every row of the specification, with lna_core extracted from its layout and the other cells as schematics |
+| signoff/lna_core.toml | analog | DRC (Magic and KLayout), LVS and the range step of the drawn core |
+
+Other targets: `make layout` writes build/layout/lna_core.gds, `make layout-plot` redraws
+doc/lna_core_layout.png from it, and `make crossings` runs each block's shortest bench at the four
+crossings outside the sign-off corners (`VIEW=--schematic` for the core's schematic), recorded in
+doc/crossings.rst.
 
 Python needs numpy, scipy, scikit-rf, pytest and matplotlib; both commands install them from PyPI
 when they are missing.
@@ -69,7 +80,7 @@ when they are missing.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| in | in | about 0.55 V DC at tt | RF input, behind an external DC block (the benches use 470 pF) |
+| in | in | about 0.6 V DC at tt | RF input, behind an external DC block (the benches use 470 pF) |
 | outp, outn | out | source-follower outputs, DC coupled | differential output; outp follows the CG path, outn the CS path |
 | en | in | CMOS | 1 enables; 0 turns the bias and every branch off |
 | hg | in | CMOS | 1 high gain, 0 low gain (about 6 dB less) |
@@ -84,7 +95,7 @@ simulated, since the benches use 470 pF.
 
 | Cell | Source | Contents |
 |---|---|---|
-| lna_core | xschem/lna_core.sch | M1 (CG), M2 (CS), the two switched load networks |
+| lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 (CG), M2 (CS), the two switched load networks, drawn in Magic |
 | lna_tail | xschem/lna_tail.sch | CG tail, its gate filter, the CG gate decoupling |
 | lna_cscoup | xschem/lna_cscoup.sch | Cc from in to the CS gate, Rb from its bias |
 | lna_sf | xschem/lna_sf.sch | two source followers with degenerated sinks |
@@ -94,4 +105,10 @@ simulated, since the benches use 470 pF.
 The sizes come from `lna/sizing.py` (gm/ID tables from `lna/lut.py`), which writes its
 predictions to lna/prediction.csv. The benches are plain ngspice decks in benches/, measured by
 `lna/measure.py`. doc/design_review.rst holds the review's findings and what covers each,
-doc/design_notes.rst the design failures met on the way.
+doc/design_notes.rst the design failures met on the way, doc/crossings.rst the crossings.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+The layout of lna_core (drawn by `make layout-plot` from the GDS of `make layout`): the switches in
+their n-well at the top, the interleaved row of load units with a dummy at each end in the middle,
+and M1 (left) and M2 (right) below.
