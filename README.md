@@ -21,32 +21,44 @@ supply 1.62 to 1.98 V, -40 to 85 C, no trim.
 
 ## Results
 
-All figures below come from the schematic (transistor level with estimated wire loads, no
-layout), from `signoff run signoff/lna.toml` run by `.ci/run` in a clean clone of commit 4274d1e.
-The same run prints SIGNOFF OPEN: the three rows judged on the Verilog-A model are open, since
-the model is not built yet (see signoff/pending).
+Every figure below comes from `signoff run` on the two configurations, run by `.ci/run` in a clean
+clone of commit 3b3ad86. lna_core is extracted from its Magic layout (capacitance only), and the
+other four cells are simulated from their schematics; signoff's own table prints these rows as
+"met on the schematic", because not every cell is extracted. The run of signoff/lna.toml prints
+SIGNOFF OPEN: the three rows judged on the Verilog-A model are open, since the model is not built
+yet (see signoff/pending). The run of signoff/lna_core.toml prints SIGNOFF PASS: DRC (Magic and
+KLayout) clean, LVS matched, layout fault caught, and the range step of the drawn core is 5.37 to
+5.88 dB.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowvdd | Unit |
 |---|---|---|---|---|---|---|---|
-| High-gain gain, 500 MHz | at least 14 | 18.7 | 18.4 | 18.3 | 18.6 | 17.8 | dB |
-| High-gain flatness, 0.1 to 1 GHz | at most 3 | 0.38 | 0.55 | 0.57 | 0.24 | 0.27 | dB |
-| S11, high gain, 0.1 to 1 GHz | at most -10 | -12.3 | -12.2 | -11.6 | -12.2 | -12.0 | dB |
-| S11, low gain, 0.1 to 1 GHz | at most -10 | -14.5 | -14.3 | -13.9 | -13.7 | -13.9 | dB |
-| Gain step, high less low | 5 to 7 | 5.92 | 6.08 | 5.92 | 5.67 | 5.51 | dB |
-| NF, high gain, 500 MHz | at most 5.0 | 3.84 | 3.10 | 4.45 | 4.52 | 4.64 | dB |
-| NF, high gain, 100 MHz | at most 5.5 | 3.98 | 3.16 | 4.48 | 4.77 | 4.85 | dB |
-| NF, high gain, 1 GHz | at most 5.5 | 4.02 | 3.30 | 4.73 | 4.66 | 4.81 | dB |
-| NF, low gain, 500 MHz | at most 6.5 | 5.12 | 4.31 | 5.87 | 5.87 | 6.07 | dB |
-| Bias settling after en | at most 1.0 | 0.73 | 0.91 | 0.88 | 0.57 | 0.53 | us |
+| High-gain gain, 500 MHz | at least 14 | 18.18 | 17.67 | 17.57 | 18.11 | 17.27 | dB |
+| High-gain flatness, 0.1 to 1 GHz | at most 3 | 1.24 | 1.60 | 1.67 | 0.89 | 0.93 | dB |
+| S11, high gain, 0.1 to 1 GHz | at most -10 | -11.8 | -12.2 | -11.8 | -11.4 | -11.5 | dB |
+| S11, low gain, 0.1 to 1 GHz | at most -10 | -13.9 | -13.9 | -13.5 | -13.4 | -13.8 | dB |
+| Gain step, high less low | 5 to 7 | 5.80 | 5.88 | 5.57 | 5.65 | 5.37 | dB |
+| NF, high gain, 500 MHz | at most 5.0 | 3.92 | 3.19 | 4.54 | 4.59 | 4.69 | dB |
+| NF, high gain, 100 MHz | at most 5.5 | 4.16 | 3.31 | 4.60 | 5.05 | 5.08 | dB |
+| NF, high gain, 1 GHz | at most 5.5 | 4.23 | 3.56 | 5.03 | 4.84 | 4.98 | dB |
+| NF, low gain, 500 MHz | at most 6.5 | 5.27 | 4.48 | 6.00 | 6.03 | 6.21 | dB |
+| Bias settling after en | at most 1.0 | 0.42 | 0.57 | 0.46 | 0.37 | 0.29 | us |
 | Supply current, ramp over toggle | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | |
-| Input reflection, 10 MHz to 10 GHz | at most 0 | -1.94 | -1.89 | -1.86 | -1.94 | -1.85 | dB |
-| Output resistance, least, 10 MHz to 10 GHz | at least 0 | 23.0 | 22.2 | 20.1 | 22.9 | 20.5 | ohm |
-| Function bench, 500 MHz tone, high gain | at least 14 | 18.7 | 18.4 | 18.3 | 18.6 | 17.8 | dB |
+| Input reflection, 10 MHz to 10 GHz | at most 0 | -1.84 | -1.72 | -1.70 | -1.88 | -1.84 | dB |
+| Output resistance, least, 10 MHz to 10 GHz | at least 0 | 22.0 | 20.9 | 18.4 | 22.1 | 18.5 | ohm |
+| Function bench, 500 MHz tone, high gain | at least 14 | 18.2 | 17.7 | 17.5 | 18.1 | 17.2 | dB |
+| CS reference loop, phase margin | at least 45 | 96.0 | 98.7 | 97.7 | 94.6 | 97.2 | deg |
 
-At typical only: supply current in high gain 9.73 mA (limit 12 mA). Over 10 mismatch samples at
-tt the worst NF is 3.92 dB (high gain, 500 MHz), 4.04 dB (100 MHz), 4.11 dB (1 GHz) and 5.25 dB
-(low gain, 500 MHz). The stretch row, high-gain NF at most 3.8 dB at 500 MHz and tt, is missed at
-3.84 dB. Not yet measured: low-gain IIP3 and the model's gain agreement, which need the model.
+At typical only: supply current in high gain 10.27 mA (limit 12 mA). Over 10 mismatch samples at
+tt the worst NF is 4.00 dB (high gain, 500 MHz), 4.23 dB (100 MHz), 4.33 dB (1 GHz) and 5.43 dB
+(low gain, 500 MHz). Over 10 mismatch samples at ff_hot_lowvdd the tail keeps 0.124 V of VDS above
+VDSAT (own row, at least 0.1 V), M1 at least 0.421 V of VDS, VX stays within 0.589 to 0.614 V and
+the high-gain gain at least 17.17 dB. The stretch row, high-gain NF at most 3.8 dB at 500 MHz and
+tt, is missed at 3.92 dB. Not yet measured: low-gain IIP3 and the model's gain agreement, which
+need the model.
+
+The drawn core is 11,010 um2. Its extraction (`signoff extract`, same commit) puts 25.9 fF on in
+against a 100 fF budget, 63.0 fF on cgo and 171.8 fF on cso. The crossings outside the sign-off
+corners are in doc/crossings.rst.
 
 ## Set-up and use
 
