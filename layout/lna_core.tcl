@@ -351,31 +351,14 @@ foreach name {cgo cso vdd swp swn} {
 }
 bus $swp_left $swn_right {*}$hg_bus
 
-foreach strap $m1_straps {
-    lassign $strap net role xs
-    switch $net {
-        cgo {strap_to_bus $xs $m1_bottom $m1_top $cgo_bus}
-        in {strap_to_bus $xs $m1_bottom $m1_top $in_bus}
-        vss {strap_to_bus $xs $m1_bottom $m1_top $vss_bus}
-        g1 {strap_to_bus $xs $m1_bottom $m1_top $gate_bus}
-    }
-}
-foreach strap $m2_straps {
-    lassign $strap net role xs
-    switch $net {
-        cso {strap_to_bus $xs $m2_bottom $m2_top $cso_bus}
-        vss {strap_to_bus $xs $m2_bottom $m2_top $vss_bus}
-        g2 {strap_to_bus $xs $m2_bottom $m2_top $gate_bus}
-    }
-}
-foreach straps [list $swp_straps $swn_straps] bottom [list $swp_bottom $swn_bottom] top [list $swp_top $swn_top] {
+array set strap_bus [list cgo $cgo_bus cso $cso_bus in $in_bus vss $vss_bus g1 $gate_bus g2 $gate_bus \
+    swp $swp_bus swn $swn_bus vdd $vdd_bus hg $hg_bus]
+foreach {straps bottom top} [list $m1_straps $m1_bottom $m1_top $m2_straps $m2_bottom $m2_top \
+        $swp_straps $swp_bottom $swp_top $swn_straps $swn_bottom $swn_top] {
     foreach strap $straps {
         lassign $strap net role xs
-        switch $net {
-            swp {strap_to_bus $xs $bottom $top $swp_bus}
-            swn {strap_to_bus $xs $bottom $top $swn_bus}
-            vdd {strap_to_bus $xs $bottom $top $vdd_bus}
-            hg {strap_to_bus $xs $bottom $top $hg_bus}
+        if {[info exists strap_bus($net)]} {
+            strap_to_bus $xs $bottom $top $strap_bus($net)
         }
     }
 }

@@ -170,15 +170,8 @@ def read_prediction(path, corner):
             raise MeasureError(f"{where}: process '{process}' is not one of {', '.join(PROCESSES)}")
         if res not in RESISTOR_CORNERS:
             raise MeasureError(f"{where}: resistor corner '{res}' is not one of {', '.join(RESISTOR_CORNERS)}")
-        numbers = []
-        for label, text in (("vdd", vdd), ("temp", temp), ("value", value)):
-            try:
-                number = float(text)
-            except ValueError:
-                raise MeasureError(f"{where}: {label} '{text}' is not a number") from None
-            if not math.isfinite(number):
-                raise MeasureError(f"{where}: {label} is not finite")
-            numbers.append(number)
+        fields = (("vdd", vdd), ("temp", temp), ("value", value))
+        numbers = [number(text, f"{where}: {label}") for label, text in fields]
         if not corner.matches(process, numbers[0], numbers[1], res):
             continue
         if quantity in table:
