@@ -4,17 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {PORTS} -440 -120 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -60 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -30 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 0 0 0 {name=p3 lab=en}
-C {devices/opin.sym} -400 30 0 0 {name=p4 lab=vbcg}
-C {devices/opin.sym} -400 60 0 0 {name=p5 lab=vbtail}
-C {devices/opin.sym} -400 90 0 0 {name=p6 lab=vbcs}
-C {devices/opin.sym} -400 120 0 0 {name=p7 lab=vbsf}
+C {devices/iopin.sym} -1560 -400 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1560 200 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} -1560 -160 0 0 {name=p3 lab=en}
+C {devices/opin.sym} 880 -160 0 0 {name=p4 lab=vbcg}
+C {devices/opin.sym} 400 -160 0 0 {name=p5 lab=vbtail}
+C {devices/opin.sym} 1680 -80 0 0 {name=p6 lab=vbcs}
+C {devices/opin.sym} 640 -160 0 0 {name=p7 lab=vbsf}
 
-T {ENABLE} -40 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Minvp
+T {ENABLE} -1560 -480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1360 -280 0 0 {name=Minvp
 W=1
 L=0.15
 nf=1
@@ -28,11 +27,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=Minvn
+C {sky130_fd_pr/nfet_01v8.sym} -1360 -80 0 0 {name=Minvn
 W=0.5
 L=0.15
 nf=1
@@ -46,11 +41,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 90 0 0 {name=l5 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} -20 120 0 0 {name=l6 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 120 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mhead
+C {sky130_fd_pr/pfet_01v8.sym} -1260 -340 3 0 {name=Mhead
 W=200
 L=0.15
 nf=20
@@ -64,11 +55,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l10 sig_type=std_logic lab=vdd_sw}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l11 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mpoff
+C {sky130_fd_pr/pfet_01v8.sym} -1480 -280 0 0 {name=Mpoff
 W=1
 L=0.15
 nf=1
@@ -82,11 +69,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l14 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l15 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mkoff
+C {sky130_fd_pr/nfet_01v8.sym} -400 -80 0 0 {name=Mkoff
 W=0.42
 L=0.15
 nf=1
@@ -100,11 +83,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l21 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l22 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=Mnoff
+C {sky130_fd_pr/nfet_01v8.sym} -560 -80 0 0 {name=Mnoff
 W=1
 L=0.15
 nf=1
@@ -118,11 +97,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 0 {name=l25 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l26 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=Mtoff
+C {sky130_fd_pr/nfet_01v8.sym} -720 -80 0 0 {name=Mtoff
 W=1
 L=0.15
 nf=1
@@ -136,11 +111,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 170 0 0 {name=l29 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l30 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Msoff
+C {devices/lab_pin.sym} -660 -110 0 1 {name=l4 sig_type=std_logic lab=vbtail}
+C {sky130_fd_pr/nfet_01v8.sym} -880 -80 0 0 {name=Msoff
 W=1
 L=0.15
 nf=1
@@ -154,11 +126,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 170 0 0 {name=l33 sig_type=std_logic lab=vbsf}
-C {devices/lab_pin.sym} 580 200 0 0 {name=l34 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=Mcoff
+C {devices/lab_pin.sym} -820 -110 0 1 {name=l3 sig_type=std_logic lab=vbsf}
+C {sky130_fd_pr/nfet_01v8.sym} -1040 -80 0 0 {name=Mcoff
 W=1
 L=0.15
 nf=1
@@ -172,11 +141,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 170 0 0 {name=l37 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l38 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=Mgoff
+C {devices/lab_pin.sym} -980 -110 0 1 {name=l2 sig_type=std_logic lab=vbcs}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 -80 0 0 {name=Mgoff
 W=1
 L=0.15
 nf=1
@@ -190,16 +156,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 170 0 0 {name=l41 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l42 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 1020 230 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -1140 -110 0 1 {name=l1 sig_type=std_logic lab=vbcg}
 T {Mhead is a standard-VT header for every lvt PMOS source. With en low it cuts their
 leakage, which reaches about 2 uA at ff_hot when only the gates are pulled up.
-Every gate line and output goes to its off rail, so each current is under 1 uA.} 0 270 0 0 0.25 0.25 {}
+Every gate line and output goes to its off rail, so each current is under 1 uA.} -1560 260 0 0 0.25 0.25 {}
 
-T {BETA MULTIPLIER} -40 390 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=Mp1
+T {BETA MULTIPLIER} -60 -480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -20 -280 0 1 {name=Mp1
 W=25
 L=1
 nf=5
@@ -213,11 +176,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 470 0 0 {name=l45 sig_type=std_logic lab=vdd_sw}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l46 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l47 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 500 0 0 {name=Mp2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -280 0 0 {name=Mp2
 W=25
 L=1
 nf=5
@@ -231,11 +190,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 470 0 0 {name=l49 sig_type=std_logic lab=vdd_sw}
-C {devices/lab_pin.sym} 220 530 0 0 {name=l50 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l51 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 220 500 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=Mbeta4
+C {sky130_fd_pr/nfet_01v8.sym} -20 -80 0 1 {name=Mbeta4
 W=40
 L=1
 nf=8
@@ -249,11 +204,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 630 0 0 {name=l53 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l54 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 20 690 0 0 {name=l55 sig_type=std_logic lab=beta}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 660 0 0 {name=Mbeta1
+C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=Mbeta1
 W=10
 L=1
 nf=2
@@ -267,26 +218,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 630 0 0 {name=l57 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 180 660 0 0 {name=l58 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 220 690 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 660 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 40 800 0 0 {name=Rbeta
+C {sky130_fd_pr/res_high_po.sym} -40 60 0 0 {name=Rbeta
 W=1
 L=8.1
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 40 770 0 0 {name=l61 sig_type=std_logic lab=beta}
-C {devices/lab_pin.sym} 40 830 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {K = 4: Mbeta4 is four copies of the 2 x 5 um unit Mbeta1, L = 1 against supply pull.
 Rbeta 3.01 kohm gives 25 uA in Mp1 at tt. Loop gain about 0.55 at the operating point.
 Mp1 and Mp2 are lvt because a PMOS diode stacks on an NMOS diode at 1.62 V and -40 C.
-Each PMOS finger (5 um, L = 1) carries 5 uA, and every mirror below is a count of them.} 0 850 0 0 0.25 0.25 {}
+Each PMOS finger (5 um, L = 1) carries 5 uA, and every mirror below is a count of them.} -160 260 0 0 0.25 0.25 {}
 
-T {START-UP} 360 390 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=Mpull
+T {START-UP} -300 -480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -280 -280 0 0 {name=Mpull
 W=0.42
 L=8
 nf=1
@@ -300,11 +244,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 470 0 0 {name=l64 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 530 0 0 {name=l65 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l66 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 620 500 0 0 {name=l67 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 660 0 0 {name=Mstart
+C {sky130_fd_pr/nfet_01v8.sym} -160 -80 0 0 {name=Mstart
 W=1
 L=0.5
 nf=1
@@ -318,11 +258,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 630 0 0 {name=l68 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 380 660 0 0 {name=l69 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 420 690 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 660 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 660 0 0 {name=Msense
+C {sky130_fd_pr/nfet_01v8.sym} -280 -80 0 0 {name=Msense
 W=5
 L=1
 nf=1
@@ -336,16 +272,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 630 0 0 {name=l72 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 580 660 0 0 {name=l73 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 620 690 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 660 0 0 {name=l75 sig_type=std_logic lab=vss}
 T {Mstart pulls pgate down only while ngate sits at zero. Once the core runs, Msense
 mirrors about 12 uA against the 1 uA of Mpull and holds kick near vss, so Mstart
-leaks well under 1 % of the core current. The core does not start without it.} 360 730 0 0 0.25 0.25 {}
+leaks well under 1 % of the core current. The core does not start without it.} -860 260 0 0 0.25 0.25 {}
 
-T {MIRRORS} -40 920 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=Mtailref
+T {MIRRORS} 240 -540 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -280 0 0 {name=Mtailref
 W=25
 L=1
 nf=5
@@ -359,11 +291,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 970 0 0 {name=l76 sig_type=std_logic lab=vdd_sw}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=l77 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l78 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l79 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=Msinkref
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -280 0 0 {name=Msinkref
 W=20
 L=1
 nf=4
@@ -377,11 +305,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 970 0 0 {name=l80 sig_type=std_logic lab=vdd_sw}
-C {devices/lab_pin.sym} 220 1030 0 0 {name=l81 sig_type=std_logic lab=vbsf}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l82 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 220 1000 0 0 {name=l83 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1000 0 0 {name=Mcsref
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -280 0 0 {name=Mcsref
 W=105
 L=1
 nf=21
@@ -395,11 +319,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 970 0 0 {name=l84 sig_type=std_logic lab=vdd_sw}
-C {devices/lab_pin.sym} 420 1030 0 0 {name=l85 sig_type=std_logic lab=cs_drain}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l86 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 420 1000 0 0 {name=l87 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=Mvxref
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 -280 0 0 {name=Mvxref
 W=45
 L=1
 nf=9
@@ -413,15 +333,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 970 0 0 {name=l88 sig_type=std_logic lab=vdd_sw}
-C {devices/lab_pin.sym} 620 1030 0 0 {name=l89 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l90 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 620 1000 0 0 {name=l91 sig_type=std_logic lab=vdd}
 T {Fingers of 5 uA: tail reference 5 (25 uA), sink reference 4 (20 uA),
-CS copy 21 (80 uA to the copy and 25 uA on through Mfeed), CG copy 9 (45 uA).} 0 1070 0 0 0.25 0.25 {}
+CS copy 21 (80 uA to the copy and 25 uA on through Mfeed), CG copy 9 (45 uA).} 540 260 0 0 0.25 0.25 {}
 
-T {TAIL REFERENCE} 1160 390 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=Mtailunit
+T {TAIL REFERENCE} 240 -480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -80 0 0 {name=Mtailunit
 W=2.5
 L=0.25
 nf=1
@@ -435,33 +351,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l96 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} 1180 660 0 0 {name=l97 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} 1220 690 0 0 {name=l98 sig_type=std_logic lab=tail_source}
-C {devices/lab_pin.sym} 1220 660 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1220 800 0 0 {name=Rtaildeg
+C {sky130_fd_pr/res_high_po.sym} 280 60 0 1 {name=Rtaildeg
 W=1
 L=29.61
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l103 sig_type=std_logic lab=tail_source}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1200 800 0 0 {name=l105 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 500 0 0 {name=Ctail
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 60 0 0 {name=Ctail
 W=10
 L=10
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1550 470 0 0 {name=l106 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} 1550 530 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {One finger of the lna_tail device, diode-connected, at 25 uA. The tail's 70
 fingers copy it at 1.78 mA from a lower VDS, so the sizing sets Rtaildeg for
-the tail current rather than 70 times the tail's 135 ohm.} 1160 860 0 0 0.25 0.25 {}
+the tail current rather than 70 times the tail's 135 ohm.} 540 340 0 0 0.25 0.25 {}
 
-T {SINK REFERENCE} 1760 390 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 660 0 0 {name=Msinkunit
+T {SINK REFERENCE} 480 -480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=Msinkunit
 W=2.5
 L=0.5
 nf=1
@@ -475,34 +382,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l108 sig_type=std_logic lab=vbsf}
-C {devices/lab_pin.sym} 1780 660 0 0 {name=l109 sig_type=std_logic lab=vbsf}
-C {devices/lab_pin.sym} 1820 690 0 0 {name=l110 sig_type=std_logic lab=sink_source}
-C {devices/lab_pin.sym} 1820 660 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 800 0 0 {name=Rsinkdeg
+C {sky130_fd_pr/res_high_po.sym} 520 60 0 1 {name=Rsinkdeg
 W=1
 L=14.84
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1820 770 0 0 {name=l115 sig_type=std_logic lab=sink_source}
-C {devices/lab_pin.sym} 1820 830 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1800 800 0 0 {name=l117 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 500 0 0 {name=Csink
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=Csink
 W=35.21
 L=35.21
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2150 470 0 0 {name=l118 sig_type=std_logic lab=vbsf}
-C {devices/lab_pin.sym} 2150 530 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {One finger of a follower sink, diode-connected, at 20 uA. Each sink's 79
 fingers copy it at 1.6 mA, and Rsinkdeg is set for that current.
 Csink (2.5 pF) filters the mirror noise that the 79:1 ratio multiplies. The 20 uA
-reference charges it after en rises, so a larger Csink delays the sinks.} 1760 860 0 0 0.25 0.25 {}
+reference charges it after en rises, so a larger Csink delays the sinks.} 540 420 0 0 0.25 0.25 {}
 
-T {CG GATE REFERENCE} -40 1220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1560 0 0 {name=Mcgcopy
+T {CG GATE REFERENCE} 720 -480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -80 0 0 {name=Mcgcopy
 W=2.5
 L=0.18
 nf=1
@@ -516,36 +414,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l123 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l124 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 20 1590 0 0 {name=l125 sig_type=std_logic lab=cg_source}
-C {devices/lab_pin.sym} 20 1560 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 20 1700 0 0 {name=Rvx
+C {sky130_fd_pr/res_high_po.sym} 760 60 0 1 {name=Rvx
 W=1
 L=40.22
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 20 1670 0 0 {name=l127 sig_type=std_logic lab=cg_source}
-C {devices/lab_pin.sym} 20 1730 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 0 1700 0 0 {name=l129 sig_type=std_logic lab=vss}
 T {Mcgcopy is one M1 finger (lvt, as M1) at 45 uA, near I1/38, diode-connected on Rvx.
 Rvx drops VX, about 0.6 V at tt, so vbcg = VX + VGS1 with no amplifier in the loop.
 A copy standing on a copy of the tail would leave VX to two output resistances.
 The lvt flavour keeps vbcg near 1.3 V at 1.62 V, which leaves Mvxref 0.3 V.
-vbcg sees about 12 kohm, so the g1 decoupling in lna_tail stays near 5 pF to settle.} -40 1780 0 0 0.25 0.25 {}
+vbcg sees about 12 kohm, so the g1 decoupling in lna_tail stays near 5 pF to settle.} 540 520 0 0 0.25 0.25 {}
 
-T {CS GATE REFERENCE} 1560 1220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1620 1300 0 0 {name=Rcsload
+T {CS GATE REFERENCE} 1000 -480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 -280 0 0 {name=Rcsload
 W=1
 L=56.35
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1620 1270 0 0 {name=l173 sig_type=std_logic lab=vdd_sw}
-C {devices/lab_pin.sym} 1620 1330 0 0 {name=l174 sig_type=std_logic lab=cs_top}
-C {devices/lab_pin.sym} 1600 1300 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1440 0 0 {name=Mfeedref
+C {devices/lab_pin.sym} 1000 -280 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -150 0 1 {name=Mfeedref
 W=10
 L=1
 nf=2
@@ -559,11 +448,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 1410 0 0 {name=l176 sig_type=std_logic lab=cs_top}
-C {devices/lab_pin.sym} 1620 1470 0 0 {name=l177 sig_type=std_logic lab=cs_ref}
-C {devices/lab_pin.sym} 1580 1440 0 0 {name=l178 sig_type=std_logic lab=cs_ref}
-C {devices/lab_pin.sym} 1620 1440 0 0 {name=l179 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=Mcsrefsink
+C {devices/lab_pin.sym} 1020 -150 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 1 {name=Mcsrefsink
 W=10
 L=1
 nf=2
@@ -577,11 +463,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 1570 0 0 {name=l180 sig_type=std_logic lab=cs_ref}
-C {devices/lab_pin.sym} 1580 1600 0 0 {name=l181 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 1620 1630 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 1600 0 0 {name=l183 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1440 0 0 {name=Mfeed
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -150 0 0 {name=Mfeed
 W=10
 L=1
 nf=2
@@ -595,11 +477,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 1410 0 0 {name=l184 sig_type=std_logic lab=cs_drain}
-C {devices/lab_pin.sym} 1820 1470 0 0 {name=l185 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 1780 1440 0 0 {name=l186 sig_type=std_logic lab=cs_ref}
-C {devices/lab_pin.sym} 1820 1440 0 0 {name=l187 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1440 0 0 {name=Mcscopy[2:0]
+C {devices/lab_pin.sym} 1260 -150 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 -150 0 0 {name=Mcscopy[2:0]
 W=2.5
 L=0.18
 nf=1
@@ -613,11 +492,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 1410 0 0 {name=l188 sig_type=std_logic lab=cs_drain}
-C {devices/lab_pin.sym} 1980 1440 0 0 {name=l189 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 2020 1470 0 0 {name=l190 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 1440 0 0 {name=l191 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=Mcsbias
+C {sky130_fd_pr/nfet_01v8.sym} 1220 0 0 0 {name=Mcsbias
 W=10
 L=1
 nf=2
@@ -631,11 +506,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 1570 0 0 {name=l192 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 1780 1600 0 0 {name=l193 sig_type=std_logic lab=ngate}
-C {devices/lab_pin.sym} 1820 1630 0 0 {name=l194 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 1600 0 0 {name=l195 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1440 0 0 {name=Mclamp
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -20 0 0 {name=Mclamp
 W=2
 L=0.5
 nf=1
@@ -649,18 +520,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 1410 0 0 {name=l196 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 2220 1470 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2180 1440 0 0 {name=l198 sig_type=std_logic lab=cs_drain}
-C {devices/lab_pin.sym} 2220 1440 0 0 {name=l199 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1440 0 0 {name=Ccs
+C {devices/lab_pin.sym} 1540 -20 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=Ccs
 W=50
 L=50
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1410 0 0 {name=l200 sig_type=std_logic lab=vbcs}
-C {devices/lab_pin.sym} 2400 1470 0 0 {name=l201 sig_type=std_logic lab=vss}
 T {Mcscopy is three M2 fingers at 80 uA, near 3 x I2/171. They are three single-finger
 instances as M2 is, because the kit scales each corner's threshold shift by one instance's width.
 Its drain is held at vdd - 25 uA x Rcsload, so it tracks M2's own VDS = vdd - I2 x RLn
@@ -669,4 +535,208 @@ where the copy's 80 uA of whole mirror fingers gives M2's gate voltage.
 Mfeed copies Mfeedref at equal current and VSD and returns the 25 uA of Mcsbias to vbcs,
 so vbcs can take the whole current of Mcsref while it charges.
 Mclamp conducts only when a kick through Cc lifts vbcs and Mcscopy pulls cs_drain low.
-Ccs is 5 pF for the stability of this local loop.} 1560 1680 0 0 0.25 0.25 {}
+Ccs is 5 pF for the stability of this local loop.} 1240 260 0 0 0.25 0.25 {}
+C {devices/lab_wire.sym} -1100 -360 0 1 {name=l9 lab=vdd_sw}
+C {devices/lab_wire.sym} -700 -150 0 1 {name=l10 lab=enb}
+C {devices/lab_wire.sym} -480 -200 0 1 {name=l11 lab=ngate}
+C {devices/lab_wire.sym} -220 -180 0 1 {name=l12 lab=kick}
+C {devices/lab_wire.sym} 180 -220 0 1 {name=l13 lab=pgate}
+C {devices/lab_wire.sym} 1300 -200 0 1 {name=l14 lab=cs_drain}
+N -1560 -400 1260 -400 {}
+N -1230 -360 1240 -360 {}
+N -1560 200 1600 200 {}
+N -1560 -160 -1520 -160 {}
+N -1520 -160 -1400 -160 {}
+N -1460 -310 -1460 -400 {}
+N -1460 -280 -1440 -280 {}
+N -1440 -280 -1440 -400 {}
+N -1500 -280 -1520 -280 {}
+N -1520 -280 -1520 -160 {}
+N -1460 -250 -1460 -220 {}
+N -1380 -280 -1400 -280 {}
+N -1400 -280 -1400 -160 {}
+N -1400 -160 -1400 -80 {}
+N -1400 -80 -1380 -80 {}
+N -1340 -310 -1340 -400 {}
+N -1340 -280 -1320 -280 {}
+N -1320 -280 -1320 -400 {}
+N -1340 -50 -1340 200 {}
+N -1340 -80 -1320 -80 {}
+N -1320 -80 -1320 200 {}
+N -1340 -250 -1340 -240 {}
+N -1340 -240 -1340 -150 {}
+N -1340 -150 -1340 -110 {}
+N -1290 -360 -1290 -400 {}
+N -1260 -360 -1260 -400 {}
+N -1260 -320 -1260 -240 {}
+N -1340 -240 -300 -240 {}
+N -1340 -150 -420 -150 {}
+N -1220 -80 -1220 -150 {}
+N -1180 -110 -1140 -110 {}
+N -1180 -50 -1180 200 {}
+N -1180 -80 -1160 -80 {}
+N -1160 -80 -1160 200 {}
+N -1060 -80 -1060 -150 {}
+N -1020 -110 -980 -110 {}
+N -1020 -50 -1020 200 {}
+N -1020 -80 -1000 -80 {}
+N -1000 -80 -1000 200 {}
+N -900 -80 -900 -150 {}
+N -860 -110 -820 -110 {}
+N -860 -50 -860 200 {}
+N -860 -80 -840 -80 {}
+N -840 -80 -840 200 {}
+N -740 -80 -740 -150 {}
+N -700 -110 -660 -110 {}
+N -700 -50 -700 200 {}
+N -700 -80 -680 -80 {}
+N -680 -80 -680 200 {}
+N -580 -80 -580 -150 {}
+N -540 -110 -540 -200 {}
+N -540 -50 -540 200 {}
+N -540 -80 -520 -80 {}
+N -520 -80 -520 200 {}
+N -420 -80 -420 -150 {}
+N -380 -110 -380 -180 {}
+N -380 -50 -380 200 {}
+N -380 -80 -360 -80 {}
+N -360 -80 -360 200 {}
+N -1460 -220 1200 -220 {}
+N -540 -200 960 -200 {}
+N 960 -200 960 -60 {}
+N 960 -60 1160 -60 {}
+N 1160 -60 1160 0 {}
+N -380 -180 -260 -180 {}
+N -260 -180 -180 -180 {}
+N -260 -310 -260 -400 {}
+N -260 -280 -240 -280 {}
+N -240 -280 -240 -330 {}
+N -240 -330 -260 -330 {}
+N -300 -280 -300 -240 {}
+N -260 -250 -260 -180 {}
+N -260 -180 -260 -110 {}
+N -300 -80 -300 -200 {}
+N -260 -50 -260 200 {}
+N -260 -80 -240 -80 {}
+N -240 -80 -240 200 {}
+N -180 -80 -180 -180 {}
+N -140 -110 -140 -220 {}
+N -140 -50 -140 200 {}
+N -140 -80 -120 -80 {}
+N -120 -80 -120 200 {}
+N -40 -310 -40 -360 {}
+N -40 -280 -60 -280 {}
+N -60 -280 -60 -400 {}
+N 120 -310 120 -360 {}
+N 120 -280 140 -280 {}
+N 140 -280 140 -400 {}
+N 0 -280 60 -280 {}
+N 60 -280 80 -280 {}
+N 60 -280 60 -220 {}
+N -40 -250 -40 -220 {}
+N -40 -220 -40 -110 {}
+N 120 -250 120 -200 {}
+N 120 -200 120 -110 {}
+N -40 -80 -60 -80 {}
+N -60 -80 -60 60 {}
+N -60 60 -60 200 {}
+N -40 -50 -40 30 {}
+N -40 90 -40 200 {}
+N 120 -50 120 200 {}
+N 120 -80 140 -80 {}
+N 140 -80 140 200 {}
+N 0 -80 20 -80 {}
+N 20 -80 80 -80 {}
+N 20 -80 20 -200 {}
+N 280 -310 280 -360 {}
+N 280 -280 300 -280 {}
+N 300 -280 300 -400 {}
+N 240 -280 240 -220 {}
+N 280 -250 280 -160 {}
+N 280 -160 280 -130 {}
+N 280 -130 280 -110 {}
+N 240 -80 240 -130 {}
+N 240 -130 280 -130 {}
+N 280 -80 300 -80 {}
+N 300 -80 300 60 {}
+N 300 60 300 200 {}
+N 280 -50 280 30 {}
+N 280 90 280 200 {}
+N 280 -160 360 -160 {}
+N 360 -160 400 -160 {}
+N 360 -160 360 30 {}
+N 360 90 360 200 {}
+N 520 -310 520 -360 {}
+N 520 -280 540 -280 {}
+N 540 -280 540 -400 {}
+N 480 -280 480 -220 {}
+N 520 -250 520 -160 {}
+N 520 -160 520 -130 {}
+N 520 -130 520 -110 {}
+N 480 -80 480 -130 {}
+N 480 -130 520 -130 {}
+N 520 -80 540 -80 {}
+N 540 -80 540 60 {}
+N 540 60 540 200 {}
+N 520 -50 520 30 {}
+N 520 90 520 200 {}
+N 520 -160 600 -160 {}
+N 600 -160 640 -160 {}
+N 600 -160 600 30 {}
+N 600 90 600 200 {}
+N 760 -310 760 -360 {}
+N 760 -280 780 -280 {}
+N 780 -280 780 -400 {}
+N 720 -280 720 -220 {}
+N 760 -250 760 -160 {}
+N 760 -160 760 -130 {}
+N 760 -130 760 -110 {}
+N 720 -80 720 -130 {}
+N 720 -130 760 -130 {}
+N 760 -80 780 -80 {}
+N 780 -80 780 60 {}
+N 780 60 780 200 {}
+N 760 -50 760 30 {}
+N 760 90 760 200 {}
+N 760 -160 880 -160 {}
+N 1040 -310 1040 -360 {}
+N 1040 -250 1040 -180 {}
+N 1020 -280 1000 -280 {}
+N 1040 -150 1020 -150 {}
+N 1040 -120 1040 -100 {}
+N 1040 -100 1040 -30 {}
+N 1040 30 1040 200 {}
+N 1040 0 1020 0 {}
+N 1020 0 1020 200 {}
+N 1080 -150 1100 -150 {}
+N 1100 -150 1200 -150 {}
+N 1100 -150 1100 -100 {}
+N 1100 -100 1040 -100 {}
+N 1080 0 1200 0 {}
+N 1240 -310 1240 -360 {}
+N 1240 -280 1260 -280 {}
+N 1260 -280 1260 -400 {}
+N 1200 -280 1200 -220 {}
+N 1240 -150 1260 -150 {}
+N 1240 -250 1240 -200 {}
+N 1240 -200 1240 -180 {}
+N 1240 -120 1240 -80 {}
+N 1240 -80 1240 -30 {}
+N 1240 30 1240 200 {}
+N 1240 0 1260 0 {}
+N 1260 0 1260 200 {}
+N 1240 -200 1460 -200 {}
+N 1380 -180 1380 -200 {}
+N 1460 -200 1460 -20 {}
+N 1460 -20 1480 -20 {}
+N 1340 -150 1340 -80 {}
+N 1380 -120 1380 200 {}
+N 1380 -150 1400 -150 {}
+N 1400 -150 1400 -100 {}
+N 1400 -100 1380 -100 {}
+N 1240 -80 1680 -80 {}
+N 1520 -50 1520 -80 {}
+N 1520 10 1520 200 {}
+N 1520 -20 1540 -20 {}
+N 1600 -80 1600 -30 {}
+N 1600 30 1600 200 {}
