@@ -7,33 +7,17 @@ from pathlib import Path
 import numpy as np
 
 from . import lut
+from .network import (BOLTZMANN, FREQUENCIES, HALF_GHZ, LOAD_CAP, PAD_CAP, RS, degenerated_stamps, load_stamps,
+                      mim_bottom_plate, mos_stamps, network, range_stamps, select_frequencies, summarize)
+from .operating import (FINGER, FLAVOUR, Model, cg_side, cs_side, default_model, device, follower_op, load_network,
+                        references, solve_range)
 
 # CONSTANTS
 
-RS = 50.0
-T0 = 290.0
-BOLTZMANN = lut.BOLTZMANN
-PAD_CAP = 150e-15
-LOAD_CAP = 100e-15
-BLOCK_CAP = 470e-12
-FINGER = lut.FINGER_W
 DRAW_GRID = 0.01  # um, resistor and MIM drawing grid
 MIN_RES_W = 0.69  # um, narrowest res_high_po that the fitted model covers (the kit allows 0.35)
 STEP_DB = 6.0
 TOLERANCE_DB = 0.010
-
-# The kit's MIM model has no bottom plate. Its metal3 plate is estimated from the PDK's Magic
-# extraction rules for metal3 over substrate, with metal3 enclosing capm by 0.14 um.
-M3_AREA_CAP = 12.37e-18  # F/um2
-M3_PERIMETER_CAP = 40.99e-18  # F/um
-M3_ENCLOSURE = 0.14  # um
-
-FREQUENCIES = np.arange(1, 11) * 1e8  # the tabulated noise frequencies
-HALF_GHZ = 4  # index of 500 MHz in FREQUENCIES
-
-FLAVOUR = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "tail": "nfet_01v8", "follower": "nfet_01v8_lvt",
-           "sink": "nfet_01v8", "switch": "pfet_01v8", "unit": "nfet_01v8"}
-LONE = ("m1", "m2", "switch", "tail", "sink")  # drawn as repeated single fingers, read from the lone-finger tables
 UNIT_W = 2.85  # um, the load unit (a width that the kit's generator draws)
 LOAD_UNITS = (4, 6, 10, 18)  # RAp, RBp, RAn, RBn
 RANGES = ("hg", "lg")
@@ -104,487 +88,6 @@ class Sizes:
 
     def scalar(self):
         return replace(self, **{f.name: float(np.ravel(getattr(self, f.name))[0]) for f in fields(self)})
-
-
-@dataclass(frozen=True)
-class BetaMultiplier:
-    """Constant-gm core. In strong inversion the unit current is 2 (1 - 1/sqrt(K))^2 / (beta Rbeta^2),
-    so it follows 1/(beta Rbeta^2). It is solved here on the tables, which also covers moderate
-    inversion and the body effect of the K device."""
-    unit_w: float = 10.0
-    unit_l: float = 1.0
-    ratio: float = 4.0
-    rbeta_w: float = 1.0
-    rbeta_l: float = None  # None: the length that gives unit_current_tt at tt
-    unit_current_tt: float = 25e-6
-
-
-def _beta_mismatch(table, bias, rbeta, current):
-    fingers = bias.unit_w / FINGER
-    vgs_unit = table.vgs_for_current(current / fingers, bias.unit_l, 0.0, 0.0, vds_follows_vgs=1.0, width=bias.unit_w)
-    drop = current * rbeta
-    vgs_wide = table.vgs_for_current(current / (fingers * bias.ratio), bias.unit_l, vgs_unit - drop, drop,
-                                     width=bias.unit_w * bias.ratio)
-    return vgs_unit - vgs_wide - drop
-
-
-def beta_resistance(model, bias=BetaMultiplier()):
-    """Rbeta (ohm) at tt for the bias block's unit current."""
-    table = model.table("unit", "tt")
-    current = bias.unit_current_tt
-    fingers = bias.unit_w / FINGER
-    vgs_unit = table.vgs_for_current(current / fingers, bias.unit_l, 0.0, 0.0, vds_follows_vgs=1.0, width=bias.unit_w)
-    rbeta = 0.1 / current
-    for _ in range(12):
-        drop = current * rbeta
-        vgs_wide = table.vgs_for_current(current / (fingers * bias.ratio), bias.unit_l, vgs_unit - drop, drop,
-                                         width=bias.unit_w * bias.ratio)
-        rbeta = float((vgs_unit - vgs_wide) / current)
-    return rbeta
-
-
-def beta_current(model, corner, bias=BetaMultiplier()):
-    """Unit current (A) of the beta multiplier at a corner, with the corner's Rbeta."""
-    passives_tt = model.passives["tt"]
-    length = bias.rbeta_l
-    if length is None:
-        length = float(passives_tt.length_for(beta_resistance(model, bias), bias.rbeta_w))
-    rbeta = float(model.passives[corner].resistance(bias.rbeta_w, length))
-    table = model.table("unit", corner)
-    # The zero-current state also satisfies the loop, so the search starts above it.
-    currents = np.geomspace(0.05, 20, 120) * bias.unit_current_tt
-    for _ in range(3):
-        error = _beta_mismatch(table, bias, rbeta, currents)
-        crossing = np.nonzero((error[:-1] > 0) & (error[1:] <= 0))[0]
-        if crossing.size == 0:
-            raise RuntimeError(f"beta multiplier has no operating point at {corner}")
-        low, high = currents[crossing[0]], currents[crossing[0] + 1]
-        currents = np.linspace(low, high, 40)
-    return float(currents[np.argmin(np.abs(_beta_mismatch(table, bias, rbeta, currents)))])
-
-
-# MODEL
-
-
-class Model:
-    def __init__(self, folder="build/lut", bias=BetaMultiplier()):
-        self.folder = Path(folder)
-        self.tables, self.passives = lut.load(self.folder)
-        self.bias = bias
-        self._scale = {}
-
-    def table(self, part, corner):
-        table = self.tables[FLAVOUR[part]][corner]
-        return table.lone() if part in LONE else table
-
-    def unit_current(self, corner):
-        if corner not in self._scale:
-            self._scale[corner] = beta_current(self, corner, self.bias)
-        return self._scale[corner]
-
-    def bias_scale(self, corner):
-        return self.unit_current(corner) / self.unit_current("tt")
-
-
-_MODEL = {}
-
-
-def default_model(folder="build/lut"):
-    if folder not in _MODEL:
-        _MODEL[folder] = Model(folder)
-    return _MODEL[folder]
-
-
-# DEVICE HELPERS
-
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "css", "cdb", "csb", "cgso", "cgdo", "vdsat", "vth") + tuple(
-    f"c_{pair}" for pair in lut.MATRIX)
-
-
-def device(table, length, vgs, vds, vsb):
-    point = table.at(length, vgs, vds, vsb)
-    values = {q: point[q] for q in QUANTITIES}
-    values["sid"] = point["sid"]
-    values["sfl"] = point["sfl"]
-    values.update(vgs=np.asarray(vgs, dtype=float), vds=np.asarray(vds, dtype=float), vsb=np.asarray(vsb, dtype=float))
-    return values
-
-
-def shares(fingers):
-    """Drain and source junction area per finger of a multi-finger instance, against the tabulated one."""
-    whole = np.maximum(np.round(fingers), 1)
-    wide = lut.WIDE_FINGERS
-    return ((np.floor((whole + 1) / 2) / whole) / (((wide + 1) // 2) / wide),
-            (np.floor((whole + 2) / 2) / whole) / (((wide + 2) // 2) / wide))
-
-
-def mos_stamps(drain, gate, source, bulk, q, fingers, label, lone=False):
-    """Conductances, the intrinsic capacitance matrix (non-reciprocal), overlaps, junctions and
-    drain noise of a multi-finger device, or of repeated lone fingers."""
-    drain_share, source_share = (1.0, 1.0) if lone else shares(fingers)
-    n = fingers
-    nodes = {"d": drain, "g": gate, "s": source, "b": bulk}
-    stamps = [
-        ("gm", drain, source, gate, source, n * q["gm"]),
-        ("gm", drain, source, bulk, source, n * q["gmb"]),
-        ("g", drain, source, n * q["gds"]),
-        ("c", gate, source, n * q["cgso"]),
-        ("c", gate, drain, n * q["cgdo"]),
-        ("c", drain, bulk, n * q["cdb"] * drain_share),
-        ("c", source, bulk, n * q["csb"] * source_share),
-        ("noise", drain, source, n[..., None] * q["sid"], label),
-    ]
-    for row in "gds":
-        for column in "gdsb":
-            stamps.append(("ct", nodes[row], nodes[column], n * q[f"c_{row}{column}"]))
-    for column in "gdsb":
-        stamps.append(("ct", bulk, nodes[column], -n * sum(q[f"c_{row}{column}"] for row in "gds")))
-    return stamps
-
-
-def degenerated_stamps(drain, q, fingers, rdeg, kelvin, label, frequencies=FREQUENCIES, lone=False):
-    """Norton equivalent at the drain of a device whose gate is at AC ground and whose source
-    stands on rdeg to ground."""
-    drain_share, source_share = (1.0, 1.0) if lone else shares(fingers)
-    n = fingers
-    omega = 2 * np.pi * frequencies
-    source_cap = n * (q["css"] - q["csb"] + q["csb"] * source_share)
-    source_y = 1 / rdeg[:, None] + 1j * omega * source_cap[:, None]
-    loop = (n * (q["gm"] + q["gmb"] + q["gds"]))[:, None] / source_y
-    y_out = (n * q["gds"])[:, None] / (1 + loop)
-    psd = (n[:, None] * q["sid"] + np.abs(loop) ** 2 * (4 * BOLTZMANN * kelvin / rdeg)[:, None]) / np.abs(1 + loop) ** 2
-    drain_cap = n * (q["cgd"] + q["cdd"] - q["cgd"] - q["cdb"] + q["cdb"] * drain_share)
-    return [("y", drain, None, y_out), ("c", drain, None, drain_cap), ("noise", drain, None, psd, label)]
-
-
-def degenerated_conductance(q, fingers, rdeg):
-    n = fingers
-    return n * q["gds"] / (1 + n * (q["gm"] + q["gmb"] + q["gds"]) * rdeg)
-
-
-def mim_bottom_plate(width, length, count):
-    w, l = width + 2 * M3_ENCLOSURE, length + 2 * M3_ENCLOSURE
-    return count * (M3_AREA_CAP * w * l + M3_PERIMETER_CAP * 2 * (w + l))
-
-
-# NETWORK
-
-NODES = ("in", "cgo", "cso", "g2", "outp", "outn")
-INDEX = {name: i for i, name in enumerate(NODES)}
-
-
-def network(stamps, count, frequencies=FREQUENCIES):
-    """Small-signal solve. The source is 50 ohm behind the DC block at 'in'. Returns
-    node voltages for a 1 V source EMF, input impedance at the pin, and each noise source's output
-    density with the source's own."""
-    omega = 2 * np.pi * frequencies
-    size = len(NODES)
-    width = len(frequencies)
-    admittance = np.zeros((count, width, size, size), dtype=complex)
-
-    def add(a, b, y):
-        y = np.asarray(y)
-        y = y[:, None] if y.ndim == 1 else y
-        y = np.broadcast_to(y, (count, width))
-        i, j = INDEX.get(a), INDEX.get(b)
-        if i is not None:
-            admittance[:, :, i, i] += y
-        if j is not None:
-            admittance[:, :, j, j] += y
-        if i is not None and j is not None:
-            admittance[:, :, i, j] -= y
-            admittance[:, :, j, i] -= y
-
-    def transconductance(out_from, out_to, plus, minus, g):
-        g = np.broadcast_to(np.asarray(g)[:, None], (count, width))
-        for node, sign in ((out_from, 1), (out_to, -1)):
-            row = INDEX.get(node)
-            if row is None:
-                continue
-            for control, polarity in ((plus, 1), (minus, -1)):
-                column = INDEX.get(control)
-                if column is not None:
-                    admittance[:, :, row, column] += sign * polarity * g
-
-    sources = []
-    for stamp in stamps:
-        kind = stamp[0]
-        if kind == "g":
-            add(stamp[1], stamp[2], stamp[3])
-        elif kind == "c":
-            add(stamp[1], stamp[2], 1j * omega[None, :] * np.asarray(stamp[3])[:, None])
-        elif kind == "y":
-            add(stamp[1], stamp[2], stamp[3])
-        elif kind == "gm":
-            transconductance(*stamp[1:])
-        elif kind == "ct":
-            i, j = INDEX.get(stamp[1]), INDEX.get(stamp[2])
-            if i is not None and j is not None:
-                admittance[:, :, i, j] += 1j * omega[None, :] * np.asarray(stamp[3])[:, None]
-        elif kind == "noise":
-            sources.append(stamp[1:])
-        else:
-            raise ValueError(f"unknown stamp {kind}")
-
-    source_y = 1 / (RS + 1 / (1j * omega * BLOCK_CAP))
-    add("in", None, np.broadcast_to(source_y, (count, width)))
-    excitation = np.zeros((count, width, size), dtype=complex)
-    excitation[:, :, INDEX["in"]] = source_y
-    voltages = np.linalg.solve(admittance, excitation[..., None])[..., 0]
-    output = np.zeros((count, width, size), dtype=complex)
-    output[:, :, INDEX["outp"]] = 1
-    output[:, :, INDEX["outn"]] = -1
-    transfer = np.linalg.solve(np.swapaxes(admittance, -1, -2), output[..., None])[..., 0]
-
-    def z(node):
-        return transfer[:, :, INDEX[node]] if node in INDEX else 0.0
-
-    noise = {}
-    for a, b, psd, label in sources:
-        noise[label] = noise.get(label, 0.0) + np.abs(z(a) - z(b)) ** 2 * psd
-    source_noise = 4 * BOLTZMANN * T0 * RS * np.abs(source_y) ** 2 * np.abs(z("in")) ** 2
-    v_in = voltages[:, :, INDEX["in"]]
-    z_in = v_in / (source_y * (1 - v_in))
-    return {"v": voltages, "z_in": z_in, "noise": noise, "source_noise": source_noise}
-
-
-def summarize(result, frequencies=FREQUENCIES):
-    v = result["v"]
-    v_in = v[:, :, INDEX["in"]]
-    gain = (v[:, :, INDEX["outp"]] - v[:, :, INDEX["outn"]]) / v_in
-    a1 = v[:, :, INDEX["cgo"]] / v_in
-    a2 = -v[:, :, INDEX["cso"]] / v_in
-    device_noise = sum(result["noise"].values())
-    factor = 1 + device_noise / result["source_noise"]
-    z_port = result["z_in"] + 1 / (1j * 2 * np.pi * frequencies * BLOCK_CAP)
-    s11 = (z_port - RS) / (z_port + RS)
-    shares_of_f = {label: value / result["source_noise"] for label, value in result["noise"].items()}
-    return {"gain": gain, "a1": a1, "a2": a2, "nf_db": 10 * np.log10(factor), "s11": s11,
-            "z_in": result["z_in"], "breakdown": shares_of_f}
-
-
-# OPERATING POINT
-
-
-def references(s, corner, model):
-    """Bias voltages that the bias block delivers at a corner, and the resistors there."""
-    vdd = lut.CORNERS[corner].vdd
-    passives = model.passives[corner]
-    scale = model.bias_scale(corner)
-    res = passives.resistance
-    unit = res(s.unit_w, s.unit_l)
-    r = {
-        "rap": unit / s.rap_units, "rbp": unit / s.rbp_units, "ran": unit / s.ran_units, "rbn": unit / s.rbn_units,
-        "tail_rdeg": res(s.tail_rdeg_w, s.tail_rdeg_l), "sink_rdeg": res(s.sink_rdeg_w, s.sink_rdeg_l),
-        "vx": res(s.vx_res_w, s.vx_res_l), "rb": res(s.rb_w, s.rb_l), "tail_ref": res(s.tail_ref_res_w, s.tail_ref_res_l),
-        "sink_ref": res(s.sink_ref_res_w, s.sink_ref_res_l), "cs_load": res(s.cs_load_res_w, s.cs_load_res_l),
-        "cc": s.cc_count * passives.mim(s.cc_w, s.cc_l),
-        "cbp": mim_bottom_plate(s.cc_w, s.cc_l, s.cc_count),
-    }
-    tail = model.table("tail", corner)
-    tail_ref = s.tail_ref_ua * 1e-6 * scale
-    tail_drop = tail_ref * r["tail_ref"]
-    vbtail = tail.vgs_for_current(tail_ref, s.tail_l, 0.0, tail_drop, vds_follows_vgs=1, width=FINGER) + tail_drop
-
-    m1 = model.table("m1", corner)
-    replica = s.replica_ua * 1e-6 * scale
-    replica_drop = replica * r["vx"]
-    g1 = m1.vgs_for_current(replica, s.m1_l, 0.0, replica_drop, vds_follows_vgs=1, width=FINGER) + replica_drop
-
-    m2 = model.table("m2", corner)
-    cs_ref = s.cs_ref_ua * 1e-6 * scale
-    cs_feed = s.cs_feed_ua * 1e-6 * scale
-    copy_drain = vdd - cs_feed * r["cs_load"]
-    vbcs = m2.vgs_for_current(cs_ref / s.cs_copy_fingers, s.m2_l, copy_drain, 0.0, width=FINGER)
-
-    sink = model.table("sink", corner)
-    sink_ref = s.sink_ref_ua * 1e-6 * scale
-    sink_drop = sink_ref * r["sink_ref"]
-    vbsf = sink.vgs_for_current(sink_ref, s.sink_l, 0.0, sink_drop, vds_follows_vgs=1, width=FINGER) + sink_drop
-
-    unit = model.unit_current(corner)
-    # Mcsref carries the copy's current and the feed current, and Rcsload the feed current again.
-    bias_supply = 2 * unit + tail_ref + replica + cs_ref + 2 * cs_feed + sink_ref
-    return dict(r, vdd=vdd, scale=scale, kelvin=lut.CORNERS[corner].temp + 273.15, vbtail=vbtail, g1=g1,
-                vbcs=vbcs, vbsf=vbsf, unit=unit, bias_supply=bias_supply, corner=corner)
-
-
-def follower_op(model, corner, fingers, length, sink_fingers, sink_l, sink_rdeg, vbsf, vdd, v_drain, current):
-    follower = model.table("follower", corner)
-    sink = model.table("sink", corner)
-    for _ in range(4):
-        vgs = follower.vgs_for_current(current / fingers, length, vdd - v_drain, v_drain,
-                                       vds_follows_vgs=1, vsb_follows_vgs=-1)
-        v_out = v_drain - vgs
-        for _ in range(3):
-            drop = current * sink_rdeg
-            point = sink.at(sink_l, vbsf - drop, v_out - drop, drop)
-            error = sink_fingers * point["id"] - current
-            slope = -sink_fingers * (point["gm"] + point["gds"] + point["gmb"]) * sink_rdeg - 1
-            current = current - error / slope
-    drop = current * sink_rdeg
-    q_follower = device(follower, length, vgs, vdd - v_out, v_out)
-    q_sink = device(sink, sink_l, vbsf - drop, v_out - drop, drop)
-    return dict(v_out=v_out, current=current, follower=q_follower, sink=q_sink)
-
-
-def follower_gain(op, fingers, sink_fingers, sink_rdeg):
-    f = op["follower"]
-    sink = degenerated_conductance(op["sink"], sink_fingers, sink_rdeg)
-    g = fingers * f["gm"]
-    return g / (g + fingers * (f["gmb"] + f["gds"]) + sink)
-
-
-def switch_op(model, corner, fingers, length, vdd, on, branch_drop, rb):
-    """Range switch: PMOS at the vdd end, gate at 0 (on) or vdd (off), in series with RB."""
-    table = model.table("switch", corner)
-    vsg = vdd if on else 0.0
-    if not on:
-        q = device(table, length, np.zeros_like(branch_drop), np.maximum(branch_drop, 0.0), np.zeros_like(branch_drop))
-        return dict(q=q, r_dc=np.full_like(branch_drop, np.inf), g_ac=fingers * q["gds"], vsd=branch_drop)
-    vsd = np.full_like(branch_drop, 0.01)
-    for _ in range(6):
-        point = table.at(length, vsg, vsd, 0.0)
-        current = fingers * point["id"]
-        r_dc = np.where(vsd > 1e-4, vsd / np.maximum(current, 1e-15), 1 / (fingers * point["gds"]))
-        vsd = branch_drop * r_dc / (r_dc + rb)
-    q = device(table, length, np.full_like(vsd, vsg), vsd, np.zeros_like(vsd))
-    return dict(q=q, r_dc=r_dc, g_ac=fingers * q["gds"], vsd=vsd)
-
-
-def load_network(s, model, refs, side, gain_range, current):
-    ra, rb = (refs["rap"], refs["rbp"]) if side == "p" else (refs["ran"], refs["rbn"])
-    fingers = s.swp_fingers if side == "p" else s.swn_fingers
-    on = gain_range == "lg"
-    r_dc = ra
-    for _ in range(3 if on else 1):
-        drop = current * r_dc
-        switch = switch_op(model, refs["corner"], fingers, s.sw_l, refs["vdd"], on, drop, rb)
-        r_dc = 1 / (1 / ra + 1 / (rb + switch["r_dc"]))
-    r_ac = 1 / (1 / ra + (1 / (rb + 1 / switch["g_ac"]) if on else 0.0))
-    return dict(ra=ra, rb=rb, r_dc=r_dc, r_ac=r_ac, switch=switch, fingers=fingers)
-
-
-def cg_side(s, model, refs, load, current):
-    """CG device with its tail, and the CG follower. M1 carries the tail current."""
-    corner, vdd, g1 = refs["corner"], refs["vdd"], refs["g1"]
-    m1 = model.table("m1", corner)
-    tail = model.table("tail", corner)
-    rdeg = refs["tail_rdeg"]
-    for _ in range(5):
-        v_cgo = vdd - current * load["r_dc"]
-        vgs1 = m1.vgs_for_current(current / s.m1_fingers, s.m1_l, v_cgo - g1, g1,
-                                  vds_follows_vgs=1, vsb_follows_vgs=-1)
-        v_in = g1 - vgs1
-        for _ in range(3):
-            drop = current * rdeg
-            point = tail.at(s.tail_l, refs["vbtail"] - drop, v_in - drop, drop)
-            error = s.tail_fingers * point["id"] - current
-            slope = -s.tail_fingers * (point["gm"] + point["gds"] + point["gmb"]) * rdeg - 1
-            current = current - error / slope
-    v_cgo = vdd - current * load["r_dc"]
-    drop = current * rdeg
-    q1 = device(m1, s.m1_l, vgs1, v_cgo - v_in, v_in)
-    q_tail = device(tail, s.tail_l, refs["vbtail"] - drop, v_in - drop, drop)
-    n1 = s.m1_fingers
-    gm, gmb, gds = n1 * q1["gm"], n1 * q1["gmb"], n1 * q1["gds"]
-    parallel = 1 / (1 / load["r_ac"] + gds)
-    a1 = (gm + gmb + gds) * parallel
-    g_tail = degenerated_conductance(q_tail, s.tail_fingers, rdeg)
-    rin = 1 / (1 / ((load["r_ac"] + 1 / gds) / (1 + (gm + gmb) / gds)) + g_tail)
-    follower = follower_op(model, corner, s.sf_fingers, s.sf_l, s.sink_fingers, s.sink_l, refs["sink_rdeg"],
-                           refs["vbsf"], vdd, v_cgo, s.isf_ma * 1e-3 * refs["scale"])
-    asf = follower_gain(follower, s.sf_fingers, s.sink_fingers, refs["sink_rdeg"])
-    return dict(current=current, v_in=v_in, v_cgo=v_cgo, m1=q1, tail=q_tail, a1=a1, rin=rin, follower=follower, asf=asf)
-
-
-def cs_side(s, model, refs, load, current):
-    """CS device at the bias block's gate voltage. Its current follows its own drain."""
-    corner, vdd = refs["corner"], refs["vdd"]
-    m2 = model.table("m2", corner)
-    n2 = s.m2_fingers
-    for _ in range(5):
-        point = m2.at(s.m2_l, refs["vbcs"], vdd - current * load["r_dc"], 0.0)
-        error = n2 * point["id"] - current
-        slope = -n2 * point["gds"] * load["r_dc"] - 1
-        current = current - error / slope
-    v_cso = vdd - current * load["r_dc"]
-    q2 = device(m2, s.m2_l, np.broadcast_to(refs["vbcs"], v_cso.shape), v_cso, np.zeros_like(v_cso))
-    gm, gds = n2 * q2["gm"], n2 * q2["gds"]
-    parallel = 1 / (1 / load["r_ac"] + gds)
-    a2 = gm * parallel
-    for _ in range(3):
-        gate_cap = n2 * (q2["cgg"] - q2["cgd"] + q2["cgd"] * (1 + a2))
-        eta = refs["cc"] / (refs["cc"] + gate_cap)
-        a2 = eta * gm * parallel
-    follower = follower_op(model, corner, s.sf_fingers, s.sf_l, s.sink_fingers, s.sink_l, refs["sink_rdeg"],
-                           refs["vbsf"], vdd, v_cso, s.isf_ma * 1e-3 * refs["scale"])
-    asf = follower_gain(follower, s.sf_fingers, s.sink_fingers, refs["sink_rdeg"])
-    return dict(current=current, v_cso=v_cso, m2=q2, a2=a2, eta=eta, follower=follower, asf=asf)
-
-
-def solve_range(s, model, refs, gain_range):
-    i1 = s.i1_ma * 1e-3 * refs["scale"]
-    i2 = s.i2_ma * 1e-3 * refs["scale"]
-    for _ in range(3):
-        load_p = load_network(s, model, refs, "p", gain_range, i1)
-        cg = cg_side(s, model, refs, load_p, i1)
-        load_n = load_network(s, model, refs, "n", gain_range, i2)
-        cs = cs_side(s, model, refs, load_n, i2)
-        i1, i2 = cg["current"], cs["current"]
-    return dict(cg=cg, cs=cs, load_p=load_p, load_n=load_n)
-
-
-def range_stamps(s, model, refs, op, columns=slice(None)):
-    corner, kelvin = refs["corner"], refs["kelvin"]
-    frequencies = FREQUENCIES[columns]
-    passives = model.passives[corner]
-    cg = dict(op["cg"], m1=_select(op["cg"]["m1"], columns), tail=_select(op["cg"]["tail"], columns))
-    cs = dict(op["cs"], m2=_select(op["cs"]["m2"], columns))
-    for side in (cg, cs):
-        side["follower"] = dict(side["follower"], follower=_select(side["follower"]["follower"], columns),
-                                sink=_select(side["follower"]["sink"], columns))
-    op = dict(op, load_p=_select_load(op["load_p"], columns), load_n=_select_load(op["load_n"], columns))
-    thermal = 4 * BOLTZMANN * kelvin
-    stamps = [("c", "in", None, np.full_like(refs["cc"], PAD_CAP)), ("c", "in", None, refs["cbp"]),
-              ("c", "in", "g2", refs["cc"]), ("g", "g2", None, 1 / refs["rb"]),
-              ("noise", "g2", None, np.broadcast_to((thermal / refs["rb"])[:, None], (refs["rb"].size, len(frequencies))), "rb"),
-              ("c", "outp", None, np.full_like(refs["cc"], LOAD_CAP)), ("c", "outn", None, np.full_like(refs["cc"], LOAD_CAP))]
-    stamps += mos_stamps("cgo", None, "in", None, cg["m1"], s.m1_fingers, "m1", lone=True)
-    stamps += degenerated_stamps("in", cg["tail"], s.tail_fingers, refs["tail_rdeg"], kelvin, "tail", frequencies, lone=True)
-    stamps += mos_stamps("cso", "g2", None, None, cs["m2"], s.m2_fingers, "m2", lone=True)
-    unit_cap = passives.resistor_cap(s.unit_w, s.unit_l)
-    for node, out, side, load, units_a, units_b in (("cgo", "outp", cg, op["load_p"], s.rap_units, s.rbp_units),
-                                                    ("cso", "outn", cs, op["load_n"], s.ran_units, s.rbn_units)):
-        stamps += load_stamps(node, load, units_a * unit_cap, units_b * unit_cap, kelvin, frequencies)
-        stamps += mos_stamps(None, node, out, None, side["follower"]["follower"], s.sf_fingers, "followers")
-        stamps += degenerated_stamps(out, side["follower"]["sink"], s.sink_fingers, refs["sink_rdeg"], kelvin, "sinks",
-                                     frequencies, lone=True)
-    return stamps
-
-
-def _select_load(load, columns):
-    return dict(load, switch=dict(load["switch"], q=_select(load["switch"]["q"], columns)))
-
-
-def load_stamps(node, load, cap_a, cap_b, kelvin, frequencies=FREQUENCIES):
-    omega = 2 * np.pi * frequencies
-    thermal = 4 * BOLTZMANN * kelvin
-    ra, rb = load["ra"], load["rb"]
-    switch = load["switch"]
-    q = switch["q"]
-    switch_cap = load["fingers"] * q["cdd"]
-    z_switch = 1 / (switch["g_ac"][:, None] + 1j * omega * (switch_cap + cap_b / 2)[:, None])
-    z_branch = rb[:, None] + z_switch
-    count = ra.size
-    return [
-        ("g", node, None, 1 / ra),
-        ("c", node, None, (cap_a + cap_b) / 2),
-        ("noise", node, None, np.broadcast_to((thermal / ra)[:, None], (count, len(frequencies))), "loads"),
-        ("y", node, None, 1 / z_branch),
-        ("noise", node, None, thermal * rb[:, None] / np.abs(z_branch) ** 2, "loads"),
-        ("noise", node, None, load["fingers"][:, None] * q["sid"] * np.abs(z_switch / z_branch) ** 2, "switches"),
-    ]
 
 
 # LINEARITY
@@ -776,13 +279,6 @@ def _unique(*columns):
     return [values[:, i] for i in range(values.shape[1])], inverse.ravel()
 
 
-def _select(q, columns):
-    q = dict(q)
-    for key in ("sid", "sfl"):
-        q[key] = q[key][..., columns]
-    return q
-
-
 def explore(model, space=Space(), choices=Choices(), log=print):
     """Stage one at tt, after the design procedure of "Fast Design Space Exploration and Multi-Objective
     Optimization of Wide-Band Noise-Canceling LNAs" (Elmeligy and Omran, sections 3.2 and 3.4): every
@@ -811,7 +307,7 @@ def _explore(model, space, choices, log):
     (u_x1, u_length, u_drop, u_vx), inverse = _unique(x1, length, drop, vx)
     vds1 = vdd - u_drop - u_vx
     vgs1 = m1.vgs_for_gmid(u_x1, u_length, vds1, u_vx)
-    q1_unique = _select(device(m1, u_length, vgs1, vds1, u_vx), columns)
+    q1_unique = select_frequencies(device(m1, u_length, vgs1, vds1, u_vx), columns)
     q1 = {key: q1_unique[key][inverse] for key in ("id", "gm", "gmb", "gds", "vgs", "vdsat")}
     body, output = q1["gmb"] / q1["gm"], q1["gds"] / q1["gm"]
 
@@ -824,7 +320,7 @@ def _explore(model, space, choices, log):
         vds_t = qt["vdsat"] + u_margin
     qt = device(tail, choices.tail_l, vgs_t, vds_t, t_vx - vds_t)
     degeneration = (t_vx - vds_t)[tail_index]
-    qt_unique = _select(qt, columns)
+    qt_unique = select_frequencies(qt, columns)
     qt = {key: qt_unique[key][tail_index] for key in ("id", "gm", "gmb", "gds")}
     tail_g = (qt["gds"] / qt["id"]) / (1 + (qt["gm"] + qt["gmb"] + qt["gds"]) / qt["id"] * degeneration)
 
@@ -844,7 +340,7 @@ def _explore(model, space, choices, log):
     (g_length, g_drop), group = _unique(length, drop)
     sweep = np.arange(0.30, 1.40, 0.005)
     curves = device(m2, g_length[:, None], sweep[None, :], (vdd - g_drop)[:, None], 0.0)
-    curves = _select(curves, columns)
+    curves = select_frequencies(curves, columns)
     curves = {key: np.broadcast_to(value, (g_length.size, sweep.size) + np.shape(value)[2:]) for key, value in curves.items()}
     vgs2 = np.full(count, np.nan)
     eta = np.full(count, 0.97)
@@ -877,7 +373,7 @@ def _explore(model, space, choices, log):
 
     # FOLLOWERS AND SINKS
     (f_drop, f_length, f_out), f_index = _unique(drop, follower_l, out_level)
-    qf_unique = _select(device(follower, f_length, vdd - f_drop - f_out, vdd - f_out, f_out), columns)
+    qf_unique = select_frequencies(device(follower, f_length, vdd - f_drop - f_out, vdd - f_out, f_out), columns)
     qf = {key: qf_unique[key][f_index] for key in ("id", "vgs", "vth")}
     vgs_f = qf["vgs"]
     isf = follower_ma * 1e-3
@@ -885,7 +381,7 @@ def _explore(model, space, choices, log):
     (s_out, s_drop), s_index = _unique(out_level, sink_drop)
     vds_s = s_out - s_drop
     vgs_s = sink.vgs_for_gmid(choices.sink_gmid, choices.sink_l, vds_s, s_drop)
-    qs_unique = _select(device(sink, choices.sink_l, vgs_s, vds_s, s_drop), columns)
+    qs_unique = select_frequencies(device(sink, choices.sink_l, vgs_s, vds_s, s_drop), columns)
     qs = {key: qs_unique[key][s_index] for key in ("id", "vdsat")}
     n_s = isf / qs["id"]
     sink_rdeg = sink_drop / isf
@@ -1392,7 +888,7 @@ def design(model=None, space=Space(), choices=Choices(), size=48, log=print):
     predictions = {corner: evaluate(candidates, corner, model) for corner in lut.DESIGN_CORNERS}
     margins, limiting = judge(predictions)
     best = int(np.argmax(margins))
-    log(f"stage two: {order.size} candidates at {len(lut.CORNERS)} corners in {time.time() - started - stage_one:.2f} s, "
+    log(f"stage two: {order.size} candidates at {len(lut.DESIGN_CORNERS)} corners in {time.time() - started - stage_one:.2f} s, "
         f"best least margin {margins[best]:.3f} ({limiting[best]})")
     chosen = finalize(candidates.pick(np.array([best])), model, choices, log).scalar()
     point = {key: float(np.asarray(value)[order[best]]) for key, value in points.items()}

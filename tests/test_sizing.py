@@ -5,7 +5,7 @@ import pytest
 
 from dataclasses import replace
 
-from lna import lut, schematic, sizing
+from lna import lut, operating, schematic, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "lut"
@@ -21,7 +21,7 @@ TINY = lut.Grid(lengths=(0.15, 0.5), vsb=(0.0, 0.4), vgs_step=0.1, vds_step=0.3,
 def model():
     if not TABLES.is_dir():
         pytest.fail(f"{TABLES} is missing: build the tables with python3 -m lna.lut first")
-    return sizing.Model(TABLES)
+    return operating.Model(TABLES)
 
 
 @pytest.fixture(scope="module")
