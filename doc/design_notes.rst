@@ -219,3 +219,35 @@ The step is now 5.37 to 5.88 dB over the five corners (extracted), 5.03 to 5.55 
 samples at ff_hot_lowvdd. Its spread comes from M1's output resistance at low VDS. A finer RBP
 (four units in parallel with two strings of three, a ratio of 4.67) and less switch capacitance are
 left for a later pass, and no row judges the step under mismatch.
+
+Model bench
+-----------
+
+The entries below come from the model bench (``python3 -m lna.model`` through ``signoff sim`` at the
+named corner), which simulates lna_core extracted and the other cells as schematics.
+
+- Every DC point of a sweep that holds lna_bias falls back to gmin stepping, so a 121-point input
+  sweep took 79 s at tt. Removing either the CS reference loop or the g1 replica from a copy of
+  the bias lets each point converge from the last, and the operating point is the same either
+  way. The sweeps are now 31 points at the input and 25 at the CS gate, which the fifth-order fits
+  still cover with 21 points in their windows. The bench takes about 1.5 min a corner alone, and
+  ss_cold ran past the 3 minute limit while a full sign-off ran beside it, so its limit is 6
+  minutes.
+- A milliohm source resistor holding the input stalled every DC point in gmin stepping. The input
+  is now fed through a noiseless 50 ohm and held at AC by a 1 F capacitor where a run needs it.
+- The block runs at tt showed each drain's conductance about 7 % higher at 500 MHz than at DC
+  (5.20 against 4.87 mS at the CG drain in high gain), because the gate decoupling (Cgate on g1,
+  Cc on g2) divides the Miller current from the drain back into the gate, and the CG
+  transconductance 4 % lower than the DC sweep's slope. The first model, with DC conductances and
+  DC slopes, stood 0.07 dB under the transistors in both ranges at tt only because these partly
+  cancelled. The drains now take their admittance at 500 MHz and each linear term its value from
+  the block's AC run, while the curvature still comes from the DC sweeps.
+- The followers' gain and output impedance were first measured with both gates driven in phase.
+  The sinks share vbsf, which a common-mode drive moves, so the model's gain stood 0.07 dB under the
+  transistors in both ranges at tt. Driven in antiphase, as the two drains drive them, the error
+  is 0.002 dB in high gain and 0.001 dB in low gain.
+- At ff_hot the noise fit gave the input node a density of -6e-24 A^2/Hz against 7.6e-22 A^2/Hz
+  for the CG channel, a rounding remainder of a source that is nearly zero there. Densities down
+  to -2 % of the largest are taken as zero; a larger negative one still stops the fit.
+- The model's two-tone window first ended 3.6 ps short of 100 ns, on ngspice's last time step, and
+  the IIP3 measurement refused it. The window is now put on a uniform grid before it is written.

@@ -1,0 +1,442 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lna import fit, measure
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ROOT / "build" / "model" / "lna.osdi"
+BENCHES = ROOT / "benches"
+TOP = ROOT / "spice" / "lna.spice"
+SPOT_HZ = 500e6
+NOISE_SPOTS = ("100m", "500m", "1g")
+RANGES = ("hg", "lg")
+
+# Sweep windows, each a few times the swing of the two-tone test at its node. Every DC point of the
+# bias needs gmin stepping, so the steps are as coarse as the fifth-order fits allow.
+INPUT_STEP = 0.02
+GATE_STEP = 0.01
+FOLLOWER_STEP = 0.005
+INPUT_WINDOW = 0.1
+GATE_WINDOW = 0.1
+FOLLOWER_WINDOW = 0.15
+SWEEP_MARGIN = 0.02
+INPUT_DRIVE = 2.5  # source swing over input swing, through 50 ohm into about 50 ohm
+
+# Two tones at the pin, EMF amplitude of each, about -30 and -24 dBm of available power
+TONE_LOW_V = 0.02
+TONE_HIGH_V = 0.04
+TONE_HZ = (500e6, 510e6)
+SLOPE_LIMITS = (2.7, 3.3)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class ModelError(Exception):
+    pass
+
+
+# FILES
+
+def read_printed(path, names):
+    """Values of 'name = number' lines that an ngspice print left in a file, each name once."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if not match:
+            raise ModelError(f"{path}: line {number}: not 'name = number': {line.strip()[:60]}")
+        name, value = match.group(1).lower(), float(match.group(2))
+        if name in values:
+            raise ModelError(f"{path}: {name} printed twice")
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: {name} is not finite")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def read_columns(path, names, rows=None):
+    """An ngspice wrdata file with a header: the scale and the named columns, complex where doubled."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: missing")
+    lines = path.read_text(errors="replace").split("\n")
+    if lines[-1] != "":
+        raise ModelError(f"{path}: cut off mid-line")
+    header = lines[0].split()
+    body = [line.split() for line in lines[1:-1]]
+    if not body or (rows is not None and len(body) != rows):
+        raise ModelError(f"{path}: {len(body)} data rows")
+    try:
+        data = np.array([[float(field) for field in fields] for fields in body])
+    except ValueError:
+        raise ModelError(f"{path}: field that is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: rows do not match the header '{' '.join(header)}', or hold NaN")
+
+    columns = {"scale": data[:, 0]}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise ModelError(f"{path}: header '{' '.join(header)}' has no {', '.join(missing)}")
+    return columns
+
+
+# RUNS
+
+def spiceinit(folder):
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+                                       f"set numdgt=10\nosdi {OSDI}\n")
+
+
+def prepare(folder, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "setup.spice").write_text(f".include {header}\n.include {netlist}\n")
+
+
+def run_deck(folder, deck, params, outputs):
+    """Run one deck in folder with its parameter lines; every listed output must be written."""
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    text = (BENCHES / deck).read_text()
+    lines = text.split("\n")
+    lines.insert(1, "\n".join(params))
+    (folder / deck).write_text("\n".join(lines))
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if status != 0 or errors:
+        raise ModelError(f"{log}: ngspice {'exit ' + str(status) if status else errors[0].strip()}")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise ModelError(f"{log}: ngspice wrote no {', '.join(missing)}")
+
+
+def parameter_lines(values, csvalues=()):
+    lines = [f".param {name}={value:.10g}" for name, value in values.items()]
+    lines += [f".csparam {name}={value:.10g}" for name, value in dict(csvalues).items()]
+    return lines
+
+
+# TOP LEVEL
+
+def subcircuits(text):
+    """Ports and body lines of each .subckt in a netlist, continuation lines joined."""
+    cells = {}
+    name = None
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            cells[name] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            cells[name][1].append(words)
+    return cells
+
+
+def top_instances(netlist):
+    """The lna top level's instances as (name, nets by port, cell), its vss tied to ground."""
+    top = subcircuits(TOP.read_text())
+    cells = subcircuits(Path(netlist).read_text())
+    if "lna" not in top:
+        raise ModelError(f"{TOP}: no .subckt lna")
+    instances = []
+    for words in top["lna"][1]:
+        name, *nets = [word for word in words if "=" not in word]
+        cell = nets.pop()
+        if cell not in cells:
+            raise ModelError(f"{TOP}: {name} is a {cell}, which the bench's netlist does not hold")
+        ports = cells[cell][0]
+        if len(ports) != len(nets):
+            raise ModelError(f"{TOP}: {name} has {len(nets)} nets, {cell} has {len(ports)} ports")
+        nets = ["0" if net == "vss" else net for net in nets]
+        instances.append((name, dict(zip(ports, nets)), cell))
+    return instances
+
+
+def write_top(path, instances, keep=None, moved=None):
+    """Instance lines for a block deck, keeping some cells and moving some pins to new nets."""
+    moved = moved or {}
+    lines = []
+    for name, nets, cell in instances:
+        if keep is not None and cell not in keep:
+            continue
+        for (moved_cell, port), net in moved.items():
+            if moved_cell == cell:
+                if port not in nets:
+                    raise ModelError(f"{cell} has no port {port}")
+                nets = {**nets, port: net}
+        lines.append(" ".join([name, *nets.values(), cell]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# TRANSISTORS
+
+def run_circuit(folder):
+    outputs = [f"{name}_{gain_range}.txt" for gain_range in RANGES for name in ("op", "gain")]
+    outputs += [f"noise_{gain_range}_{spot}.txt" for gain_range in RANGES for spot in NOISE_SPOTS]
+    shutil.copy(BENCHES / "fixture.spice", folder / "fixture.spice")
+    top = [line for line in TOP.read_text().splitlines()
+           if not line.lower().startswith(".include")]
+    (folder / "lna_top.spice").write_text("\n".join(top) + "\n")
+    run_deck(folder, "model_circuit.sp", parameter_lines({}, {"spot": SPOT_HZ}), outputs)
+    return {gain_range: {
+        "op": read_printed(folder / f"op_{gain_range}.txt", ("vx", "vg2", "vcgo", "vcso", "voutp", "voutn")),
+        "gain_db": read_printed(folder / f"gain_{gain_range}.txt", ("gain_db",))["gain_db"],
+        "nf_db": noise_spots(folder, gain_range)} for gain_range in RANGES}
+
+
+def noise_spots(folder, gain_range):
+    figures = {}
+    for spot in NOISE_SPOTS:
+        values = read_printed(folder / f"noise_{gain_range}_{spot}.txt", ("onoise_spectrum", "inoise_spectrum"))
+        figures[spot] = float(measure.noise_figure_db(values["inoise_spectrum"]))
+    return figures
+
+
+def run_blocks(folder, op, instances):
+    write_top(folder / "blocks.spice", instances, moved={("lna_cscoup", "vbcs"): "vbcs_gate"})
+    write_top(folder / "followers.spice", instances, keep=("lna_sf", "lna_bias"),
+              moved={("lna_sf", "cgo"): "gatep", ("lna_sf", "cso"): "gaten"})
+    params = parameter_lines({"hg_level": op["hg_level"], "vx": op["vx"], "vg2": op["vg2"]},
+                             {"sweep_in_start": op["vx"] - INPUT_DRIVE * (INPUT_WINDOW + SWEEP_MARGIN),
+                              "sweep_in_stop": op["vx"] + INPUT_DRIVE * (INPUT_WINDOW + SWEEP_MARGIN),
+                              "sweep_cs_start": op["vg2"] - GATE_WINDOW - SWEEP_MARGIN,
+                              "sweep_cs_stop": op["vg2"] + GATE_WINDOW + SWEEP_MARGIN,
+                              "sweep_in_step": INPUT_STEP, "sweep_cs_step": GATE_STEP, "spot": SPOT_HZ})
+    outputs = ["cg_sweep.dat", "cs_sweep.dat", "input_ac.dat", "cgo_ac.dat", "cso_ac.dat",
+               "noise_cgo_held.dat", "noise_cso_held.dat", "noise_in_term.dat", "noise_cgo_term.dat"]
+    run_deck(folder, "model_blocks.sp", params, outputs)
+
+    params = parameter_lines({"vcgo": op["vcgo"], "vcso": op["vcso"]},
+                             {"sweep_p_start": op["vcgo"] - FOLLOWER_WINDOW - SWEEP_MARGIN,
+                              "sweep_p_stop": op["vcgo"] + FOLLOWER_WINDOW + SWEEP_MARGIN,
+                              "sweep_n_start": op["vcso"] - FOLLOWER_WINDOW - SWEEP_MARGIN,
+                              "sweep_n_stop": op["vcso"] + FOLLOWER_WINDOW + SWEEP_MARGIN,
+                              "sweep_step": FOLLOWER_STEP, "spot": SPOT_HZ})
+    outputs = ["sfp_sweep.dat", "sfn_sweep.dat", "sf_gain_ac.dat", "sf_ac.dat", "noise_outp.dat", "noise_outn.dat"]
+    run_deck(folder, "model_followers.sp", params, outputs)
+
+
+def density(folder, name):
+    columns = read_columns(folder / name, ("onoise_spectrum",), rows=1)
+    if abs(columns["scale"][0] - SPOT_HZ) > 1e-6 * SPOT_HZ:
+        raise ModelError(f"{folder / name}: noise at {columns['scale'][0]:.6g} Hz, not at the spot")
+    return float(columns["onoise_spectrum"][0]) ** 2
+
+
+# FIT
+
+def fit_range(folder, op):
+    """Model parameters of one range from its block runs.
+
+    Each linear term is the block's own at the spot, from its AC run, and each curvature comes from
+    its DC sweep, scaled by the node's conductance at DC.
+    """
+    omega = 2 * math.pi * SPOT_HZ
+    try:
+        input_ac = read_columns(folder / "input_ac.dat", ("i_in", "v_in", "v_g2", "v_cgo", "v_cso"))
+        frequency = input_ac["scale"]
+
+        def transfer(name):
+            return fit.at_frequency(frequency, input_ac[name] / input_ac["v_in"], SPOT_HZ, name)
+
+        # CG path. The input is swept through 50 ohm, so the input level itself is the sweep.
+        sweep = read_columns(folder / "cg_sweep.dat", ("v_in", "i_in", "v_cgo"))
+        cgo_ac = read_columns(folder / "cgo_ac.dat", ("z_cgo",))
+        conductance = fit.conductance(cgo_ac["scale"], cgo_ac["z_cgo"], "CG drain")
+        g1, c1 = fit.admittance(cgo_ac["scale"], cgo_ac["z_cgo"], SPOT_HZ, "CG drain")
+        vcgo, _, *curve = fit.taylor_cubic(sweep["v_in"], sweep["v_cgo"], op["vx"], INPUT_WINDOW, "CG drain sweep")
+        a = [(transfer("v_cgo") * (g1 + 1j * omega * c1)).real] + [conductance * value for value in curve]
+
+        # Input beside the CG path
+        i0, _, *current = fit.taylor_cubic(sweep["v_in"], sweep["i_in"], op["vx"], INPUT_WINDOW,
+                                           "input current sweep")
+        if abs(i0) > 0.01 * a[0] * INPUT_WINDOW:
+            raise ModelError(f"input current {i0:.3g} A at vx: the block run sits off the circuit's input level")
+        admittance = transfer("i_in")
+        cin = admittance.imag / omega
+        d = [admittance.real - a[0]] + [total - path for total, path in zip(current, a[1:])]
+
+        # CS path
+        kc, tc = fit.coupling(frequency, input_ac["v_g2"] / input_ac["v_in"], SPOT_HZ, "CS coupling")
+        sweep = read_columns(folder / "cs_sweep.dat", ("v_cso",))
+        cso_ac = read_columns(folder / "cso_ac.dat", ("z_cso",))
+        conductance = fit.conductance(cso_ac["scale"], cso_ac["z_cso"], "CS drain")
+        g2, c2 = fit.admittance(cso_ac["scale"], cso_ac["z_cso"], SPOT_HZ, "CS drain")
+        vcso, _, *curve = fit.taylor_cubic(sweep["scale"], sweep["v_cso"], op["vg2"], GATE_WINDOW, "CS drain sweep")
+        b = [-(transfer("v_cso") * (g2 + 1j * omega * c2)).real / kc] + [-conductance * value for value in curve]
+
+        # Followers, unloaded
+        gains = read_columns(folder / "sf_gain_ac.dat", ("h_outp", "h_outn"))
+        impedances = read_columns(folder / "sf_ac.dat", ("z_outp", "z_outn"))
+        followers = {}
+        for side, node in (("p", "vcgo"), ("n", "vcso")):
+            sweep = read_columns(folder / f"sf{side}_sweep.dat", (f"v_out{side}",))
+            level, _, *curve = fit.taylor_cubic(sweep["scale"], sweep[f"v_out{side}"], op[node], FOLLOWER_WINDOW,
+                                                f"follower {side} sweep")
+            go, co = fit.admittance(impedances["scale"], impedances[f"z_out{side}"], SPOT_HZ, f"follower {side} output")
+            output = go + 1j * omega * co
+            gain = fit.at_frequency(gains["scale"], gains[f"h_out{side}"], SPOT_HZ, f"follower {side} gain")
+            followers[side] = (level, [(gain * output / go).real] + curve, go, co,
+                               density(folder, f"noise_out{side}.dat") * abs(output) ** 2)
+
+        scg, sin, s1 = fit.input_noise(SPOT_HZ, a[0], d[0], cin, g1 + 1j * omega * c1,
+                                       density(folder, "noise_cgo_held.dat"), density(folder, "noise_in_term.dat"),
+                                       density(folder, "noise_cgo_term.dat"))
+        s2 = density(folder, "noise_cso_held.dat") * abs(g2 + 1j * omega * c2) ** 2
+    except fit.FitError as error:
+        raise ModelError(f"{folder.name}: {error}") from None
+    for name, value in (("CG transconductance", a[0]), ("CS transconductance", b[0]),
+                        ("follower p gain", followers["p"][1][0]), ("follower n gain", followers["n"][1][0])):
+        if value <= 0:
+            raise ModelError(f"{folder.name}: {name} {value:.4g} is not positive")
+
+    parameters = {"vx": op["vx"], "cin": cin, "d1": d[0], "d2": d[1], "d3": d[2], "a1": a[0], "a2": a[1], "a3": a[2],
+                  "g1": g1, "c1": c1, "vcgo": vcgo, "kc": kc, "b1": b[0], "b2": b[1], "b3": b[2],
+                  "g2": g2, "c2": c2, "vcso": vcso, "scg": scg, "sin": sin, "s1": s1, "s2": s2}
+    for side, (level, cubic, go, co, noise) in followers.items():
+        parameters.update({f"vo{side}": level, f"{side}1": cubic[0], f"{side}2": cubic[1], f"{side}3": cubic[2],
+                           f"go{side}": go, f"co{side}": co, f"so{side}": noise})
+    return parameters, tc
+
+
+def model_card(fits, tc):
+    lines = [".model lna_fitted lna_model", f"+ tc={tc:.10g}"]
+    for gain_range in RANGES:
+        for name, value in fits[gain_range].items():
+            lines.append(f"+ {name}_{gain_range}={value:.10g}")
+    return "\n".join(lines) + "\n"
+
+
+# MODEL
+
+def run_model(folder):
+    outputs = [f"gain_{gain_range}.txt" for gain_range in RANGES]
+    outputs += [f"noise_{gain_range}_{spot}.txt" for gain_range in RANGES for spot in NOISE_SPOTS]
+    outputs += ["twotone_low.dat", "twotone_high.dat"]
+    params = parameter_lines({}, {"spot": SPOT_HZ, "tone_low": TONE_LOW_V, "tone_high": TONE_HIGH_V})
+    run_deck(folder, "model_run.sp", params, outputs)
+    return {gain_range: {"gain_db": read_printed(folder / f"gain_{gain_range}.txt", ("gain_db",))["gain_db"],
+                         "nf_db": noise_spots(folder, gain_range)} for gain_range in RANGES}
+
+
+def tone_levels(time, values, frequencies):
+    """Amplitude of each frequency, by least squares over a window of whole periods."""
+    phase = 2 * np.pi * np.outer(time, frequencies)
+    basis = np.column_stack([np.ones_like(time), np.cos(phase), np.sin(phase)])
+    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+    count = len(frequencies)
+    return np.hypot(coefficients[1:1 + count], coefficients[1 + count:])
+
+
+def two_tone(folder):
+    """IIP3 from the lower power, once the third-order product rises 3:1 against the fundamental."""
+    low, high = TONE_HZ
+    frequencies = (low, high, 2 * low - high, 2 * high - low)
+    results = {}
+    for name, amplitude in (("low", TONE_LOW_V), ("high", TONE_HIGH_V)):
+        columns = read_columns(folder / f"twotone_{name}.dat", ("v_out",))
+        time, output = columns["scale"], columns["v_out"]
+        levels = tone_levels(time - time[0], output, frequencies)
+        results[name] = (measure.iip3_dbm(time, output, amplitude, *TONE_HZ),
+                         20 * np.log10(levels[:2].min()), 20 * np.log10(levels[2:].max()))
+
+    fundamental = results["high"][1] - results["low"][1]
+    product = results["high"][2] - results["low"][2]
+    if fundamental <= 0:
+        raise ModelError("two-tone: the fundamental does not rise with the input power")
+    slope = product / fundamental
+    if not SLOPE_LIMITS[0] <= slope <= SLOPE_LIMITS[1]:
+        raise ModelError(f"two-tone: third-order product rises {slope:.2f} dB a dB of fundamental between the "
+                         "two powers, so third order does not dominate there")
+    return results["low"][0], slope
+
+
+def gain_error_db(model_db, transistors_db):
+    return abs(model_db - transistors_db)
+
+
+# COMMAND
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set")
+    return value
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = Path(environment("SIGNOFF_HEADER")).resolve()
+        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        vdd = float(environment("SIGNOFF_VDD"))
+        if not OSDI.is_file():
+            raise ModelError(f"{OSDI} is missing: build it with make model")
+
+        prepare(folder, header, netlist)
+        circuit = run_circuit(folder)
+
+        fits, couplings = {}, []
+        for gain_range in RANGES:
+            op = dict(circuit[gain_range]["op"], hg_level=vdd if gain_range == "hg" else 0.0)
+            work = folder / gain_range
+            prepare(work, header, netlist)
+            run_blocks(work, op, top_instances(netlist))
+            fits[gain_range], tc = fit_range(work, op)
+            couplings.append(tc)
+
+        (folder / "model_card.spice").write_text(model_card(fits, float(np.mean(couplings))))
+        model = run_model(folder)
+        iip3, slope = two_tone(folder)
+    except (ModelError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures = {"iip3_lg_dbm": iip3, "im3_slope": slope}
+    for gain_range in RANGES:
+        for name in ("vx", "voutp", "voutn"):
+            figures[f"{name}_{gain_range}_v"] = circuit[gain_range]["op"][name]
+        figures[f"gain_{gain_range}_model_db"] = model[gain_range]["gain_db"]
+        figures[f"gain_{gain_range}_transistors_db"] = circuit[gain_range]["gain_db"]
+        figures[f"gain_err_{gain_range}_db"] = gain_error_db(model[gain_range]["gain_db"],
+                                                              circuit[gain_range]["gain_db"])
+        for spot in NOISE_SPOTS:
+            figures[f"nf_{gain_range}_{spot}_model_db"] = model[gain_range]["nf_db"][spot]
+            figures[f"nf_{gain_range}_{spot}_transistors_db"] = circuit[gain_range]["nf_db"][spot]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,124 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+// Behavioural model of the lna, fitted to block simulations at one corner.
+module lna_model(vdd, vss, in, en, hg, outp, outn);
+    inout vdd, vss, in, en, hg, outp, outn;
+    electrical vdd, vss, in, en, hg, outp, outn;
+    electrical cgo, cso, drive, gate2, sfp, sfn;
+
+    // INPUT
+    parameter real vx_hg = 0.5, vx_lg = 0.5;    // DC level of in
+    parameter real cin_hg = 0, cin_lg = 0;      // input capacitance, CS coupling included
+    parameter real d1_hg = 0, d1_lg = 0;        // input current beside the CG path, cubic
+    parameter real d2_hg = 0, d2_lg = 0;
+    parameter real d3_hg = 0, d3_lg = 0;
+
+    // CG PATH: i1(v) from in into the CG drain
+    parameter real a1_hg = 0, a1_lg = 0;
+    parameter real a2_hg = 0, a2_lg = 0;
+    parameter real a3_hg = 0, a3_lg = 0;
+    parameter real g1_hg = 1e-3, g1_lg = 1e-3;  // CG drain conductance
+    parameter real c1_hg = 0, c1_lg = 0;
+    parameter real vcgo_hg = 1, vcgo_lg = 1;
+
+    // CS PATH: i2(u) drawn from the CS drain, u the gate swing
+    parameter real kc_hg = 1, kc_lg = 1;        // gate swing over input swing
+    parameter real tc = 1e-9;                   // coupling time constant
+    parameter real b1_hg = 0, b1_lg = 0;
+    parameter real b2_hg = 0, b2_lg = 0;
+    parameter real b3_hg = 0, b3_lg = 0;
+    parameter real g2_hg = 1e-3, g2_lg = 1e-3;  // CS drain conductance
+    parameter real c2_hg = 0, c2_lg = 0;
+    parameter real vcso_hg = 1, vcso_lg = 1;
+
+    // FOLLOWERS: output over drain swing, cubic
+    parameter real vop_hg = 0, vop_lg = 0;
+    parameter real p1_hg = 1, p1_lg = 1;
+    parameter real p2_hg = 0, p2_lg = 0;
+    parameter real p3_hg = 0, p3_lg = 0;
+    parameter real gop_hg = 1e-2, gop_lg = 1e-2;
+    parameter real cop_hg = 0, cop_lg = 0;
+    parameter real von_hg = 0, von_lg = 0;
+    parameter real n1_hg = 1, n1_lg = 1;
+    parameter real n2_hg = 0, n2_lg = 0;
+    parameter real n3_hg = 0, n3_lg = 0;
+    parameter real gon_hg = 1e-2, gon_lg = 1e-2;
+    parameter real con_hg = 0, con_lg = 0;
+
+    // NOISE: current densities in A^2/Hz
+    parameter real scg_hg = 0, scg_lg = 0;      // CG channel, between in and the CG drain
+    parameter real sin_hg = 0, sin_lg = 0;      // tail and bias, at in
+    parameter real s1_hg = 0, s1_lg = 0;        // CG load, at the CG drain
+    parameter real s2_hg = 0, s2_lg = 0;        // CS device and load, at the CS drain
+    parameter real sop_hg = 0, sop_lg = 0;      // followers, at their outputs
+    parameter real son_hg = 0, son_lg = 0;
+
+    real high, on, v, u, wp, wn;
+    real vx, cin, d1, d2, d3, a1, a2, a3, g1, c1, vcgo, kc, b1, b2, b3, g2, c2, vcso;
+    real vop, p1, p2, p3, gop, cop, von, n1, n2, n3, gon, con;
+    real scg, sinp, s1, s2, sop, son;
+
+    analog begin
+        // RANGE AND ENABLE
+        // Both inputs are static in every run, so a hard threshold is safe here.
+        high = V(hg, vss) > 0.5 * V(vdd, vss) ? 1 : 0;
+        on = V(en, vss) > 0.5 * V(vdd, vss) ? 1 : 0;
+
+        vx = high ? vx_hg : vx_lg;  cin = high ? cin_hg : cin_lg;
+        d1 = high ? d1_hg : d1_lg;  d2 = high ? d2_hg : d2_lg;  d3 = high ? d3_hg : d3_lg;
+        a1 = high ? a1_hg : a1_lg;  a2 = high ? a2_hg : a2_lg;  a3 = high ? a3_hg : a3_lg;
+        g1 = high ? g1_hg : g1_lg;  c1 = high ? c1_hg : c1_lg;  vcgo = high ? vcgo_hg : vcgo_lg;
+        kc = high ? kc_hg : kc_lg;
+        b1 = high ? b1_hg : b1_lg;  b2 = high ? b2_hg : b2_lg;  b3 = high ? b3_hg : b3_lg;
+        g2 = high ? g2_hg : g2_lg;  c2 = high ? c2_hg : c2_lg;  vcso = high ? vcso_hg : vcso_lg;
+        vop = high ? vop_hg : vop_lg;
+        p1 = high ? p1_hg : p1_lg;  p2 = high ? p2_hg : p2_lg;  p3 = high ? p3_hg : p3_lg;
+        gop = high ? gop_hg : gop_lg;  cop = high ? cop_hg : cop_lg;
+        von = high ? von_hg : von_lg;
+        n1 = high ? n1_hg : n1_lg;  n2 = high ? n2_hg : n2_lg;  n3 = high ? n3_hg : n3_lg;
+        gon = high ? gon_hg : gon_lg;  con = high ? con_hg : con_lg;
+        scg = high ? scg_hg : scg_lg;  sinp = high ? sin_hg : sin_lg;
+        s1 = high ? s1_hg : s1_lg;  s2 = high ? s2_hg : s2_lg;
+        sop = high ? sop_hg : sop_lg;  son = high ? son_hg : son_lg;
+
+        // INPUT ADMITTANCE
+        v = V(in, vss) - vx;
+        I(in, vss) <+ on * (d1 * v + d2 * v * v + d3 * v * v * v);
+
+        // With en low the input keeps a small conductance to vx, so the node still has a DC level.
+        I(in, vss) <+ (1 - on) * 1e-6 * v;
+        I(in, vss) <+ cin * ddt(V(in, vss));
+        I(in, vss) <+ white_noise(sinp, "input");
+
+        // CG PATH
+        // The CG current leaves the input node and enters the CG drain, as in the circuit, so its
+        // distortion and noise cancel against the CS path the same way.
+        I(in, cgo) <+ on * (a1 * v + a2 * v * v + a3 * v * v * v);
+        I(in, cgo) <+ white_noise(scg, "cg");
+        I(cgo, vss) <+ g1 * (V(cgo, vss) - vcgo) + c1 * ddt(V(cgo, vss));
+        I(cgo, vss) <+ white_noise(s1, "cgload");
+
+        // CS PATH
+        // The coupling is a unit resistor with a capacitor of tc farads, so its time constant is tc.
+        V(drive, vss) <+ kc * v;
+        I(drive, gate2) <+ tc * ddt(V(drive, gate2));
+        I(gate2, vss) <+ V(gate2, vss);
+        u = V(gate2, vss);
+        I(cso, vss) <+ on * (b1 * u + b2 * u * u + b3 * u * u * u);
+        I(cso, vss) <+ g2 * (V(cso, vss) - vcso) + c2 * ddt(V(cso, vss));
+        I(cso, vss) <+ white_noise(s2, "csdrain");
+
+        // FOLLOWERS
+        wp = V(cgo, vss) - vcgo;
+        wn = V(cso, vss) - vcso;
+        V(sfp, vss) <+ vop + on * (p1 * wp + p2 * wp * wp + p3 * wp * wp * wp);
+        V(sfn, vss) <+ von + on * (n1 * wn + n2 * wn * wn + n3 * wn * wn * wn);
+        I(sfp, outp) <+ gop * V(sfp, outp);
+        I(sfn, outn) <+ gon * V(sfn, outn);
+        I(outp, vss) <+ cop * ddt(V(outp, vss));
+        I(outn, vss) <+ con * ddt(V(outn, vss));
+        I(outp, vss) <+ white_noise(sop, "followerp");
+        I(outn, vss) <+ white_noise(son, "followern");
+    end
+endmodule
