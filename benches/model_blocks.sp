@@ -67,15 +67,15 @@ alter vin ac=1
 * NOISE AT THE SPOT, INPUT HELD
 * One frequency gives no integrated plot, so each noise run leaves its densities as the current plot.
 noise v(cgo) vin lin 1 $&spot $&spot
-wrdata noise_cgo_held.dat onoise_spectrum
+print frequency onoise_spectrum > noise_cgo_held.txt
 noise v(cso) vin lin 1 $&spot $&spot
-wrdata noise_cso_held.dat onoise_spectrum
+print frequency onoise_spectrum > noise_cso_held.txt
 
 * NOISE AT THE SPOT, INPUT TERMINATED
 alter chold 1e-18
 noise v(in) vin lin 1 $&spot $&spot
-wrdata noise_in_term.dat onoise_spectrum
+print frequency onoise_spectrum > noise_in_term.txt
 noise v(cgo) vin lin 1 $&spot $&spot
-wrdata noise_cgo_term.dat onoise_spectrum
+print frequency onoise_spectrum > noise_cgo_term.txt
 .endc
 .end

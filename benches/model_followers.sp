@@ -51,8 +51,8 @@ alter @ion[acmag]=0
 * NOISE AT THE SPOT, GATES HELD
 alter vgp ac=1
 noise v(outp) vgp lin 1 $&spot $&spot
-wrdata noise_outp.dat onoise_spectrum
+print frequency onoise_spectrum > noise_outp.txt
 noise v(outn) vgp lin 1 $&spot $&spot
-wrdata noise_outn.dat onoise_spectrum
+print frequency onoise_spectrum > noise_outn.txt
 .endc
 .end

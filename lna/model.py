@@ -68,39 +68,14 @@ def read_printed(path, names):
     return values
 
 
-def read_columns(path, names, rows=None):
-    """An ngspice wrdata file with a header: the scale and the named columns, complex where doubled."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: missing")
-    lines = path.read_text(errors="replace").split("\n")
-    if lines[-1] != "":
-        raise ModelError(f"{path}: cut off mid-line")
-    header = lines[0].split()
-    body = [line.split() for line in lines[1:-1]]
-    if not body or (rows is not None and len(body) != rows):
-        raise ModelError(f"{path}: {len(body)} data rows")
+def read_columns(path, scale, names, complex_columns=False):
+    """A wrdata file with exactly the scale and the named columns, each doubled where complex."""
+    header = [scale] + [name for name in names for _ in range(2 if complex_columns else 1)]
     try:
-        data = np.array([[float(field) for field in fields] for fields in body])
-    except ValueError:
-        raise ModelError(f"{path}: field that is not a number") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: rows do not match the header '{' '.join(header)}', or hold NaN")
-
-    columns = {"scale": data[:, 0]}
-    index = 1
-    while index < len(header):
-        name = header[index]
-        if index + 1 < len(header) and header[index + 1] == name:
-            columns[name] = data[:, index] + 1j * data[:, index + 1]
-            index += 2
-        else:
-            columns[name] = data[:, index]
-            index += 1
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise ModelError(f"{path}: header '{' '.join(header)}' has no {', '.join(missing)}")
-    return columns
+        table = measure.read_table(path, header)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    return dict(table, scale=table[scale])
 
 
 # RUNS
@@ -233,7 +208,7 @@ def run_blocks(folder, op, instances):
                               "sweep_cs_stop": op["vg2"] + GATE_WINDOW + SWEEP_MARGIN,
                               "sweep_in_step": INPUT_STEP, "sweep_cs_step": GATE_STEP, "spot": SPOT_HZ})
     outputs = ["cg_sweep.dat", "cs_sweep.dat", "input_ac.dat", "cgo_ac.dat", "cso_ac.dat",
-               "noise_cgo_held.dat", "noise_cso_held.dat", "noise_in_term.dat", "noise_cgo_term.dat"]
+               "noise_cgo_held.txt", "noise_cso_held.txt", "noise_in_term.txt", "noise_cgo_term.txt"]
     run_deck(folder, "model_blocks.sp", params, outputs)
 
     params = parameter_lines({"vcgo": op["vcgo"], "vcso": op["vcso"]},
@@ -242,15 +217,15 @@ def run_blocks(folder, op, instances):
                               "sweep_n_start": op["vcso"] - FOLLOWER_WINDOW - SWEEP_MARGIN,
                               "sweep_n_stop": op["vcso"] + FOLLOWER_WINDOW + SWEEP_MARGIN,
                               "sweep_step": FOLLOWER_STEP, "spot": SPOT_HZ})
-    outputs = ["sfp_sweep.dat", "sfn_sweep.dat", "sf_gain_ac.dat", "sf_ac.dat", "noise_outp.dat", "noise_outn.dat"]
+    outputs = ["sfp_sweep.dat", "sfn_sweep.dat", "sf_gain_ac.dat", "sf_ac.dat", "noise_outp.txt", "noise_outn.txt"]
     run_deck(folder, "model_followers.sp", params, outputs)
 
 
 def density(folder, name):
-    columns = read_columns(folder / name, ("onoise_spectrum",), rows=1)
-    if abs(columns["scale"][0] - SPOT_HZ) > 1e-6 * SPOT_HZ:
-        raise ModelError(f"{folder / name}: noise at {columns['scale'][0]:.6g} Hz, not at the spot")
-    return float(columns["onoise_spectrum"][0]) ** 2
+    values = read_printed(folder / name, ("frequency", "onoise_spectrum"))
+    if abs(values["frequency"] - SPOT_HZ) > 1e-6 * SPOT_HZ:
+        raise ModelError(f"{folder / name}: noise at {values['frequency']:.6g} Hz, not at the spot")
+    return values["onoise_spectrum"] ** 2
 
 
 # FIT
@@ -263,15 +238,16 @@ def fit_range(folder, op):
     """
     omega = 2 * math.pi * SPOT_HZ
     try:
-        input_ac = read_columns(folder / "input_ac.dat", ("i_in", "v_in", "v_g2", "v_cgo", "v_cso"))
+        input_ac = read_columns(folder / "input_ac.dat", "frequency",
+                                ("i_in", "v_in", "v_g1", "v_g2", "v_cgo", "v_cso"), True)
         frequency = input_ac["scale"]
 
         def transfer(name):
             return fit.at_frequency(frequency, input_ac[name] / input_ac["v_in"], SPOT_HZ, name)
 
         # CG path. The input is swept through 50 ohm, so the input level itself is the sweep.
-        sweep = read_columns(folder / "cg_sweep.dat", ("v_in", "i_in", "v_cgo"))
-        cgo_ac = read_columns(folder / "cgo_ac.dat", ("z_cgo",))
+        sweep = read_columns(folder / "cg_sweep.dat", "v-sweep", ("v_in", "i_in", "v_cgo"))
+        cgo_ac = read_columns(folder / "cgo_ac.dat", "frequency", ("z_cgo",), True)
         conductance = fit.conductance(cgo_ac["scale"], cgo_ac["z_cgo"], "CG drain")
         g1, c1 = fit.admittance(cgo_ac["scale"], cgo_ac["z_cgo"], SPOT_HZ, "CG drain")
         vcgo, _, *curve = fit.taylor_cubic(sweep["v_in"], sweep["v_cgo"], op["vx"], INPUT_WINDOW, "CG drain sweep")
@@ -288,31 +264,31 @@ def fit_range(folder, op):
 
         # CS path
         kc, tc = fit.coupling(frequency, input_ac["v_g2"] / input_ac["v_in"], SPOT_HZ, "CS coupling")
-        sweep = read_columns(folder / "cs_sweep.dat", ("v_cso",))
-        cso_ac = read_columns(folder / "cso_ac.dat", ("z_cso",))
+        sweep = read_columns(folder / "cs_sweep.dat", "v-sweep", ("v_cso",))
+        cso_ac = read_columns(folder / "cso_ac.dat", "frequency", ("z_cso",), True)
         conductance = fit.conductance(cso_ac["scale"], cso_ac["z_cso"], "CS drain")
         g2, c2 = fit.admittance(cso_ac["scale"], cso_ac["z_cso"], SPOT_HZ, "CS drain")
         vcso, _, *curve = fit.taylor_cubic(sweep["scale"], sweep["v_cso"], op["vg2"], GATE_WINDOW, "CS drain sweep")
         b = [-(transfer("v_cso") * (g2 + 1j * omega * c2)).real / kc] + [-conductance * value for value in curve]
 
         # Followers, unloaded
-        gains = read_columns(folder / "sf_gain_ac.dat", ("h_outp", "h_outn"))
-        impedances = read_columns(folder / "sf_ac.dat", ("z_outp", "z_outn"))
+        gains = read_columns(folder / "sf_gain_ac.dat", "frequency", ("h_outp", "h_outn"), True)
+        impedances = read_columns(folder / "sf_ac.dat", "frequency", ("z_outp", "z_outn"), True)
         followers = {}
         for side, node in (("p", "vcgo"), ("n", "vcso")):
-            sweep = read_columns(folder / f"sf{side}_sweep.dat", (f"v_out{side}",))
+            sweep = read_columns(folder / f"sf{side}_sweep.dat", "v-sweep", (f"v_out{side}",))
             level, _, *curve = fit.taylor_cubic(sweep["scale"], sweep[f"v_out{side}"], op[node], FOLLOWER_WINDOW,
                                                 f"follower {side} sweep")
             go, co = fit.admittance(impedances["scale"], impedances[f"z_out{side}"], SPOT_HZ, f"follower {side} output")
             output = go + 1j * omega * co
             gain = fit.at_frequency(gains["scale"], gains[f"h_out{side}"], SPOT_HZ, f"follower {side} gain")
             followers[side] = (level, [(gain * output / go).real] + curve, go, co,
-                               density(folder, f"noise_out{side}.dat") * abs(output) ** 2)
+                               density(folder, f"noise_out{side}.txt") * abs(output) ** 2)
 
         scg, sin, s1 = fit.input_noise(SPOT_HZ, a[0], d[0], cin, g1 + 1j * omega * c1,
-                                       density(folder, "noise_cgo_held.dat"), density(folder, "noise_in_term.dat"),
-                                       density(folder, "noise_cgo_term.dat"))
-        s2 = density(folder, "noise_cso_held.dat") * abs(g2 + 1j * omega * c2) ** 2
+                                       density(folder, "noise_cgo_held.txt"), density(folder, "noise_in_term.txt"),
+                                       density(folder, "noise_cgo_term.txt"))
+        s2 = density(folder, "noise_cso_held.txt") * abs(g2 + 1j * omega * c2) ** 2
     except fit.FitError as error:
         raise ModelError(f"{folder.name}: {error}") from None
     for name, value in (("CG transconductance", a[0]), ("CS transconductance", b[0]),
@@ -364,7 +340,7 @@ def two_tone(folder):
     frequencies = (low, high, 2 * low - high, 2 * high - low)
     results = {}
     for name, amplitude in (("low", TONE_LOW_V), ("high", TONE_HIGH_V)):
-        columns = read_columns(folder / f"twotone_{name}.dat", ("v_out",))
+        columns = read_columns(folder / f"twotone_{name}.dat", "time", ("v_out",))
         time, output = columns["scale"], columns["v_out"]
         levels = tone_levels(time - time[0], output, frequencies)
         results[name] = (measure.iip3_dbm(time, output, amplitude, *TONE_HZ),

@@ -31,7 +31,7 @@ def write(path, names, scale, columns):
 
 
 def write_noise(path, density):
-    path.write_text(f"frequency onoise_spectrum\n{SPOT:.12e} {math.sqrt(density):.12e}\n")
+    path.write_text(f"frequency = {SPOT:.10e}\nonoise_spectrum = {math.sqrt(density):.10e}\n")
 
 
 def blocks(folder, known=KNOWN):
@@ -75,10 +75,10 @@ def blocks(folder, known=KNOWN):
         dw = gate - level
         write(folder / f"sf{side}_sweep.dat", (f"v_out{side}",), ("v-sweep", gate),
               (0.58 + k["p1"] * dw + k["p2"] * dw ** 2 + k["p3"] * dw ** 3,))
-        write_noise(folder / f"noise_out{side}.dat", 1e-18)
+        write_noise(folder / f"noise_out{side}.txt", 1e-18)
     for name, density in (("cgo_held", 2.6e-17), ("cso_held", 1.2e-17), ("in_term", 3.4e-19),
                           ("cgo_term", 1.1e-17)):
-        write_noise(folder / f"noise_{name}.dat", density)
+        write_noise(folder / f"noise_{name}.txt", density)
 
 
 @pytest.fixture
@@ -115,7 +115,7 @@ def test_fit_tells_a_wrong_block(tmp_path, name, factor):
     assert parameters[name] != pytest.approx(KNOWN[name], rel=0.1)
 
 
-@pytest.mark.parametrize("file", ["cg_sweep.dat", "cso_ac.dat", "sfn_sweep.dat", "noise_in_term.dat"])
+@pytest.mark.parametrize("file", ["cg_sweep.dat", "cso_ac.dat", "sfn_sweep.dat", "noise_in_term.txt"])
 def test_fit_fails_on_a_missing_run(known, file):
     (known / file).unlink()
     with pytest.raises(model.ModelError):
