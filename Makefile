@@ -3,12 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_tail lna_cscoup lna_sf lna_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= 3
-BENCHES := ac noise supply enable startup stability function csloop
+BENCHES := ac noise supply enable startup stability function csloop model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lut size typical crossings signoff test clean layout layout-plot
+.PHONY: all deps netlist lut size typical crossings signoff test clean layout layout-plot model
 
-all: deps netlist lut layout size typical
+all: deps netlist lut layout model size typical
 
 # Python packages, from PyPI when missing
 deps:
@@ -35,7 +35,7 @@ size: lut
 	python3 -m lna.sizing
 
 # the benches at typical, with the results table
-typical: deps netlist layout
+typical: deps netlist layout model
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/typical
 	@cat build/typical/spec/table.md
 
@@ -50,19 +50,48 @@ crossings: deps netlist layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) $(VIEW) \
 		--out build/crossings; status=$$?; cat build/crossings/spec/table.md; exit $$status
 
+# the low-gain two-tone on the transistors at the five sign-off corners, beside the model's IIP3;
+# no row judges it, so each corner's figures are printed from its measurement log
+TWOTONE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_hot_lowvdd
+
+.PHONY: twotone plots
+
+twotone: deps netlist layout
+	signoff sim benches/twotone.toml twotone --corner $(TWOTONE_CORNERS) --samples 0 -j $(JOBS) \
+		--out build/twotone; status=$$?; head build/twotone/spec/twotone/*/post.log; exit $$status
+
+# datasheet plots from a run folder; the transistor two-tone comes from make twotone, the model's from the run
+RUN ?= build/signoff/lna
+
+plots: deps
+	python3 -m lna.plots $(RUN) doc/ --twotone build/twotone --model $(RUN)
+
+# the datasheet's tables from the same run folder; RUN_NAME names the run in every table
+.PHONY: datasheet
+
+datasheet: deps
+	python3 -m lna.datasheet $(RUN) doc/results.rst --run "$(RUN_NAME)"
+
 # every configuration in signoff/, each run whole even when an earlier one fails
 define signoff_all
 @status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 endef
 
-signoff: netlist lut layout
+signoff: netlist lut layout model
 	$(signoff_all)
 
-test: deps netlist lut layout
+test: deps netlist lut layout model
 	python3 -m pytest -q tests
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	$(signoff_all)
+
+# the behavioural model, compiled from source
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # lna_core drawn by Magic's device generators; the old GDS goes first so a failed run leaves none
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -13,7 +13,7 @@ from scipy.interpolate import CubicSpline
 from skrf.mathFunctions import complex_2_db, complex_2_db10
 
 PREDICTION = Path(__file__).with_name("prediction.csv")
-BENCHES = ("ac", "noise", "stability", "supply", "enable", "startup", "function", "csloop")
+BENCHES = ("ac", "noise", "stability", "supply", "enable", "startup", "function", "csloop", "twotone")
 PREDICTION_HEADER = ["corner", "process", "vdd", "temp", "res", "quantity", "value", "unit"]
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESISTOR_CORNERS = ("typ", "low", "high")
@@ -633,6 +633,72 @@ def iip3_dbm(time, vout, vs_amp, f1, f2, rs=SOURCE_OHM):
     return available_dbm + min(sides)
 
 
+# TRANSISTOR TWO-TONE
+
+TWO_TONE_HZ = (500e6, 510e6)
+TWO_TONE_WINDOW_S = 100e-9
+TWO_TONE_COLUMNS = ("time", "v_src", "v_in", "v_out")
+TONE_BALANCE = 0.01  # largest difference between the two source tones, of their mean
+POWER_STEP_DB = 3  # least step between the two powers
+SLOPE_TOLERANCE = 0.3  # on the 3:1 slope of each product against its neighbouring tone
+
+
+def tone_lines(time, values, frequencies):
+    """Complex amplitude of each tone that fits whole periods into the window, cosine phase."""
+    duration = time[-1] - time[0]
+    count = max(len(time) - 1, int(round(16 * max(frequencies) * duration)))
+    grid, samples = resample(time, values, time[0], time[-1], count)
+    return [complex(2 * np.mean(samples * np.exp(-2j * np.pi * frequency * (grid - time[0]))))
+            for frequency in frequencies]
+
+
+def two_tone_run(path):
+    table = read_table(path, TWO_TONE_COLUMNS)
+    time = table["time"]
+    duration = time[-1] - time[0]
+    if abs(duration - TWO_TONE_WINDOW_S) > EDGE_TOLERANCE * TWO_TONE_WINDOW_S:
+        raise MeasureError(f"{path}: window of {duration * 1e9:.6g} ns, expected 100 ns")
+    f1, f2 = TWO_TONE_HZ
+
+    source = [abs(line) for line in tone_lines(time, table["v_src"], TWO_TONE_HZ)]
+    amplitude = (source[0] + source[1]) / 2
+    if amplitude == 0 or abs(source[0] - source[1]) > TONE_BALANCE * amplitude:
+        raise MeasureError(f"{path}: source tones of {source[0]:.4g} and {source[1]:.4g} V are not equal")
+
+    try:
+        iip3 = iip3_dbm(time, table["v_out"], amplitude, f1, f2)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    tone1, tone2, lower, upper = tone_lines(time, table["v_out"], (f1, f2, 2 * f1 - f2, 2 * f2 - f1))
+    pin = tone_lines(time, table["v_in"], (f1,))[0]
+    gain = tone1 / pin
+    if gain.real <= 0:
+        raise MeasureError(f"{path}: wrong output sign, v_out is {math.degrees(np.angle(gain)):.1f} degrees "
+                           "from v_in at 500 MHz")
+    return {"power_dbm": 10 * math.log10(amplitude ** 2 / (8 * SOURCE_OHM) / 1e-3), "iip3_dbm": iip3,
+            "gain_db": float(complex_2_db(gain)),
+            "sides": ((abs(tone1), abs(lower)), (abs(tone2), abs(upper)))}
+
+
+def measure_twotone(folder):
+    """Low-gain IIP3 at the lower of two powers, once the products rise 3 dB for every dB of tone."""
+    low = two_tone_run(Path(folder, "twotone_low.dat"))
+    high = two_tone_run(Path(folder, "twotone_high.dat"))
+    if high["power_dbm"] - low["power_dbm"] < POWER_STEP_DB:
+        raise MeasureError(f"{folder}: powers of {low['power_dbm']:.2f} and {high['power_dbm']:.2f} dBm are "
+                           f"less than {POWER_STEP_DB} dB apart")
+
+    slopes = []
+    for (tone_low, product_low), (tone_high, product_high) in zip(low["sides"], high["sides"]):
+        slopes.append(math.log10(product_high / product_low) / math.log10(tone_high / tone_low))
+    slope = max(slopes, key=lambda value: abs(value - 3))
+    if abs(slope - 3) > SLOPE_TOLERANCE:
+        raise MeasureError(f"{folder}: third-order products rise {slopes[0]:.3f} and {slopes[1]:.3f} dB a dB "
+                           f"of tone between {low['power_dbm']:.2f} and {high['power_dbm']:.2f} dBm, "
+                           f"not 3 within {SLOPE_TOLERANCE}")
+    return {"iip3_lg_dbm": low["iip3_dbm"], "im3_slope": slope, "gain_lg_db": low["gain_db"]}
+
+
 # COMMAND
 
 class Parser(argparse.ArgumentParser):
@@ -704,6 +770,8 @@ def run(arguments):
         return measure_loop(folder)
     if bench == "function":
         return measure_function(folder, supply_voltage(arguments))
+    if bench == "twotone":
+        return measure_twotone(folder)
 
     corner = run_corner(arguments)
     prediction = corner_prediction(arguments.prediction, corner)

@@ -547,6 +547,105 @@ def test_iip3_refuses_part_periods():
                  SOURCE_AMPLITUDE, F1, F2)
 
 
+# TRANSISTOR TWO-TONE
+
+TONE_AMPLITUDES = {"low": 0.02, "high": 0.035566}  # -30 and -25 dBm available per tone
+TWO_TONE_LINEAR = 2.0
+TWO_TONE_CUBIC = -80.0
+
+
+def two_tone_inputs(amplitude):
+    time = 400e-9 + np.linspace(0, 100e-9, 5001)
+    source = amplitude * (np.sin(2 * np.pi * 500e6 * time) + np.sin(2 * np.pi * 510e6 * time))
+    return time, source, source / 2
+
+
+def write_two_tone(folder, name, time, source, pin, output):
+    write_wrdata(folder / f"twotone_{name}.dat", [("time", time), ("v_src", source), ("v_in", pin),
+                                                  ("v_out", output)])
+
+
+def cubic_run(folder, cubic=TWO_TONE_CUBIC):
+    for name, amplitude in TONE_AMPLITUDES.items():
+        time, source, pin = two_tone_inputs(amplitude)
+        write_two_tone(folder, name, time, source, pin, TWO_TONE_LINEAR * pin + cubic * pin ** 3)
+
+
+def cubic_closed_form(cubic):
+    """IIP3 of the lower power for out = a1 pin + a3 pin^3, with pin half the source EMF."""
+    tone = TONE_AMPLITUDES["low"] / 2
+    fundamental = abs(TWO_TONE_LINEAR + 9 / 4 * cubic * tone ** 2)
+    product = abs(3 / 4 * cubic * tone ** 2)
+    return -30 + 10 * math.log10(fundamental / product)
+
+
+def test_twotone_of_exact_cubic(folder):
+    cubic_run(folder)
+    figures = measure.measure_twotone(folder)
+    assert figures["iip3_lg_dbm"] == pytest.approx(cubic_closed_form(TWO_TONE_CUBIC), abs=1e-3)
+    # the textbook figure, with the pin at half the EMF and no compression
+    textbook = 10 * math.log10(4 / 3 * TWO_TONE_LINEAR / abs(TWO_TONE_CUBIC) * 4 / (8 * 50) / 1e-3)
+    assert figures["iip3_lg_dbm"] == pytest.approx(textbook, abs=0.1)
+
+    # the fundamental compresses by 9/4 a3 pin^2, the products do not
+    low, high = TONE_AMPLITUDES.values()
+    gains = [abs(TWO_TONE_LINEAR + 9 / 4 * TWO_TONE_CUBIC * (amplitude / 2) ** 2) for amplitude in (low, high)]
+    slope = 3 * math.log(high / low) / math.log(gains[1] * high / (gains[0] * low))
+    assert figures["im3_slope"] == pytest.approx(slope, abs=1e-4)
+    assert figures["im3_slope"] == pytest.approx(3.11, abs=0.01)
+    assert figures["gain_lg_db"] == pytest.approx(20 * math.log10(gains[0]), abs=1e-4)
+
+
+def test_twotone_doubled_cubic_loses_3db(folder):
+    cubic_run(folder)
+    single = measure.measure_twotone(folder)["iip3_lg_dbm"]
+    cubic_run(folder, 2 * TWO_TONE_CUBIC)
+    double = measure.measure_twotone(folder)["iip3_lg_dbm"]
+    assert double - single == pytest.approx(cubic_closed_form(2 * TWO_TONE_CUBIC)
+                                            - cubic_closed_form(TWO_TONE_CUBIC), abs=1e-3)
+    assert double - single == pytest.approx(-10 * math.log10(2), abs=0.05)
+
+
+def power_law_run(folder, lower_slope, upper_slope):
+    """Products that grow as the tone amplitude to the given powers, each on its own side."""
+    for name, amplitude in TONE_AMPLITUDES.items():
+        time, source, pin = two_tone_inputs(amplitude)
+        output = TWO_TONE_LINEAR * pin + (50 * amplitude ** lower_slope * np.cos(2 * np.pi * 490e6 * time)
+                                          + 50 * amplitude ** upper_slope * np.cos(2 * np.pi * 520e6 * time))
+        write_two_tone(folder, name, time, source, pin, output)
+
+
+def test_twotone_square_law_products_fail(folder):
+    power_law_run(folder, 2, 2)
+    expect_error(r"third-order products rise 2\.000 and 2\.000 dB a dB of tone", measure.measure_twotone, folder)
+
+
+@pytest.mark.parametrize("lower_slope, upper_slope", [(2.9, 3.2), (3.2, 2.9)])
+def test_twotone_slope_is_the_worse_side(folder, lower_slope, upper_slope):
+    power_law_run(folder, lower_slope, upper_slope)
+    assert measure.measure_twotone(folder)["im3_slope"] == pytest.approx(3.2, abs=1e-4)
+
+
+@pytest.mark.parametrize("lower_slope, upper_slope", [(3.0, 3.4), (3.4, 3.0)])
+def test_twotone_one_bad_side_fails(folder, lower_slope, upper_slope):
+    power_law_run(folder, lower_slope, upper_slope)
+    expect_error(r"not 3 within 0\.3", measure.measure_twotone, folder)
+
+
+def test_twotone_missing_window_fails(folder):
+    cubic_run(folder)
+    (folder / "twotone_high.dat").unlink()
+    expect_error(r"twotone_high\.dat: missing", measure.measure_twotone, folder)
+
+
+def test_twotone_truncated_window_fails(folder):
+    cubic_run(folder)
+    path = folder / "twotone_low.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-250]) + "\n")
+    expect_error(r"twotone_low\.dat: window of 95 ns, expected 100 ns", measure.measure_twotone, folder)
+
+
 # CS REFERENCE LOOP
 
 # resistor and capacitor of each node of the loop decks, in loop order; gains 1 mS, 1 mS and 10 mS
