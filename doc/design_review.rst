@@ -95,16 +95,17 @@ the plan or the circuit; the last column names the test or signoff row that now 
        cubics prints -7 dBm.
      - major
      - Each follower's DC transfer enters the model as a cubic, fitted at every corner and in
-       low gain to a DC sweep of lna_sf with its real sink.
-     - row iip3_lg; the model is not built yet, and the case is on the pending list
+       both ranges to a DC sweep of lna_sf with its real sinks and bias.
+     - row iip3_lg at every corner; tests/test_model.py puts an exact cubic on a follower through
+       the model and gets its known IIP3
    * - S3
      - A model gain far too low passes the agreement rows, which have only a max: a model 3 dB
        low prints -3 dB.
      - major
      - gain_err_hg_db and gain_err_lg_db are the absolute difference between model and
        transistor gain, tested with errors of both signs.
-     - rows model_gain_hg and model_gain_lg; the model is not built yet, and the case is on the
-       pending list
+     - rows model_gain_hg and model_gain_lg at every corner; tests/test_model.py checks the
+       difference with a model too high and too low
 
 Review of the first circuit
 ---------------------------
