@@ -63,8 +63,8 @@ the plan or the circuit; the last column names the test or signoff row that now 
    * - R8
      - The model added the CG cubic at the output, while on silicon it cancels through Rs.
      - major
-     - The CG path is a nonlinear current drawn from the input node.
-     - row iip3_lg (the model is not built yet and is listed as pending)
+     - The CG path is a nonlinear current drawn from the input node into the CG drain.
+     - row iip3_lg at every corner; model/lna.va draws the CG current from its input node
    * - R9
      - settle_us compared each current with the end of its own run, and idd_ratio divided two
        states of one circuit, so a drift or two equal wrong states read as good.

@@ -213,9 +213,14 @@ def plain(text):
 
 
 def number_text(value, unit):
-    if unit in DECIMALS:
-        return f"{value:.{DECIMALS[unit]}f}"
-    return f"{value:.4g}"
+    if unit not in DECIMALS:
+        return f"{value:.4g}"
+
+    # A figure under ten counts of its last decimal, such as a model error of 0.002 dB, keeps two digits
+    digits = DECIMALS[unit]
+    if 0 < abs(value) < 10 ** (1 - digits):
+        return f"{value:.2g}"
+    return f"{value:.{digits}f}"
 
 
 # TABLES

@@ -1,0 +1,168 @@
+lna: wideband noise-cancelling LNA for SKY130
+=============================================
+
+The lna is an inductorless low-noise amplifier for the front end of a multi-standard receiver,
+0.1 to 1 GHz, in the SKY130 kit at transistor level. A common-gate (CG) device matches the 50 ohm
+input and a common-source (CS) device senses the same node through a coupling capacitor. The CG
+device's channel noise and distortion reach both drains with the same sign and cancel in the
+differential output while the two path gains are equal. Each path therefore has its own switched
+polysilicon load, and the two loads are sized together so that the paths stay matched in both
+gain ranges. Source followers drive the outputs, and a constant-gm beta multiplier with start-up
+and an enable pin biases every branch. There is no trim.
+
+.. code-block:: text
+
+                 vdd ──────────┬──────────────────────┬─────────────────┐
+                        [RAP || RBP+switch]     [RAN || RBN+switch]      │
+                          hg ─┤ MSWP              hg ─┤ MSWN             │
+                               │ cgo                   │ cso        lna_sf
+   50 ohm ─┤├─ in ──┬──── M1 (CG, gate g1)        M2 (CS) ───────  outp = SF(cgo)
+          DC block  │          │                       │            outn = SF(cso)
+                    │       lna_tail                   └─ g2 ── Cc ── in
+                    │                                        └─ Rb ── vbcs
+   en ───── lna_bias (beta multiplier, start-up, enable) ── vbcg, vbtail, vbcs, vbsf
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - in
+     - input
+     - RF input, about 0.6 V DC, behind an external DC block
+   * - outp, outn
+     - output
+     - differential output, DC coupled from the followers; outp follows the CG path, outn the CS path
+   * - en
+     - input, CMOS
+     - 1 enables, 0 turns off the bias and every branch
+   * - hg
+     - input, CMOS
+     - 1 selects high gain, 0 low gain (about 6 dB less)
+   * - vdd, vss
+     - supply
+     - one supply, 1.62 to 1.98 V
+
+Gain is v(outp, outn) over v(in), the voltage at the input pin.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Source
+     - 50 ohm, through a DC block (the benches use 470 pF) and 150 fF of pad
+   * - Load
+     - 100 fF on each output
+   * - en and hg
+     - CMOS levels; the benches drive them through 1 kohm with 1 ns edges
+
+The input sits at the CG source level, set by the g1 replica in the bias, so it must be AC
+coupled. The DC block charges through the source and the input after en rises. The settling
+budget allows a block of up to 1 nF within the 1 us enable time, but only 470 pF has been
+simulated.
+
+Results
+-------
+
+Every figure below comes from one sign-off run, ``make test`` of commit a091bc0 in the working
+tree (build/signoff/lna), which printed SIGNOFF PASS for both configurations. Each table names it
+again. Every row on the transistors runs with lna_core extracted from its Magic layout
+(capacitance only) and the other four cells from their schematics. The rows of the model come from
+the Verilog-A model, fitted at the same corner in the same run. Corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_lowvdd (1.62 V,
+85 C). The stretch row (nf_hg_500m_stretch) is missed and gates nothing.
+
+.. include:: results.rst
+
+The branch currents exceed the specification's budget of about 2, 3, 1 and 0.2 mA in three
+branches, each for a row, and the total stays under the 12 mA limit of idd_hg:
+
+- The CS stage carries more than 3 mA because its own channel noise is not cancelled, so the
+  high-gain NF (nf_hg_500m) sets its transconductance. Its load of ten RAN units, which holds the
+  range step (lg_step), took it up by another 0.5 mA.
+- The followers carry 1.6 mA each because their noise counts four times in low gain, where the
+  path gain is halved, and the low-gain NF (nf_lg_500m) at 85 C needs it.
+- The bias carries the references that track at ss and ff, the g1 replica and the CS reference
+  loop, which the settling row (bias_settle) and the corners of the gain rows need.
+
+Plots
+-----
+
+The curves are drawn by lna/plots.py from the sign-off run above (build/signoff/lna, commit
+a091bc0), on the extracted core; each plot's footer names its folder and corner. The transistor
+spectrum of the two-tone plot comes from the ``make twotone`` run named under Linearity, and the
+model's from the sign-off run.
+
+.. image:: gain_s11.png
+
+Gain and S11 against frequency in both ranges at tt.
+
+.. image:: nf.png
+
+Noise figure against frequency in both ranges at tt and at the worst corner for NF.
+
+.. image:: enable.png
+
+Bias currents after en rises at tt, with the 2 % band and the 1 us mark. The enable time is the
+bias_settle row: every bias current, M1's included, stays within 2 % of its final value after
+0.57 us at the slowest corner (ss_cold). en low turns off the bias head switch and pulls every
+mirror gate to its off rail.
+
+.. image:: twotone.png
+
+Low-gain two-tone output spectrum at tt (500 and 510 MHz), from the transistors and from the model.
+
+Linearity
+---------
+
+The low-gain IIP3 row is judged on the model at every corner. The model bench fits each block at
+the corner, runs two tones 10 MHz apart at 500 MHz at two powers about 6 dB apart, checks that the
+third-order product rises 3 dB for each dB of the fundamental, and gives the IIP3 from the lower
+power. A transistor two-tone on the extracted core, outside sign-off (`make twotone`), is
+recorded beside it:
+
+.. include:: twotone.rst
+
+Model
+-----
+
+The Verilog-A model (model/lna.va, compiled by OpenVAF) has the pins of the lna and holds, for
+each range, the input admittance, the CG path as a cubic current drawn from the input into the CG
+drain, the CS path as a cubic of its gate swing behind the coupling, the two drain nodes, one
+cubic for each follower with its output node, and white noise sources at the input, between the
+input and the CG drain, at each drain and at each output. hg selects the range's parameters. The
+model bench (lna/model.py) fits them at each corner to block runs through the corner's own
+netlist, never to the whole circuit's gain:
+
+- The CG curvature comes from a DC sweep of the input (source current and CG drain), the CS
+  curvature from a DC sweep of its gate bias source, and each follower's from a DC sweep of
+  lna_sf with its real sinks.
+- The linear terms, the drain and output admittances and the coupling come from AC runs of the
+  same blocks at 500 MHz, with test currents at the drains and outputs.
+- The noise sources come from .noise runs of the core with the input held and through 50 ohm,
+  and of the followers with their gates held.
+
+The bench then runs the model and the whole transistor circuit at 500 MHz in both ranges and
+prints the absolute gain difference, which the rows model_gain_hg and model_gain_lg hold to
+0.5 dB. The noise figures of the model against the transistors are in the results above.
+
+Layout
+------
+
+.. image:: lna_core_layout.png
+
+lna_core (M1, M2 and both switched loads) is drawn in Magic by layout/lna_core.tcl with the kit's
+device generators. DRC (Magic and KLayout) is clean and LVS matches in the sign-off run of
+signoff/lna_core.toml. The other cells are schematics.

@@ -21,44 +21,40 @@ supply 1.62 to 1.98 V, -40 to 85 C, no trim.
 
 ## Results
 
-Every figure below comes from `signoff run` on the two configurations, run by `.ci/run` in a clean
-clone of commit 3b3ad86. lna_core is extracted from its Magic layout (capacitance only), and the
-other four cells are simulated from their schematics; signoff's own table prints these rows as
-"met on the schematic", because not every cell is extracted. The run of signoff/lna.toml prints
-SIGNOFF OPEN: the three rows judged on the Verilog-A model are open, since the model is not built
-yet (see signoff/pending). The run of signoff/lna_core.toml prints SIGNOFF PASS: DRC (Magic and
-KLayout) clean, LVS matched, layout fault caught, and the range step of the drawn core is 5.37 to
-5.88 dB.
+`make test` of commit a091bc0 printed SIGNOFF PASS for both configurations: every binding row is
+met at every corner, both planted circuit faults and the layout fault are caught, and lna_core
+passes DRC and LVS. The table gives each row's worst figure over the five corners (tt, ss_cold,
+ss_hot, ff_hot, ff_hot_lowvdd) from that run. Transistor rows run with lna_core extracted from its
+layout and the other cells as schematics, so signoff prints them as "met on the schematic"; model
+rows come from the Verilog-A model fitted at each corner. doc/datasheet.rst has the figure at every
+corner, the branch currents, the DC levels, the model against the transistors, the two-tone
+records and the plots.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_hot_lowvdd | Unit |
-|---|---|---|---|---|---|---|---|
-| High-gain gain, 500 MHz | at least 14 | 18.18 | 17.67 | 17.57 | 18.11 | 17.27 | dB |
-| High-gain flatness, 0.1 to 1 GHz | at most 3 | 1.24 | 1.60 | 1.67 | 0.89 | 0.93 | dB |
-| S11, high gain, 0.1 to 1 GHz | at most -10 | -11.8 | -12.2 | -11.8 | -11.4 | -11.5 | dB |
-| S11, low gain, 0.1 to 1 GHz | at most -10 | -13.9 | -13.9 | -13.5 | -13.4 | -13.8 | dB |
-| Gain step, high less low | 5 to 7 | 5.80 | 5.88 | 5.57 | 5.65 | 5.37 | dB |
-| NF, high gain, 500 MHz | at most 5.0 | 3.92 | 3.19 | 4.54 | 4.59 | 4.69 | dB |
-| NF, high gain, 100 MHz | at most 5.5 | 4.16 | 3.31 | 4.60 | 5.05 | 5.08 | dB |
-| NF, high gain, 1 GHz | at most 5.5 | 4.23 | 3.56 | 5.03 | 4.84 | 4.98 | dB |
-| NF, low gain, 500 MHz | at most 6.5 | 5.27 | 4.48 | 6.00 | 6.03 | 6.21 | dB |
-| Bias settling after en | at most 1.0 | 0.42 | 0.57 | 0.46 | 0.37 | 0.29 | us |
-| Supply current, ramp over toggle | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | |
-| Input reflection, 10 MHz to 10 GHz | at most 0 | -1.84 | -1.72 | -1.70 | -1.88 | -1.84 | dB |
-| Output resistance, least, 10 MHz to 10 GHz | at least 0 | 22.0 | 20.9 | 18.4 | 22.1 | 18.5 | ohm |
-| Function bench, 500 MHz tone, high gain | at least 14 | 18.2 | 17.7 | 17.5 | 18.1 | 17.2 | dB |
-| CS reference loop, phase margin | at least 45 | 96.0 | 98.7 | 97.7 | 94.6 | 97.2 | deg |
+| Row | Limit | Worst | At | View |
+|---|---|---|---|---|
+| High-gain gain, 500 MHz | at least 14 dB | 17.27 dB | ff_hot_lowvdd | extracted core |
+| High-gain flatness, 0.1 to 1 GHz | at most 3 dB | 1.67 dB | ss_hot | extracted core |
+| S11, high gain, 0.1 to 1 GHz | at most -10 dB | -11.4 dB | ff_hot | extracted core |
+| S11, low gain, 0.1 to 1 GHz | at most -10 dB | -13.4 dB | ff_hot | extracted core |
+| Gain step, high less low, 500 MHz | 5 to 7 dB | 5.37 dB | ff_hot_lowvdd | extracted core |
+| NF, high gain, 500 MHz | at most 5.0 dB | 4.69 dB | ff_hot_lowvdd | extracted core |
+| NF, high gain, 100 MHz | at most 5.5 dB | 5.08 dB | ff_hot_lowvdd | extracted core |
+| NF, high gain, 1 GHz | at most 5.5 dB | 5.03 dB | ss_hot | extracted core |
+| NF, low gain, 500 MHz | at most 6.5 dB | 6.21 dB | ff_hot_lowvdd | extracted core |
+| NF, 10 mismatch samples at tt (hg 500 MHz, 100 MHz, 1 GHz; lg 500 MHz) | 5.0, 5.5, 5.5, 6.5 dB | 4.00, 4.23, 4.33, 5.43 dB | tt | extracted core |
+| Low-gain IIP3, 500 MHz | at least -8 dBm | -0.05 dBm | ss_cold | model |
+| Model gain against transistors, high gain, 500 MHz | at most 0.5 dB | 0.0033 dB | ss_hot | model and extracted core |
+| Model gain against transistors, low gain, 500 MHz | at most 0.5 dB | 0.0013 dB | ss_hot | model and extracted core |
+| Supply current, high gain | at most 12 mA | 10.27 mA | tt | extracted core |
+| Bias settling after en | at most 1 us | 0.57 us | ss_cold | extracted core |
+| Whole circuit from en, 500 MHz tone, high gain | at least 14 dB | 17.25 dB | ff_hot_lowvdd | extracted core |
+| CS reference loop, phase margin | at least 45 deg | 94.6 deg | ff_hot | extracted core |
+| Stretch: NF, high gain, 500 MHz, tt | at most 3.8 dB | 3.92 dB, missed | tt | extracted core |
 
-At typical only: supply current in high gain 10.27 mA (limit 12 mA). Over 10 mismatch samples at
-tt the worst NF is 4.00 dB (high gain, 500 MHz), 4.23 dB (100 MHz), 4.33 dB (1 GHz) and 5.43 dB
-(low gain, 500 MHz). Over 10 mismatch samples at ff_hot_lowvdd the tail keeps 0.124 V of VDS above
-VDSAT (own row, at least 0.1 V), M1 at least 0.421 V of VDS, VX stays within 0.589 to 0.614 V and
-the high-gain gain at least 17.17 dB. The stretch row, high-gain NF at most 3.8 dB at 500 MHz and
-tt, is missed at 3.92 dB. Not yet measured: low-gain IIP3 and the model's gain agreement, which
-need the model.
-
-The drawn core is 11,010 um2. Its extraction (`signoff extract`, same commit) puts 25.9 fF on in
-against a 100 fF budget, 63.0 fF on cgo and 171.8 fF on cso. The crossings outside the sign-off
-corners are in doc/crossings.rst.
+The own rows (start-up, stability at the input and outputs, and the headroom rows over 10
+mismatch samples at ff_hot_lowvdd) are in the datasheet. The transistors' own low-gain two-tone
+(`make twotone`, outside sign-off) gives 0.84 to 11.4 dBm, 0.9 to 2.1 dB above the model at each
+corner.
 
 ## Set-up and use
 
@@ -67,7 +63,7 @@ Magic, netgen, KLayout and `signoff`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, builds the gm/ID tables, draws lna_core in Magic, runs the sizing, and runs every bench at typical with the results table (build/typical/spec/table.md) |
+| `make` | netlists the schematics, builds the gm/ID tables, draws lna_core in Magic, compiles the model, runs the sizing, and runs every bench at typical, the model bench included, with the results table (build/typical/spec/table.md) |
 | `make test` | builds from source, runs the pytest tests, prints the open items and runs `signoff run` on each configuration in signoff/ over every corner and the mismatch samples |
 
 `signoff` is a tool that the project needs: it runs the benches at every corner and judges each
@@ -84,6 +80,18 @@ Other targets: `make layout` writes build/layout/lna_core.gds, `make layout-plot
 doc/lna_core_layout.png from it, and `make crossings` runs each block's shortest bench at the four
 crossings outside the sign-off corners (`VIEW=--schematic` for the core's schematic), recorded in
 doc/crossings.rst.
+
+Other targets for the model and the datasheet:
+
+| Target | What it does |
+|---|---|
+| `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi (both commands do it) |
+| `make twotone` | the low-gain two-tone on the transistors, extracted core, at the five corners, outside sign-off (build/twotone) |
+| `make plots RUN=folder` | draws the datasheet's plots from a run folder (default build/signoff/lna) and the two-tone run |
+| `make datasheet RUN=folder RUN_NAME=name` | writes doc/results.rst, the datasheet's tables, from the same run folder |
+
+The IP has no synthesised logic: en and hg act on transistors directly, so there is no logic
+bench and no OpenROAD flow.
 
 Python needs numpy, scipy, scikit-rf, pytest and matplotlib; both commands install them from PyPI
 when they are missing.
@@ -113,6 +121,7 @@ simulated, since the benches use 470 pF.
 | lna_sf | xschem/lna_sf.sch | two source followers with degenerated sinks |
 | lna_bias | xschem/lna_bias.sch | constant-gm beta multiplier, start-up, enable, reference devices |
 | lna | spice/lna.spice | hand-written top level |
+| lna_model | model/lna.va | Verilog-A behavioural model with the pins of lna, fitted per corner by lna/model.py |
 
 The sizes come from `lna/sizing.py` (gm/ID tables from `lna/lut.py`), which writes its
 predictions to lna/prediction.csv. The benches are plain ngspice decks in benches/, measured by
