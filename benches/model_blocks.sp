@@ -64,12 +64,14 @@ wrdata cso_ac.dat z_cso
 alter icso ac=0
 alter vin ac=1
 
-* NOISE AT THE SPOT, INPUT HELD
+* NOISE AT THE SPOT, INPUT HELD, AND THE CS DRAIN AT THE LOW SPOT
 * One frequency gives no integrated plot, so each noise run leaves its densities as the current plot.
 noise v(cgo) vin lin 1 $&spot $&spot
 print frequency onoise_spectrum > noise_cgo_held.txt
 noise v(cso) vin lin 1 $&spot $&spot
 print frequency onoise_spectrum > noise_cso_held.txt
+noise v(cso) vin lin 1 $&spot_low $&spot_low
+print frequency onoise_spectrum > noise_cso_held_low.txt
 
 * NOISE AT THE SPOT, INPUT TERMINATED
 alter chold 1e-18

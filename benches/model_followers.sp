@@ -48,11 +48,15 @@ wrdata sf_ac.dat z_outp z_outn
 alter @iop[acmag]=0
 alter @ion[acmag]=0
 
-* NOISE AT THE SPOT, GATES HELD
+* NOISE AT THE SPOT AND AT THE LOW SPOT, GATES HELD
 alter vgp ac=1
 noise v(outp) vgp lin 1 $&spot $&spot
 print frequency onoise_spectrum > noise_outp.txt
 noise v(outn) vgp lin 1 $&spot $&spot
 print frequency onoise_spectrum > noise_outn.txt
+noise v(outp) vgp lin 1 $&spot_low $&spot_low
+print frequency onoise_spectrum > noise_outp_low.txt
+noise v(outn) vgp lin 1 $&spot_low $&spot_low
+print frequency onoise_spectrum > noise_outn_low.txt
 .endc
 .end

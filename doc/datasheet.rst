@@ -141,8 +141,9 @@ Model
 The Verilog-A model (model/lna.va, compiled by OpenVAF) has the pins of the lna and holds, for
 each range, the input admittance, the CG path as a cubic current drawn from the input into the CG
 drain, the CS path as a cubic of its gate swing behind the coupling, the two drain nodes, one
-cubic for each follower with its output node, and white noise sources at the input, between the
-input and the CG drain, at each drain and at each output. hg selects the range's parameters. The
+cubic for each follower with its output node, and noise sources at the input, between the input
+and the CG drain, at each drain and at each output. The CS drain and the followers also carry a
+flicker part. hg selects the range's parameters. The
 model bench (lna/model.py) fits them at each corner to block runs through the corner's own
 netlist, never to the whole circuit's gain:
 
@@ -152,7 +153,8 @@ netlist, never to the whole circuit's gain:
 - The linear terms, the drain and output admittances and the coupling come from AC runs of the
   same blocks at 500 MHz, with test currents at the drains and outputs.
 - The noise sources come from .noise runs of the core with the input held and through 50 ohm,
-  and of the followers with their gates held.
+  and of the followers with their gates held, at 500 MHz, and for the CS drain and the followers
+  also at 100 MHz, which sets their flicker parts.
 
 The bench then runs the model and the whole transistor circuit at 500 MHz in both ranges and
 prints the absolute gain difference, which the rows model_gain_hg and model_gain_lg hold to

@@ -249,5 +249,12 @@ named corner), which simulates lna_core extracted and the other cells as schemat
 - At ff_hot the noise fit gave the input node a density of -6e-24 A^2/Hz against 7.6e-22 A^2/Hz
   for the CG channel, a rounding remainder of a source that is nearly zero there. Densities down
   to -2 % of the largest are taken as zero; a larger negative one still stops the fit.
+- With white noise sources fitted at 500 MHz alone, the model's NF at 100 MHz stood 0.07 to 0.51
+  dB under the transistors' over the five corners, since it carried no flicker noise. Fitting
+  every source at 100 MHz too, the three input-side sources came out with a negative density at
+  tt (-2.7e-22 against 1.8e-21 A^2/Hz for the CG channel): below 500 MHz the g1 and CS gate
+  decoupling hold less, which the model's network does not carry. Only the CS drain and the
+  followers, whose runs hold their inputs, now take a flicker part from 100 MHz, and the model's
+  NF at 100 MHz is within 0.17 dB of the transistors' at tt and ff_hot.
 - The model's two-tone window first ended 3.6 ps short of 100 ns, on ngspice's last time step, and
   the IIP3 measurement refused it. The window is now put on a uniform grid before it is written.

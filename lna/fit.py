@@ -124,6 +124,23 @@ def input_noise(spot, cg_gain, input_conductance, input_capacitance, drain_admit
     return tuple(float(max(value, 0.0)) for value in densities)
 
 
+def white_and_flicker(low, high, low_hz, high_hz):
+    """White density and flicker coefficient (density k/f) through the densities at two spots.
+
+    A density that rises with frequency gets no flicker term, and one that falls too steeply for a
+    positive white part gets no white term; either way the higher spot is matched.
+    """
+    if not (low >= 0 and high >= 0 and 0 < low_hz < high_hz):
+        raise FitError("noise: densities must not be negative and the spots must be in order")
+    flicker = (low - high) / (1 / low_hz - 1 / high_hz)
+    if flicker <= 0:
+        return high, 0.0
+    white = high - flicker / high_hz
+    if white < 0:
+        return 0.0, high * high_hz
+    return white, flicker
+
+
 # LINEARITY
 
 def iip3_dbm(gain, cubic, rs=SOURCE_OHM, source_share=0.5):

@@ -15,8 +15,10 @@ OSDI = ROOT / "build" / "model" / "lna.osdi"
 BENCHES = ROOT / "benches"
 TOP = ROOT / "spice" / "lna.spice"
 SPOT_HZ = 500e6
+LOW_SPOT_HZ = 100e6  # second noise spot, for the flicker terms
 NOISE_SPOTS = ("100m", "500m", "1g")
 RANGES = ("hg", "lg")
+SPOTS = (("_low", LOW_SPOT_HZ), ("", SPOT_HZ))
 
 # Sweep windows, each a few times the swing of the two-tone test at its node. Every DC point of the
 # bias needs gmin stepping, so the steps are as coarse as the fifth-order fits allow.
@@ -206,9 +208,10 @@ def run_blocks(folder, op, instances):
                               "sweep_in_stop": op["vx"] + INPUT_DRIVE * (INPUT_WINDOW + SWEEP_MARGIN),
                               "sweep_cs_start": op["vg2"] - GATE_WINDOW - SWEEP_MARGIN,
                               "sweep_cs_stop": op["vg2"] + GATE_WINDOW + SWEEP_MARGIN,
-                              "sweep_in_step": INPUT_STEP, "sweep_cs_step": GATE_STEP, "spot": SPOT_HZ})
-    outputs = ["cg_sweep.dat", "cs_sweep.dat", "input_ac.dat", "cgo_ac.dat", "cso_ac.dat",
-               "noise_cgo_held.txt", "noise_cso_held.txt", "noise_in_term.txt", "noise_cgo_term.txt"]
+                              "sweep_in_step": INPUT_STEP, "sweep_cs_step": GATE_STEP, "spot": SPOT_HZ,
+                              "spot_low": LOW_SPOT_HZ})
+    outputs = ["cg_sweep.dat", "cs_sweep.dat", "input_ac.dat", "cgo_ac.dat", "cso_ac.dat", "noise_cso_held_low.txt"]
+    outputs += [f"noise_{name}.txt" for name in ("cgo_held", "cso_held", "in_term", "cgo_term")]
     run_deck(folder, "model_blocks.sp", params, outputs)
 
     params = parameter_lines({"vcgo": op["vcgo"], "vcso": op["vcso"]},
@@ -216,15 +219,17 @@ def run_blocks(folder, op, instances):
                               "sweep_p_stop": op["vcgo"] + FOLLOWER_WINDOW + SWEEP_MARGIN,
                               "sweep_n_start": op["vcso"] - FOLLOWER_WINDOW - SWEEP_MARGIN,
                               "sweep_n_stop": op["vcso"] + FOLLOWER_WINDOW + SWEEP_MARGIN,
-                              "sweep_step": FOLLOWER_STEP, "spot": SPOT_HZ})
-    outputs = ["sfp_sweep.dat", "sfn_sweep.dat", "sf_gain_ac.dat", "sf_ac.dat", "noise_outp.txt", "noise_outn.txt"]
+                              "sweep_step": FOLLOWER_STEP, "spot": SPOT_HZ, "spot_low": LOW_SPOT_HZ})
+    outputs = ["sfp_sweep.dat", "sfn_sweep.dat", "sf_gain_ac.dat", "sf_ac.dat"]
+    outputs += [f"noise_out{side}{suffix}.txt" for side in ("p", "n") for suffix in ("", "_low")]
     run_deck(folder, "model_followers.sp", params, outputs)
 
 
-def density(folder, name):
+def density(folder, name, spot=SPOT_HZ):
+    """Squared output noise density that a block run printed, at the spot it names."""
     values = read_printed(folder / name, ("frequency", "onoise_spectrum"))
-    if abs(values["frequency"] - SPOT_HZ) > 1e-6 * SPOT_HZ:
-        raise ModelError(f"{folder / name}: noise at {values['frequency']:.6g} Hz, not at the spot")
+    if abs(values["frequency"] - spot) > 1e-6 * spot:
+        raise ModelError(f"{folder / name}: noise at {values['frequency']:.6g} Hz, not at {spot:.6g} Hz")
     return values["onoise_spectrum"] ** 2
 
 
@@ -282,13 +287,20 @@ def fit_range(folder, op):
             go, co = fit.admittance(impedances["scale"], impedances[f"z_out{side}"], SPOT_HZ, f"follower {side} output")
             output = go + 1j * omega * co
             gain = fit.at_frequency(gains["scale"], gains[f"h_out{side}"], SPOT_HZ, f"follower {side} gain")
+            noise = [density(folder, f"noise_out{side}{suffix}.txt", spot) * abs(go + 2j * math.pi * spot * co) ** 2
+                     for suffix, spot in SPOTS]
             followers[side] = (level, [(gain * output / go).real] + curve, go, co,
-                               density(folder, f"noise_out{side}.txt") * abs(output) ** 2)
+                               fit.white_and_flicker(*noise, LOW_SPOT_HZ, SPOT_HZ))
 
+        # The input-side sources are white, from the spot. The network behind them changes below it (g1
+        # and the CS gate decouple less at 100 MHz), so a fit at the low spot gives them negative
+        # densities. The CS drain and the followers, held at their inputs, also get a flicker part.
         scg, sin, s1 = fit.input_noise(SPOT_HZ, a[0], d[0], cin, g1 + 1j * omega * c1,
                                        density(folder, "noise_cgo_held.txt"), density(folder, "noise_in_term.txt"),
                                        density(folder, "noise_cgo_term.txt"))
-        s2 = density(folder, "noise_cso_held.txt") * abs(g2 + 1j * omega * c2) ** 2
+        cs_drain = [density(folder, f"noise_cso_held{suffix}.txt", spot) * abs(g2 + 2j * math.pi * spot * c2) ** 2
+                    for suffix, spot in SPOTS]
+        noise = [(scg, 0.0), (sin, 0.0), (s1, 0.0), fit.white_and_flicker(*cs_drain, LOW_SPOT_HZ, SPOT_HZ)]
     except fit.FitError as error:
         raise ModelError(f"{folder.name}: {error}") from None
     for name, value in (("CG transconductance", a[0]), ("CS transconductance", b[0]),
@@ -298,10 +310,12 @@ def fit_range(folder, op):
 
     parameters = {"vx": op["vx"], "cin": cin, "d1": d[0], "d2": d[1], "d3": d[2], "a1": a[0], "a2": a[1], "a3": a[2],
                   "g1": g1, "c1": c1, "vcgo": vcgo, "kc": kc, "b1": b[0], "b2": b[1], "b3": b[2],
-                  "g2": g2, "c2": c2, "vcso": vcso, "scg": scg, "sin": sin, "s1": s1, "s2": s2}
-    for side, (level, cubic, go, co, noise) in followers.items():
+                  "g2": g2, "c2": c2, "vcso": vcso}
+    for name, (white, flicker) in zip(("cg", "in", "1", "2"), noise):
+        parameters.update({f"s{name}": white, f"k{name}": flicker})
+    for side, (level, cubic, go, co, (white, flicker)) in followers.items():
         parameters.update({f"vo{side}": level, f"{side}1": cubic[0], f"{side}2": cubic[1], f"{side}3": cubic[2],
-                           f"go{side}": go, f"co{side}": co, f"so{side}": noise})
+                           f"go{side}": go, f"co{side}": co, f"so{side}": white, f"ko{side}": flicker})
     return parameters, tc
 
 

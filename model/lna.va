@@ -46,18 +46,24 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
     parameter real gon_hg = 1e-2, gon_lg = 1e-2;
     parameter real con_hg = 0, con_lg = 0;
 
-    // NOISE: current densities in A^2/Hz
+    // NOISE: white densities in A^2/Hz and flicker coefficients in A^2, density k/f
     parameter real scg_hg = 0, scg_lg = 0;      // CG channel, between in and the CG drain
     parameter real sin_hg = 0, sin_lg = 0;      // tail and bias, at in
     parameter real s1_hg = 0, s1_lg = 0;        // CG load, at the CG drain
     parameter real s2_hg = 0, s2_lg = 0;        // CS device and load, at the CS drain
     parameter real sop_hg = 0, sop_lg = 0;      // followers, at their outputs
     parameter real son_hg = 0, son_lg = 0;
+    parameter real kcg_hg = 0, kcg_lg = 0;
+    parameter real kin_hg = 0, kin_lg = 0;
+    parameter real k1_hg = 0, k1_lg = 0;
+    parameter real k2_hg = 0, k2_lg = 0;
+    parameter real kop_hg = 0, kop_lg = 0;
+    parameter real kon_hg = 0, kon_lg = 0;
 
     real high, on, v, u, wp, wn;
     real vx, cin, d1, d2, d3, a1, a2, a3, g1, c1, vcgo, kc, b1, b2, b3, g2, c2, vcso;
     real vop, p1, p2, p3, gop, cop, von, n1, n2, n3, gon, con;
-    real scg, sinp, s1, s2, sop, son;
+    real scg, sinp, s1, s2, sop, son, kcg, kin, k1, k2, kop, kon;
 
     analog begin
         // RANGE AND ENABLE
@@ -81,6 +87,9 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
         scg = high ? scg_hg : scg_lg;  sinp = high ? sin_hg : sin_lg;
         s1 = high ? s1_hg : s1_lg;  s2 = high ? s2_hg : s2_lg;
         sop = high ? sop_hg : sop_lg;  son = high ? son_hg : son_lg;
+        kcg = high ? kcg_hg : kcg_lg;  kin = high ? kin_hg : kin_lg;
+        k1 = high ? k1_hg : k1_lg;  k2 = high ? k2_hg : k2_lg;
+        kop = high ? kop_hg : kop_lg;  kon = high ? kon_hg : kon_lg;
 
         // INPUT ADMITTANCE
         v = V(in, vss) - vx;
@@ -90,14 +99,17 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
         I(in, vss) <+ (1 - on) * 1e-6 * v;
         I(in, vss) <+ cin * ddt(V(in, vss));
         I(in, vss) <+ white_noise(sinp, "input");
+        I(in, vss) <+ flicker_noise(kin, 1, "input_flicker");
 
         // CG PATH
         // The CG current leaves the input node and enters the CG drain, as in the circuit, so its
         // distortion and noise cancel against the CS path the same way.
         I(in, cgo) <+ on * (a1 * v + a2 * v * v + a3 * v * v * v);
         I(in, cgo) <+ white_noise(scg, "cg");
+        I(in, cgo) <+ flicker_noise(kcg, 1, "cg_flicker");
         I(cgo, vss) <+ g1 * (V(cgo, vss) - vcgo) + c1 * ddt(V(cgo, vss));
         I(cgo, vss) <+ white_noise(s1, "cgload");
+        I(cgo, vss) <+ flicker_noise(k1, 1, "cgload_flicker");
 
         // CS PATH
         // The coupling is a unit resistor with a capacitor of tc farads, so its time constant is tc.
@@ -108,6 +120,7 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
         I(cso, vss) <+ on * (b1 * u + b2 * u * u + b3 * u * u * u);
         I(cso, vss) <+ g2 * (V(cso, vss) - vcso) + c2 * ddt(V(cso, vss));
         I(cso, vss) <+ white_noise(s2, "csdrain");
+        I(cso, vss) <+ flicker_noise(k2, 1, "csdrain_flicker");
 
         // FOLLOWERS
         wp = V(cgo, vss) - vcgo;
@@ -120,5 +133,7 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
         I(outn, vss) <+ con * ddt(V(outn, vss));
         I(outp, vss) <+ white_noise(sop, "followerp");
         I(outn, vss) <+ white_noise(son, "followern");
+        I(outp, vss) <+ flicker_noise(kop, 1, "followerp_flicker");
+        I(outn, vss) <+ flicker_noise(kon, 1, "followern_flicker");
     end
 endmodule

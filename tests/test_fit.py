@@ -127,6 +127,16 @@ def test_noise_that_the_network_cannot_give_fails():
         fit.input_noise(*args)
 
 
+def test_white_and_flicker_through_two_spots():
+    white, flicker = 2e-22, 3e-14
+    low, high = white + flicker / 1e8, white + flicker / 5e8
+    assert fit.white_and_flicker(low, high, 1e8, 5e8) == pytest.approx((white, flicker), rel=1e-9, abs=0)
+    assert fit.white_and_flicker(high, low, 1e8, 5e8) == (low, 0.0)
+    assert fit.white_and_flicker(10 * high, high, 1e8, 5e8) == pytest.approx((0.0, high * 5e8), rel=1e-9, abs=0)
+    with pytest.raises(fit.FitError):
+        fit.white_and_flicker(-low, high, 1e8, 5e8)
+
+
 # IIP3 OF A CUBIC
 
 

@@ -30,8 +30,8 @@ def write(path, names, scale, columns):
     path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
 
 
-def write_noise(path, density):
-    path.write_text(f"frequency = {SPOT:.10e}\nonoise_spectrum = {math.sqrt(density):.10e}\n")
+def write_noise(path, density, spot=SPOT):
+    path.write_text(f"frequency = {spot:.10e}\nonoise_spectrum = {math.sqrt(density):.10e}\n")
 
 
 def blocks(folder, known=KNOWN):
@@ -76,9 +76,11 @@ def blocks(folder, known=KNOWN):
         write(folder / f"sf{side}_sweep.dat", (f"v_out{side}",), ("v-sweep", gate),
               (0.58 + k["p1"] * dw + k["p2"] * dw ** 2 + k["p3"] * dw ** 3,))
         write_noise(folder / f"noise_out{side}.txt", 1e-18)
+        write_noise(folder / f"noise_out{side}_low.txt", 1.2e-18, model.LOW_SPOT_HZ)
     for name, density in (("cgo_held", 2.6e-17), ("cso_held", 1.2e-17), ("in_term", 3.4e-19),
                           ("cgo_term", 1.1e-17)):
         write_noise(folder / f"noise_{name}.txt", density)
+    write_noise(folder / "noise_cso_held_low.txt", 1.5e-17, model.LOW_SPOT_HZ)
 
 
 @pytest.fixture
@@ -115,7 +117,8 @@ def test_fit_tells_a_wrong_block(tmp_path, name, factor):
     assert parameters[name] != pytest.approx(KNOWN[name], rel=0.1)
 
 
-@pytest.mark.parametrize("file", ["cg_sweep.dat", "cso_ac.dat", "sfn_sweep.dat", "noise_in_term.txt"])
+@pytest.mark.parametrize("file", ["cg_sweep.dat", "cso_ac.dat", "sfn_sweep.dat", "noise_in_term.txt",
+                                  "noise_outp_low.txt"])
 def test_fit_fails_on_a_missing_run(known, file):
     (known / file).unlink()
     with pytest.raises(model.ModelError):
@@ -138,6 +141,12 @@ def test_fit_fails_on_a_garbled_sweep(known, garble):
         path.write_text("\n".join([lines[0]] + lines[-2:0:-1] + [""]))
     elif garble == "header":
         path.write_text("\n".join(["v-sweep v_cgo"] + lines[1:]))
+    with pytest.raises(model.ModelError):
+        model.fit_range(known, KNOWN)
+
+
+def test_noise_at_the_wrong_spot_fails(known):
+    write_noise(known / "noise_cso_held_low.txt", 1.2e-17, 2 * model.LOW_SPOT_HZ)
     with pytest.raises(model.ModelError):
         model.fit_range(known, KNOWN)
 
