@@ -76,7 +76,7 @@ simulated.
 Results
 -------
 
-Every figure below comes from one sign-off run, ``make test`` of commit a091bc0 in the working
+Every figure below comes from one sign-off run, ``make test`` of commit 06b0795 in the working
 tree (build/signoff/lna), which printed SIGNOFF PASS for both configurations. Each table names it
 again. Every row on the transistors runs with lna_core extracted from its Magic layout
 (capacitance only) and the other four cells from their schematics. The rows of the model come from
@@ -101,7 +101,7 @@ Plots
 -----
 
 The curves are drawn by lna/plots.py from the sign-off run above (build/signoff/lna, commit
-a091bc0), on the extracted core; each plot's footer names its folder and corner. The transistor
+06b0795), on the extracted core; each plot's footer names its folder and corner. The transistor
 spectrum of the two-tone plot comes from the ``make twotone`` run named under Linearity, and the
 model's from the sign-off run.
 

@@ -254,7 +254,8 @@ named corner), which simulates lna_core extracted and the other cells as schemat
   every source at 100 MHz too, the three input-side sources came out with a negative density at
   tt (-2.7e-22 against 1.8e-21 A^2/Hz for the CG channel): below 500 MHz the g1 and CS gate
   decoupling hold less, which the model's network does not carry. Only the CS drain and the
-  followers, whose runs hold their inputs, now take a flicker part from 100 MHz, and the model's
-  NF at 100 MHz is within 0.17 dB of the transistors' at tt and ff_hot.
+  followers, whose runs hold their inputs, now take a flicker part from 100 MHz. In the sign-off
+  run of 06b0795 the model's NF is within 0.17 dB of the transistors' at 100 MHz and within
+  0.16 dB at 500 MHz and 1 GHz, at every corner and in both ranges.
 - The model's two-tone window first ended 3.6 ps short of 100 ns, on ngspice's last time step, and
   the IIP3 measurement refused it. The window is now put on a uniform grid before it is written.

@@ -21,7 +21,7 @@ supply 1.62 to 1.98 V, -40 to 85 C, no trim.
 
 ## Results
 
-`make test` of commit a091bc0 printed SIGNOFF PASS for both configurations: every binding row is
+`make test` of commit 06b0795 printed SIGNOFF PASS for both configurations: every binding row is
 met at every corner, both planted circuit faults and the layout fault are caught, and lna_core
 passes DRC and LVS. The table gives each row's worst figure over the five corners (tt, ss_cold,
 ss_hot, ff_hot, ff_hot_lowvdd) from that run. Transistor rows run with lna_core extracted from its
