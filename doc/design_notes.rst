@@ -259,3 +259,29 @@ named corner), which simulates lna_core extracted and the other cells as schemat
   0.16 dB at 500 MHz and 1 GHz, at every corner and in both ranges.
 - The model's two-tone window first ended 3.6 ps short of 100 ns, on ngspice's last time step, and
   the IIP3 measurement refused it. The window is now put on a uniform grid before it is written.
+
+Transistor two-tone
+-------------------
+
+From ``make twotone`` (benches/twotone.sp through ``signoff sim``, lna_core extracted, low gain).
+
+- A window starting at 200 ns read the tt IIP3 0.2 dB low (5.62 against 5.82 dBm). The products lie
+  70 to 80 dB under the tones, so the last of the settling after the tones start leaks into their
+  bins. The window now starts at 400 ns; an 80 ps run to 1.6 us moved the figure by only 0.02 dB
+  beyond that.
+- ngspice puts no time point on a transient's start time, so the window did not hold whole
+  periods and the IIP3 measurement refused it. A dummy pulse source with a corner at 400 ns puts
+  one there.
+- Settling at 80 ps steps and forcing 20 ps points only in the window was slower and read 0.12 dB
+  higher at tt. The bench keeps a 20 ps maximum step from the start, at about 8 minutes a corner.
+
+Leaf schematics drawn with wires
+--------------------------------
+
+- In the kit's MOS symbols the bulk pin sits on the drain-source line at gate height, so a gate
+  line drawn straight past a device at that height joins the gate to the bulk without a warning.
+  Gate lines between devices side by side run at another height.
+- A pin anywhere on a wire joins it, but two wires join only where one ends on the other, so each
+  junction has a wire ending there. Each redrawn cell was netlisted and compared instance by
+  instance with its netlist before the redraw: the same models, parameters and nets under one
+  renaming of internal nets.
