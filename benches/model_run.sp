@@ -48,14 +48,18 @@ print onoise_spectrum inoise_spectrum > noise_lg_1g.txt
 alter @vtone1[sin] = [ 0 $&tone_low 500meg ]
 alter @vtone2[sin] = [ 0 $&tone_low 510meg ]
 tran 20p 500n 400n 20p
-linearize v(outp) v(outn)
+linearize v(src) v(in) v(outp) v(outn)
+let v_src = v(src)
+let v_in = v(in)
 let v_out = v(outp) - v(outn)
-wrdata twotone_low.dat v_out
+wrdata twotone_low.dat v_src v_in v_out
 alter @vtone1[sin] = [ 0 $&tone_high 500meg ]
 alter @vtone2[sin] = [ 0 $&tone_high 510meg ]
 tran 20p 500n 400n 20p
-linearize v(outp) v(outn)
+linearize v(src) v(in) v(outp) v(outn)
+let v_src = v(src)
+let v_in = v(in)
 let v_out = v(outp) - v(outn)
-wrdata twotone_high.dat v_out
+wrdata twotone_high.dat v_src v_in v_out
 .endc
 .end

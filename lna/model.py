@@ -31,11 +31,9 @@ FOLLOWER_WINDOW = 0.15
 SWEEP_MARGIN = 0.02
 INPUT_DRIVE = 2.5  # source swing over input swing, through 50 ohm into about 50 ohm
 
-# Two tones at the pin, EMF amplitude of each, about -30 and -24 dBm of available power
+# Two tones at 500 and 510 MHz, EMF amplitude of each, about -30 and -24 dBm of available power
 TONE_LOW_V = 0.02
 TONE_HIGH_V = 0.04
-TONE_HZ = (500e6, 510e6)
-SLOPE_LIMITS = (2.7, 3.3)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -339,36 +337,10 @@ def run_model(folder):
                          "nf_db": noise_spots(folder, gain_range)} for gain_range in RANGES}
 
 
-def tone_levels(time, values, frequencies):
-    """Amplitude of each frequency, by least squares over a window of whole periods."""
-    phase = 2 * np.pi * np.outer(time, frequencies)
-    basis = np.column_stack([np.ones_like(time), np.cos(phase), np.sin(phase)])
-    coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
-    count = len(frequencies)
-    return np.hypot(coefficients[1:1 + count], coefficients[1 + count:])
-
-
 def two_tone(folder):
-    """IIP3 from the lower power, once the third-order product rises 3:1 against the fundamental."""
-    low, high = TONE_HZ
-    frequencies = (low, high, 2 * low - high, 2 * high - low)
-    results = {}
-    for name, amplitude in (("low", TONE_LOW_V), ("high", TONE_HIGH_V)):
-        columns = read_columns(folder / f"twotone_{name}.dat", "time", ("v_out",))
-        time, output = columns["scale"], columns["v_out"]
-        levels = tone_levels(time - time[0], output, frequencies)
-        results[name] = (measure.iip3_dbm(time, output, amplitude, *TONE_HZ),
-                         20 * np.log10(levels[:2].min()), 20 * np.log10(levels[2:].max()))
-
-    fundamental = results["high"][1] - results["low"][1]
-    product = results["high"][2] - results["low"][2]
-    if fundamental <= 0:
-        raise ModelError("two-tone: the fundamental does not rise with the input power")
-    slope = product / fundamental
-    if not SLOPE_LIMITS[0] <= slope <= SLOPE_LIMITS[1]:
-        raise ModelError(f"two-tone: third-order product rises {slope:.2f} dB a dB of fundamental between the "
-                         "two powers, so third order does not dominate there")
-    return results["low"][0], slope
+    """IIP3 from the lower power and the slope of the products, by the transistor two-tone's measurement."""
+    figures = measure.measure_twotone(folder)
+    return figures["iip3_lg_dbm"], figures["im3_slope"]
 
 
 def gain_error_db(model_db, transistors_db):

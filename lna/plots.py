@@ -28,7 +28,6 @@ RANGES = {"hg": "high gain", "lg": "low gain"}
 
 # the model bench's low-power two-tone window and its IIP3 row
 MODEL_TWO_TONE = "twotone_low.dat"
-MODEL_COLUMNS = ("time", "v_out")
 MODEL_IIP3_ROW = "iip3_lg"
 
 
@@ -198,7 +197,7 @@ def plot_twotone(run, out, model=None):
     heights = dict(zip(np.round(frequency / 1e6, 3), level))
     sources = [str(run)]
     if model is not None:
-        model_table = measure.read_table(bench_folder(model, "model", TYPICAL) / MODEL_TWO_TONE, MODEL_COLUMNS)
+        model_table = measure.read_table(bench_folder(model, "model", TYPICAL) / MODEL_TWO_TONE, measure.TWO_TONE_COLUMNS)
         model_frequency, model_level = line_spectrum(model_table["time"], model_table["v_out"])
         axis.plot(model_frequency / 1e6, model_level, "_", color="C1", markersize=10, markeredgewidth=2,
                   label=f"model, IIP3 {model_iip3(model):.1f} dBm")

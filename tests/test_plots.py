@@ -114,7 +114,7 @@ def write_two_tone(run, bench, cubic, columns):
 
 def test_two_tone_plot_with_model(run):
     write_two_tone(run / "transistors", "twotone", -80.0, ("time", "v_src", "v_in", "v_out"))
-    write_two_tone(run / "model", "model", -40.0, ("time", "v_out"))
+    write_two_tone(run / "model", "model", -40.0, ("time", "v_src", "v_in", "v_out"))
     (run / "model" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                        "iip3_lg,ss_hot,-2.5,dBm,schematic\n"
                                                        "iip3_lg,tt,-1.75,dBm,schematic\n")
@@ -125,7 +125,7 @@ def test_two_tone_plot_with_model(run):
 
 def test_model_without_iip3_row_fails(run):
     write_two_tone(run / "transistors", "twotone", -80.0, ("time", "v_src", "v_in", "v_out"))
-    write_two_tone(run / "model", "model", -40.0, ("time", "v_out"))
+    write_two_tone(run / "model", "model", -40.0, ("time", "v_src", "v_in", "v_out"))
     (run / "model" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                        "iip3_lg,ss_hot,-2.5,dBm,schematic\n")
     with pytest.raises(plots.PlotError, match="0 rows of iip3_lg at tt, expected 1"):
