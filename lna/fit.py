@@ -2,9 +2,10 @@ import math
 
 import numpy as np
 
+from lna.measure import SOURCE_OHM
+
 FIT_ORDER = 5  # polynomial order behind each cubic
 SMOOTH_SHARE = 1e-3  # largest rms residual of a sweep fit, of the swing over its window
-SOURCE_OHM = 50.0
 NOISE_ROUNDING = 0.02  # of the largest density
 
 

@@ -361,7 +361,7 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         header = Path(environment("SIGNOFF_HEADER")).resolve()
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        vdd = float(environment("SIGNOFF_VDD"))
+        vdd = measure.number(environment("SIGNOFF_VDD"), "supply voltage")
         if not OSDI.is_file():
             raise ModelError(f"{OSDI} is missing: build it with make model")
 
