@@ -128,10 +128,10 @@ Linearity
 ---------
 
 The low-gain IIP3 row is judged on the model at every corner. The model bench fits each block at
-the corner, runs two tones 10 MHz apart at 500 MHz at two powers about 6 dB apart, checks that the
-third-order product rises 2.7 to 3.3 dB for each dB of the fundamental, and gives the IIP3 from
-the lower power. A transistor two-tone on the extracted core, outside sign-off (``make twotone``),
-is recorded beside it:
+the corner, runs two tones 10 MHz apart at 500 MHz at two powers about 6 dB apart, checks that
+each third-order product rises 2.7 to 3.3 dB for each dB of its neighbouring tone, and gives the
+IIP3 from the lower power. The transistor two-tone on the extracted core, outside sign-off
+(``make twotone``), goes through the same measurement and is recorded beside it:
 
 .. include:: twotone.rst
 
