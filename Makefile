@@ -93,16 +93,19 @@ build/model/lna.osdi: model/lna.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# lna_core drawn by Magic's device generators; the old GDS goes first so a failed run leaves none
+# Every cell drawn by Magic's device generators from its script, which reads its sizes from the cell's
+# netlist; the old GDS goes first so a failed run leaves none
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-layout: build/layout/lna_core.gds
+layout: $(LAYOUTS)
 
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl build/xschem/%.spice
 	@mkdir -p build/layout
 	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl < /dev/null
-	@test -s $@ || { echo "magic wrote no GDS for lna_core"; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
 
 layout-plot: build/layout/lna_core.gds
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png

@@ -1,6 +1,7 @@
 * lna ac: gain, flatness, S11, range step and path gains
 .include ../spice/lna.spice
 .include fixture.spice
+.include probes.spice
 
 vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
@@ -15,7 +16,7 @@ set wr_vecnames
 op
 let vx_v = v(in)
 let vds1_v = v(xdut.cgo) - v(in)
-let tail_margin_v = @m.xdut.xtail.xmtail0.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtail.xmtail0.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_v = @m.xtailfinger.msky130_fd_pr__nfet_01v8[vds] - @m.xtailfinger.msky130_fd_pr__nfet_01v8[vdsat]
 print vx_v vds1_v tail_margin_v
 
 * HIGH GAIN

@@ -43,15 +43,6 @@ def _fingers(device):
     return device["count"] * device.get("nf", 1)
 
 
-def _merge(table, cell, name, parts):
-    """One device drawn as several instances of equal size, such as a vector and a finger placed on its own."""
-    _require(table, cell, parts)
-    sizes = [{key: value for key, value in table[part].items() if key != "count"} for part in parts]
-    if any(size != sizes[0] for size in sizes):
-        raise ValueError(f"{cell}: the instances of {name} differ in size")
-    table[name] = dict(sizes[0], count=sum(table[part]["count"] for part in parts))
-
-
 def _mirror_ua(bias, name, unit, unit_ua):
     """Current of a bias mirror device: its width over that of the beta multiplier device it copies."""
     device, reference = bias[name], bias[unit]
@@ -72,8 +63,7 @@ def core_sizes(folder, unit_ua=25.0):
     bias = instances(folder / "lna_bias.sch")
     _require(core, "lna_core", ("M1", "M2", "RAP", "RBP", "RAN", "RBN", "MSWP", "MSWN"))
     _require(followers, "lna_sf", ("MSFP", "MSFN", "MSKP", "MSKN", "RSKP", "RSKN"))
-    _merge(tail, "lna_tail", "Mtail", ("Mtail", "Mtail0"))
-    _require(tail, "lna_tail", ("Rdeg",))
+    _require(tail, "lna_tail", ("Mtail", "Rdeg"))
     _require(coupling, "lna_cscoup", ("CC", "RB"))
     _require(bias, "lna_bias", ("Rvx", "Mcgcopy", "Mcscopy", "Mtailunit", "Rtaildeg", "Msinkunit", "Rsinkdeg", "Rcsload",
                                 "Mp1", "Mbeta1", "Mtailref", "Msinkref", "Mvxref", "Mcsref", "Mcsbias", "Mcsrefsink"))
@@ -129,4 +119,4 @@ def finger_widths(folder):
     followers = instances(folder / "lna_sf.sch")
     tail = instances(folder / "lna_tail.sch")
     return {name: table[name]["W"] / table[name].get("nf", 1)
-            for table, name in ((tail, "Mtail"), (tail, "Mtail0"), (followers, "MSFP"), (followers, "MSKP"))}
+            for table, name in ((tail, "Mtail"), (followers, "MSFP"), (followers, "MSKP"))}

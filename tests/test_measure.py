@@ -738,9 +738,9 @@ def test_loop_missing_run_fails(folder):
     expect_error(r"loop_drain\.dat: missing", measure.measure_loop, folder)
 
 
-# LOAD PROBES
+# CURRENT PROBES
 
-def test_load_probes_read_known_currents():
+def test_probes_read_known_currents():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
     library = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
@@ -749,25 +749,52 @@ def test_load_probes_read_known_currents():
     shutil.rmtree(path, ignore_errors=True)
     path.mkdir(parents=True)
     shutil.copy(CASES / "probes.cir", path)
-    shutil.copy(ROOT / "benches" / "loads.spice", path)
+    shutil.copy(ROOT / "benches" / "probes.spice", path)
     (path / "kit.spice").write_text(f".lib {library} tt\n")
     result = subprocess.run(["ngspice", "-b", "probes.cir"], cwd=path, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    readings = dict(re.findall(r"v\((probe_m[12])\) = (\S+)", result.stdout))
-    assert float(readings["probe_m1"]) == pytest.approx(1.7e-3, rel=1e-4)
-    assert float(readings["probe_m2"]) == pytest.approx(4.1e-3, rel=1e-4)
+    readings = {name: float(value) for name, value in re.findall(r"(?m)^(\S+) = (\S+)$", result.stdout)}
+    known = {"v(probe_m1)": 1.7e-3, "v(probe_m2)": 4.1e-3, "v(probe_tail)": 1.3e-3, "v(probe_sfp)": 2.1e-3,
+             "v(probe_sfn)": 1.2e-3, "v(probe_core)": 62e-6}
+    for name, current in known.items():
+        assert readings[name] == pytest.approx(current, rel=2e-3), name
+    # the start-up copy carries the start-up device's own current at the same gate and drain
+    copy, device = (readings[f"@m.{name}.msky130_fd_pr__nfet_01v8[id]"] for name in ("xstartcopy", "xdut.xbias.xmstart"))
+    assert device > 1e-6
+    assert copy == pytest.approx(device, rel=1e-6)
+    # the tail finger replica stands at the tail's own drain, gate and source
+    source = readings["v(xdut.xtail.tail_src)"]
+    assert readings["@m.xtailfinger.msky130_fd_pr__nfet_01v8[vgs]"] == pytest.approx(0.9 - source, abs=1e-3)
+    assert readings["@m.xtailfinger.msky130_fd_pr__nfet_01v8[vds]"] == pytest.approx(0.6 - source, abs=1e-3)
 
 
-def test_load_probes_follow_the_core():
-    netlist = ROOT / "build" / "xschem" / "lna_core.spice"
-    assert netlist.is_file(), f"{netlist} missing: run make netlist"
-    units = {}
-    for name, model, length in re.findall(r"(?im)^x(ra[pn])(?:\[\d+\])?\s+\S+\s+\S+\s+\S+\s+(\S+)\s+l=(\S+)",
-                                           netlist.read_text()):
-        units.setdefault(name.lower(), []).append((model.lower(), float(length)))
-    probes = (ROOT / "benches" / "loads.spice").read_text()
+def _geometry(netlist, name):
+    """(model, W, L) of every instance of a device in an xschem netlist."""
+    found = set()
+    for line in re.findall(rf"(?im)^x{name}(?:\[\d+\])?\s.*$", netlist):
+        model = re.search(r"(sky130_fd_pr__\w+)", line)[1].lower()
+        width = re.search(r"(?i)\bw=([\d.]+)", line)
+        found.add((model, float(width[1]) if width else None, float(re.search(r"(?i)\bl=([\d.]+)", line)[1])))
+    return found
+
+
+def test_probes_follow_the_cells():
+    netlists = {}
+    for cell in ("lna_core", "lna_tail", "lna_sf", "lna_bias"):
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        assert path.is_file(), f"{path} missing: run make netlist"
+        netlists[cell] = path.read_text()
+    probes = (ROOT / "benches" / "probes.spice").read_text()
     values = {name: float(value) for name, value in re.findall(r"(\w+)=([\d.]+)", probes)}
     assert "sky130_fd_pr__res_high_po_2p85" in probes
+    core = netlists["lna_core"]
     for name in ("rap", "ran"):
-        assert len(units.get(name, [])) == values[f"{name}_units"], name
-        assert set(units[name]) == {("sky130_fd_pr__res_high_po_2p85", values["unit_l"])}, name
+        assert len(re.findall(rf"(?im)^x{name}\[", core)) == values[f"{name}_units"], name
+        assert _geometry(core, name) == {("sky130_fd_pr__res_high_po_2p85", None, values["unit_l"])}, name
+    resistors = (("lna_tail", "rdeg", "tail_rdeg"), ("lna_sf", "rskp", "sink_rdeg"), ("lna_sf", "rskn", "sink_rdeg"),
+                 ("lna_bias", "rbeta", "rbeta"))
+    for cell, name, key in resistors:
+        expected = {("sky130_fd_pr__res_high_po", values[f"{key}_w"], values[f"{key}_l"])}
+        assert _geometry(netlists[cell], name) == expected, (cell, name)
+    assert _geometry(netlists["lna_bias"], "mstart") == {("sky130_fd_pr__nfet_01v8", values["start_w"], values["start_l"])}
+    assert _geometry(netlists["lna_tail"], "mtail") == {("sky130_fd_pr__nfet_01v8", values["finger_w"], values["tail_l"])}

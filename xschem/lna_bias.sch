@@ -640,7 +640,8 @@ N 120 -200 120 -110 {}
 N -40 -80 -60 -80 {}
 N -60 -80 -60 60 {}
 N -60 60 -60 200 {}
-N -40 -50 -40 30 {}
+N -40 -50 -40 0 {}
+N -40 0 -40 30 {}
 N -40 90 -40 200 {}
 N 120 -50 120 200 {}
 N 120 -80 140 -80 {}
@@ -660,7 +661,8 @@ N 240 -130 280 -130 {}
 N 280 -80 300 -80 {}
 N 300 -80 300 60 {}
 N 300 60 300 200 {}
-N 280 -50 280 30 {}
+N 280 -50 280 0 {}
+N 280 0 280 30 {}
 N 280 90 280 200 {}
 N 280 -160 360 -160 {}
 N 360 -160 400 -160 {}
@@ -678,7 +680,8 @@ N 480 -130 520 -130 {}
 N 520 -80 540 -80 {}
 N 540 -80 540 60 {}
 N 540 60 540 200 {}
-N 520 -50 520 30 {}
+N 520 -50 520 0 {}
+N 520 0 520 30 {}
 N 520 90 520 200 {}
 N 520 -160 600 -160 {}
 N 600 -160 640 -160 {}
@@ -696,11 +699,13 @@ N 720 -130 760 -130 {}
 N 760 -80 780 -80 {}
 N 780 -80 780 60 {}
 N 780 60 780 200 {}
-N 760 -50 760 30 {}
+N 760 -50 760 0 {}
+N 760 0 760 30 {}
 N 760 90 760 200 {}
 N 760 -160 880 -160 {}
 N 1040 -310 1040 -360 {}
-N 1040 -250 1040 -180 {}
+N 1040 -250 1040 -215 {}
+N 1040 -215 1040 -180 {}
 N 1020 -280 1000 -280 {}
 N 1040 -150 1020 -150 {}
 N 1040 -120 1040 -100 {}
@@ -740,3 +745,8 @@ N 1520 10 1520 200 {}
 N 1520 -20 1540 -20 {}
 N 1600 -80 1600 -30 {}
 N 1600 30 1600 200 {}
+C {devices/lab_pin.sym} -40 0 0 0 {name=l11 sig_type=std_logic lab=beta_src}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l12 sig_type=std_logic lab=tailref_src}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l13 sig_type=std_logic lab=sinkref_src}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=replica_src}
+C {devices/lab_pin.sym} 1040 -215 0 0 {name=l15 sig_type=std_logic lab=feed_src}

@@ -37,7 +37,8 @@ N 100 -120 160 -120 {}
 N 100 -120 100 -90 {}
 N 100 -30 100 240 {}
 N -160 0 -20 0 {}
-N 20 30 20 90 {}
+N 20 30 20 60 {}
+N 20 60 20 90 {}
 N 20 150 20 240 {}
 N 20 -200 60 -200 {}
 N 60 -200 60 240 {}
@@ -52,9 +53,12 @@ N 600 -120 660 -120 {}
 N 600 -120 600 -90 {}
 N 600 -30 600 240 {}
 N 440 0 480 0 {}
-N 520 30 520 90 {}
+N 520 30 520 60 {}
+N 520 60 520 90 {}
 N 520 150 520 240 {}
 N 520 -200 560 -200 {}
 N 560 -200 560 240 {}
 N 520 0 560 0 {}
 N 540 120 560 120 {}
+C {devices/lab_pin.sym} 20 60 0 0 {name=l2 sig_type=std_logic lab=sinkp_src}
+C {devices/lab_pin.sym} 520 60 0 0 {name=l3 sig_type=std_logic lab=sinkn_src}

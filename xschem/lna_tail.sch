@@ -13,11 +13,8 @@ C {devices/ipin.sym} 560 -200 0 0 {name=p6 lab=vbcg}
 T {vdd is a port only: every device here returns to vss.} -140 -450 0 0 0.25 0.25 {}
 
 T {CG TAIL} 160 -400 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=Mtail[69:1] L=0.25 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=Mtail0 L=0.25 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=Mtail[69:0] L=0.25 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {70 single fingers, each a copy of Mtailunit in lna_bias, 1.78 mA at tt.
-Finger 0 is placed on its own because ngspice can't name a device inside a
-vectored instance, and the ac bench reads the tail's VDSAT from it.
 The tail's noise falls with the drop across Rdeg, so L = 0.25 keeps VDSAT low
 and leaves 0.24 V for Rdeg. At gm/ID 12 the tail has 0.23 V above VDSAT at tt,
 and about 0.13 V at ff_hot_lowvdd, where the CG replica's mirror loses current.} -200 160 0 0 0.25 0.25 {}
@@ -64,35 +61,29 @@ T {2.5 pF: 640 ohm at 100 MHz against Cgs1 near 0.1 pF. It charges through the
 Cgate lifts the CS gate through Cc and delays the enable. Noise on g1 acts as
 M1's own and cancels with it.} 560 40 0 0 0.25 0.25 {}
 
-N -200 -300 420 -300 {}
+N -200 -300 220 -300 {}
 N 220 -230 220 -300 {}
-N 420 -230 420 -300 {}
 N -200 0 780 0 {}
 N -200 -200 -30 -200 {}
-N 30 -200 100 -200 {}
-N 100 -200 140 -200 {}
-N 140 -200 180 -200 {}
+N 30 -200 60 -200 {}
+N 60 -200 100 -200 {}
+N 100 -200 180 -200 {}
 N 100 -200 100 -170 {}
 N 100 -110 100 0 {}
 N 0 -180 0 0 {}
-N 140 -200 140 -260 {}
-N 140 -260 360 -260 {}
-N 360 -260 360 -200 {}
-N 360 -200 380 -200 {}
 N 220 -170 220 -140 {}
-N 420 -170 420 -140 {}
-N 220 -140 320 -140 {}
-N 320 -140 420 -140 {}
+N 220 -140 270 -140 {}
+N 270 -140 320 -140 {}
 N 320 -140 320 -110 {}
 N 320 -50 320 0 {}
 N 300 -80 260 -80 {}
 N 220 -200 260 -200 {}
 N 260 -200 260 0 {}
-N 420 -200 460 -200 {}
-N 460 -200 460 0 {}
 N 560 -200 650 -200 {}
 N 710 -200 780 -200 {}
 N 780 -200 880 -200 {}
 N 780 -200 780 -170 {}
 N 780 -110 780 0 {}
 N 680 -180 680 0 {}
+C {devices/lab_pin.sym} 270 -140 0 0 {name=l1 sig_type=std_logic lab=tail_src}
+C {devices/lab_pin.sym} 60 -200 0 0 {name=l2 sig_type=std_logic lab=tail_gate}
