@@ -6,14 +6,27 @@ JOBS ?= 3
 BENCHES := ac noise supply enable startup stability function csloop model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist lut size typical crossings signoff test clean layout layout-plot model
+.PHONY: all deps netlist lut size typical crossings signoff test clean layout layout-plot model extract
 
 all: deps netlist lut layout model size typical
 
-# Python packages, from PyPI when missing
-deps:
-	@python3 -c "import numpy, scipy, skrf, pytest, matplotlib" 2>/dev/null || \
-		python3 -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf pytest matplotlib
+# PYTHON
+# Every Python step runs in a virtual environment under build/, first on PATH for the recipes and for the
+# benches' post steps, since a distribution's own python3 refuses pip installs.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PACKAGES := numpy scipy scikit-rf pytest matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+deps: $(VENV)/.done
+
+# Debian's python3 needs python3-venv for ensurepip; a half-made environment is cleared first.
+$(VENV)/.done:
+	@test -n "$(SYSTEM_PYTHON)" || { echo "no python3 on PATH"; exit 1; }
+	$(SYSTEM_PYTHON) -m venv --clear $(VENV) || { rm -rf $(VENV); apt-get update -qq && \
+		apt-get install -y -qq python3-venv && $(SYSTEM_PYTHON) -m venv --clear $(VENV); }
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -80,7 +93,7 @@ endef
 signoff: netlist lut layout model
 	$(signoff_all)
 
-test: deps netlist lut layout model
+test: deps netlist lut layout extract model
 	python3 -m pytest -q tests
 	@echo "OPEN ITEMS (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
@@ -106,6 +119,10 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl build/xschem/%.spice
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null
 	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+
+# each drawn cell's extraction and match, into build/extracted, for the test of the nets the benches read
+extract: $(LAYOUTS)
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 layout-plot: build/layout/lna_core.gds
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png

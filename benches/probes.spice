@@ -14,7 +14,7 @@ bprobem1 probe_m1 0 v={rap_units*unit_ma*1e-3}*(v(vdd)-v(xdut.cgo))/v(unit)
 bprobem2 probe_m2 0 v={ran_units*unit_ma*1e-3}*(v(vdd)-v(xdut.cso))/v(unit)
 
 * TAIL DEGENERATION, lna_tail
-.param tail_rdeg_w=7.9 tail_rdeg_l=2
+.param tail_rdeg_w=5.73 tail_rdeg_l=1.1
 .param tail_ma=1.8
 itail 0 tail_replica dc {tail_ma*1e-3}
 xtail tail_replica 0 0 sky130_fd_pr__res_high_po w={tail_rdeg_w} l={tail_rdeg_l}
@@ -29,16 +29,17 @@ xtailfinger tail_drain tail_gate tail_source 0 sky130_fd_pr__nfet_01v8 l={tail_l
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * SINK DEGENERATION, lna_sf
-.param sink_rdeg_w=17.15 sink_rdeg_l=2
+* Each sink's degeneration is sink_rdeg_units parallel units; the replica is one unit at its share.
+.param sink_rdeg_w=5.73 sink_rdeg_l=0.92 sink_rdeg_units=2
 .param sink_ma=1.6
-isink 0 sink_replica dc {sink_ma*1e-3}
+isink 0 sink_replica dc {sink_ma*1e-3/sink_rdeg_units}
 xsink sink_replica 0 0 sky130_fd_pr__res_high_po w={sink_rdeg_w} l={sink_rdeg_l}
 bprobesfp probe_sfp 0 v={sink_ma*1e-3}*v(xdut.xsf.sinkp_src)/v(sink_replica)
 bprobesfn probe_sfn 0 v={sink_ma*1e-3}*v(xdut.xsf.sinkn_src)/v(sink_replica)
 
 * BETA MULTIPLIER, lna_bias
 * Rbeta carries one branch of the core; the PMOS mirror sets the other equal, so the core is twice it.
-.param rbeta_w=1 rbeta_l=8.1
+.param rbeta_w=1.41 rbeta_l=11.87
 .param beta_ua=25
 ibeta 0 beta_replica dc {beta_ua*1e-6}
 xbeta beta_replica 0 0 sky130_fd_pr__res_high_po w={rbeta_w} l={rbeta_l}

@@ -285,3 +285,49 @@ Leaf schematics drawn with wires
   junction has a wire ending there. Each redrawn cell was netlisted and compared instance by
   instance with its netlist before the redraw: the same models, parameters and nets under one
   renaming of internal nets.
+
+Tail and coupling drawn
+-----------------------
+
+- Magic's res_high_po generator draws five widths only, so the schematic's resistors of 1, 7.9 and
+  17.15 um could not be drawn. The tail's degeneration is now one 5.73 um unit (L 1.1 um), each
+  sink's two 5.73 um units in parallel (L 0.92 um), and Rb, the gate filter and every bias
+  resistor 1.41 um wide. The sizing sizes a degeneration as the fewest parallel units of at least
+  0.8 um, so that the contact heads stay under half of a unit's resistance.
+- With the tail and the coupling drawn, the model's CG drain sweep at ff_hot_lowvdd left a
+  fit residual of 1.01e-3 of its swing (the limit is 1e-3), and the model bench stopped there.
+  M1 nears triode at the low end of the input window, which a fifth-order fit over 0.1 V does not
+  follow: its cubic term was -110 V/V3 against -86 from a 0.07 V window. The fits are now
+  seventh order, with a residual of 1.2e-4 and a cubic term of -89 V/V3 there. The model's
+  low-gain IIP3 at tt is then 4.60 dBm (model bench through ``signoff sim``, tail and coupling
+  extracted), against 4.51 dBm in the landed run of 06b0795 with both still schematics.
+
+Coupling capacitor's bottom plate
+---------------------------------
+
+We extracted lna_cscoup both ways round, with lna_core and lna_tail extracted and the followers
+and bias as schematics (ac and noise benches through ``signoff sim`` at two corners). The bottom
+plate adds 85 fF to ground on whichever node it sits on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plate on
+     - S11 HG, ss_hot (dB)
+     - S11 HG, ff_hot_lowvdd (dB)
+     - NF HG 500 MHz, ss_hot (dB)
+     - NF HG 500 MHz, ff_hot_lowvdd (dB)
+   * - in
+     - -11.39
+     - -11.10
+     - 4.553
+     - 4.697
+   * - g2
+     - -11.45
+     - -11.17
+     - 4.567
+     - 4.711
+
+On g2 the plate divides the CS gate swing, so the CS path loses about 0.05 dB and the NF rises by
+0.014 dB. On in it loads the match, which costs 0.05 to 0.07 dB of S11 and grows toward 2 GHz. The
+plate is on g2.

@@ -191,3 +191,39 @@ fingers. The cases D1 to D8 and what now covers each:
        while g1 settled; the g1 decoupling and Rb were reduced, which brings settling under 0.8 us
        at every corner.
      - rows s11_hg and bias_settle on the extracted core
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed design was read again with lna_core drawn and the model fitted, and one reviewer then
+read the plan for the other four blocks and the third range. The cases below are those that the
+drawing of the other four blocks covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E4
+     - Cc's bottom plate (metal 3, about 5,000 um2) sat on in, some 85 fF to substrate by
+       Magic's coefficients, more than half the pad, and no run had seen it.
+     - major
+     - lna_cscoup is drawn and extracted with the plate on in and on g2. On g2, S11 in high gain
+       is 0.05 to 0.07 dB better and NF at 500 MHz 0.014 dB worse (design notes, "Coupling
+       capacitor's bottom plate"), so the plate is on g2.
+     - locked row nf_hg_500m_cscoup; rows s11_hg and nf_* with lna_cscoup extracted
+   * - F3
+     - Once the tail, followers and bias are extracted their device names are gone, so any current
+       that a bench reads by device name there vanishes and bias_settle_bias, bias_settle and
+       startup fail at every corner.
+     - blocker
+     - Every current that a bench reads inside a block comes from a labelled net (tail_src,
+       sinkp_src, sinkn_src, beta_src, kick, pgate, cs_drain) through bench replicas, and each
+       layout labels those nets.
+     - test test_every_drawn_cell_keeps_the_nets_the_benches_read on the extracted netlists of
+       every drawn cell (make extract); rows idd_hg, bias_settle and startup with the blocks
+       extracted

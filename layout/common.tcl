@@ -274,3 +274,61 @@ proc interleave {counts} {
     }
     return $order
 }
+
+# RESISTORS AND MIM PICK-UPS
+proc resistor_device {w} {
+    set drawn {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+    foreach {width suffix} $drawn {
+        if {abs($w - $width) < 1e-6} {
+            return sky130_fd_pr__res_high_po_$suffix
+        }
+    }
+    error "res_high_po is not drawn at W $w"
+}
+
+# A res_high_po with its guard ring, centred at (x, y). Returns the centres of its lower and upper
+# metal 1 end pads, which are 2.05 um long.
+proc resistor {name x y w l} {
+    place [resistor_device $w] $name $x $y [list w $w l $l guard 1]
+    return [list [expr {$y - $l / 2.0 - 1.025}] [expr {$y + $l / 2.0 + 1.025}]]
+}
+
+proc pad_via {x y w} {
+    set half [expr {$w / 2.0 - 0.2}]
+    draw via1 [expr {$x - $half}] [expr {$y - 0.6}] [expr {$x + $half}] [expr {$y + 0.6}]
+}
+
+# Ties a guard ring's side to metal 3 that runs across to x_to.
+proc ring_to_metal3 {x y x_to} {
+    draw viali [expr {$x - 0.085}] [expr {$y - 0.6}] [expr {$x + 0.085}] [expr {$y + 0.6}]
+    draw metal1 [expr {$x - 0.2}] [expr {$y - 0.7}] [expr {$x + 0.2}] [expr {$y + 0.7}]
+    stack_m1_m3 $x [expr {$y - 0.6}] [expr {$y + 0.6}]
+    draw metal3 [expr {min($x, $x_to) - 0.3}] [expr {$y - 0.6}] [expr {max($x, $x_to)}] [expr {$y + 0.6}]
+}
+
+proc ring_side {x w side} {
+    return [expr {$x + $side * ($w / 2.0 + 0.565)}]
+}
+
+# Metal 4 down to metal 2 through a metal 3 pad.
+proc stack_m2_m4 {x y} {
+    draw metal3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    draw via3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    draw via2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+}
+
+# PLATE NETS
+# The first node of a MIM in the netlist is its top plate (metal 4), the second its bottom plate
+# (metal 3), so flipping Cc in the schematic redraws it the other way round.
+proc plate_nets {cell name} {
+    global layout_dir
+    set handle [open [file join $layout_dir .. build xschem $cell.spice]]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text "\n"] {
+        if {[regexp "^X${name}(\\\[\[0-9\]+\\\])?\\s+(\\S+)\\s+(\\S+)" $line -> index top bottom]} {
+            return [list $top $bottom]
+        }
+    }
+    error "$cell: no instance X$name"
+}

@@ -4,7 +4,7 @@ import numpy as np
 
 from lna.measure import SOURCE_OHM
 
-FIT_ORDER = 5  # polynomial order behind each cubic
+FIT_ORDER = 7  # polynomial order behind each cubic
 SMOOTH_SHARE = 1e-3  # largest rms residual of a sweep fit, of the swing over its window
 NOISE_ROUNDING = 0.02  # of the largest density
 
@@ -30,7 +30,7 @@ def check_sweep(x, y, what):
 def taylor_cubic(x, y, center, window, what="sweep"):
     """Value, slope, and second- and third-order coefficients of y around center.
 
-    A fifth-order polynomial is fitted over center plus or minus window, so that the cubic term is the
+    A seventh-order polynomial is fitted over center plus or minus window, so that the cubic term is the
     curve's own and not a compromise over the window.
     """
     x, y = check_sweep(x, y, what)

@@ -21,7 +21,7 @@ RANGES = ("hg", "lg")
 SPOTS = (("_low", LOW_SPOT_HZ), ("", SPOT_HZ))
 
 # Sweep windows, each a few times the swing of the two-tone test at its node. Every DC point of the
-# bias needs gmin stepping, so the steps are as coarse as the fifth-order fits allow.
+# bias needs gmin stepping, so the steps are as coarse as the seventh-order fits allow.
 INPUT_STEP = 0.02
 GATE_STEP = 0.01
 FOLLOWER_STEP = 0.005

@@ -25,7 +25,7 @@ class BetaMultiplier:
     unit_w: float = 10.0
     unit_l: float = 1.0
     ratio: float = 4.0
-    rbeta_w: float = 1.0
+    rbeta_w: float = 1.41  # a width that the layout generator draws
     rbeta_l: float = None  # None: the length that gives unit_current_tt at tt
     unit_current_tt: float = 25e-6
 
@@ -138,7 +138,8 @@ def references(s, corner, model):
     unit = res(s.unit_w, s.unit_l)
     r = {
         "rap": unit / s.rap_units, "rbp": unit / s.rbp_units, "ran": unit / s.ran_units, "rbn": unit / s.rbn_units,
-        "tail_rdeg": res(s.tail_rdeg_w, s.tail_rdeg_l), "sink_rdeg": res(s.sink_rdeg_w, s.sink_rdeg_l),
+        "tail_rdeg": res(s.tail_rdeg_w, s.tail_rdeg_l) / s.tail_rdeg_units,
+        "sink_rdeg": res(s.sink_rdeg_w, s.sink_rdeg_l) / s.sink_rdeg_units,
         "vx": res(s.vx_res_w, s.vx_res_l), "rb": res(s.rb_w, s.rb_l), "tail_ref": res(s.tail_ref_res_w, s.tail_ref_res_l),
         "sink_ref": res(s.sink_ref_res_w, s.sink_ref_res_l), "cs_load": res(s.cs_load_res_w, s.cs_load_res_l),
         "cc": s.cc_count * passives.mim(s.cc_w, s.cc_l),

@@ -16,6 +16,9 @@ from .operating import (FINGER, FLAVOUR, Model, cg_side, cs_side, default_model,
 
 DRAW_GRID = 0.01  # um, resistor and MIM drawing grid
 MIN_RES_W = 0.69  # um, narrowest res_high_po that the fitted model covers (the kit allows 0.35)
+DEGENERATION_W = 5.73  # um, widest res_high_po that the layout generator draws
+MIN_UNIT_L = 0.8  # um, shortest degeneration unit, so the heads stay under half its resistance
+BIAS_RES_W = 1.41  # um, Rb and every bias resistor, a width that the layout generator draws
 STEP_DB = 6.0
 TOLERANCE_DB = 0.010
 UNIT_W = 2.85  # um, the load unit (a width that the kit's generator draws)
@@ -68,12 +71,14 @@ class Sizes:
     replica_ua: float = 0.0
     cs_ref_ua: float = 0.0  # into the CS copy
     sink_ref_ua: float = 0.0
-    tail_ref_res_w: float = 1.0  # diode reference of one tail finger
+    tail_rdeg_units: float = 1.0  # parallel units of the degeneration resistors
+    sink_rdeg_units: float = 1.0
+    tail_ref_res_w: float = BIAS_RES_W  # diode reference of one tail finger
     tail_ref_res_l: float = 10.0
-    sink_ref_res_w: float = 1.0  # diode reference of one sink finger
+    sink_ref_res_w: float = BIAS_RES_W  # diode reference of one sink finger
     sink_ref_res_l: float = 10.0
     cs_copy_fingers: float = 3.0  # M2 fingers in the CS reference
-    cs_load_res_w: float = 1.0  # Rcsload, sets the CS copy's drain
+    cs_load_res_w: float = BIAS_RES_W  # Rcsload, sets the CS copy's drain
     cs_load_res_l: float = 50.0
     cs_feed_ua: float = 25.0  # through Rcsload, and through the feed device to vbcs
     vx_v: float = 0.6  # CG source at tt, the target of the g1 replica
@@ -246,13 +251,18 @@ class Choices:
     rb: float = 5.6e3  # sets how fast g2 recovers after en rises, against its noise at 100 MHz
     sw_l: float = 0.15
     switch_share: float = 0.10  # Rsw over RB at ss_cold
-    resistor_length: float = 2.0  # um, sets the width of load and degeneration resistors
-    bias_resistor_w: float = 1.0  # um, Rb and the g1 replica resistor
+    resistor_length: float = 2.0  # um, the stage-one estimate of a resistor's width and capacitance
+    bias_resistor_w: float = BIAS_RES_W  # um, Rb and the g1 replica resistor
     m1_fingers: float = 38  # drawn core, kept when the tables move; None lets the sizing round its own
     m2_fingers: float = 171
     unit_l: float = 7.62
     swp_fingers: float = 141
     swn_fingers: float = 395
+    load_units: tuple = LOAD_UNITS  # RAp, RBp, RAn, RBn; None rounds the continuous ones
+
+
+# The whole space is searched with nothing of the drawn core pinned.
+FREE = Choices(m1_fingers=None, m2_fingers=None, unit_l=None, swp_fingers=None, swn_fingers=None, load_units=None)
 
 
 # The tail is judged against 0.1 V and a guard band. The tables hold no pfet_01v8_lvt, so the bias
@@ -500,6 +510,21 @@ def width_for(passives, resistance, length):
     return (low + high) / 2
 
 
+def degeneration_geometry(passives, resistance, rounded=False):
+    """Width, length and count of the parallel units of DEGENERATION_W that give a resistance: the
+    fewest units whose length is at least MIN_UNIT_L."""
+    resistance = np.asarray(resistance, dtype=float)
+    units = np.ones_like(resistance)
+    length = passives.length_for(resistance, DEGENERATION_W)
+    for _ in range(16):
+        short = length < MIN_UNIT_L
+        if not np.any(short):
+            break
+        units = np.where(short, units + 1, units)
+        length = passives.length_for(resistance * units, DEGENERATION_W)
+    return np.full_like(resistance, DEGENERATION_W), (snap(length) if rounded else length), units
+
+
 def geometry(passives, resistance, width=None, length=2.0, rounded=False):
     width = width_for(passives, resistance, length) if width is None else np.asarray(width, dtype=float)
     width = np.maximum(snap(width) if rounded else width, MIN_RES_W)
@@ -601,13 +626,13 @@ def calibrate(s, model, drawn=False):
     g1 = drop + m1.vgs_for_current(replica, s.m1_l, 0.0, drop, vds_follows_vgs=1, width=FINGER)
     v_in = g1 - m1.vgs_for_current(finger, s.m1_l, v_cgo - g1, g1, vds_follows_vgs=1, vsb_follows_vgs=-1)
 
-    rdeg = tt.resistance(s.tail_rdeg_w, s.tail_rdeg_l)
+    rdeg = tt.resistance(s.tail_rdeg_w, s.tail_rdeg_l) / s.tail_rdeg_units
     drop = i1 * rdeg
     vbtail = tail.vgs_for_current(i1 / s.tail_fingers, s.tail_l, v_in - drop, drop) + drop
     tail_ref = mirrored(diode_current(tail, s.tail_l, vbtail, s.tail_fingers * rdeg), drawn)
     tail_w, tail_l = diode_resistor(tt, tail, s.tail_l, vbtail, tail_ref, s.tail_ref_res_w, drawn)
 
-    rdeg = tt.resistance(s.sink_rdeg_w, s.sink_rdeg_l)
+    rdeg = tt.resistance(s.sink_rdeg_w, s.sink_rdeg_l) / s.sink_rdeg_units
     v_out = v_cgo - follower.vgs_for_current(isf / s.sf_fingers, s.sf_l, vdd - v_cgo, v_cgo,
                                              vds_follows_vgs=1, vsb_follows_vgs=-1)
     drop = isf * rdeg
@@ -750,11 +775,10 @@ def to_sizes(design, index, model, choices):
     """Stage-one points as physical sizes, continuous, with the ranges still to be sized."""
     tt = model.passives["tt"]
     d = {key: np.asarray(value)[index] for key, value in design.items()}
-    length = choices.resistor_length
     unit_l = tt.length_for(d["rap"] * LOAD_UNITS[0], UNIT_W)
     unit = tt.resistance(UNIT_W, unit_l)
-    tail_w, tail_l = geometry(tt, d["tail_rdeg"], length=length)
-    sink_w, sink_l = geometry(tt, d["sink_rdeg"], length=length)
+    tail_w, tail_l, tail_units = degeneration_geometry(tt, d["tail_rdeg"])
+    sink_w, sink_l, sink_units = degeneration_geometry(tt, d["sink_rdeg"])
     rb_w, rb_l = geometry(tt, np.full_like(d["rap"], choices.rb), width=choices.bias_resistor_w)
     side = tt.mim_side_for(choices.cc / choices.cc_count)
     count = np.ones_like(d["rap"])
@@ -767,6 +791,7 @@ def to_sizes(design, index, model, choices):
         cc_w=side * count, cc_l=side * count, cc_count=choices.cc_count * count, rb_w=rb_w, rb_l=rb_l,
         sf_fingers=d["n_f"], sf_l=d["follower_l"], sink_fingers=d["n_s"], sink_l=choices.sink_l * count,
         sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, vx_res_w=choices.bias_resistor_w * count, vx_res_l=count,
+        tail_rdeg_units=tail_units, sink_rdeg_units=sink_units,
         i1_ma=1e3 * d["i1"], i2_ma=1e3 * d["i2"], isf_ma=1e3 * d["isf"], vx_v=d["vx"],
     )
     return calibrate(s, model)
@@ -780,17 +805,21 @@ def complete(s, model, choices=Choices()):
     return polish_step(s, model)
 
 
-def trim(s, model, log=print, drawn=None, spread=(0.3, 2.0)):
-    """Drawn loads: every CS switch finger count near the rule's, each with the I2 (through the CS
-    reference) that matches the paths in high gain, and the count that leaves the least low-gain
-    mismatch."""
+def trim(s, model, log=print, drawn=None, spread=(0.3, 2.0), reach=3):
+    """Drawn loads: the CS switch's finger count and RBn's unit count trimmed together. For every pair
+    I2 (through the CS reference) matches the paths in high gain, and the pair that leaves the least
+    low-gain mismatch is kept. A drawn core keeps its own pair."""
     s = s.scalar()
-    middle = int(s.swn_fingers)
-    counts = np.arange(max(1, int(middle * spread[0])), int(middle * spread[1]) + 1, dtype=float)
-    if drawn is not None:
-        counts = np.array([float(drawn)])
+    if drawn is None:
+        middle = int(s.swn_fingers)
+        counts = np.arange(max(1, int(middle * spread[0])), int(middle * spread[1]) + 1, dtype=float)
+        nearest = int(round(s.rbn_units))
+        units = np.arange(max(1, nearest - reach), nearest + reach + 1, dtype=float)
+    else:
+        counts, units = np.array([float(drawn)]), np.array([s.rbn_units])
+    counts, units = (grid.ravel() for grid in np.meshgrid(counts, units, indexing="ij"))
     trial = replace(s, **{f.name: np.full(counts.size, getattr(s, f.name)) for f in fields(s)})
-    trial = replace(trial, swn_fingers=counts)
+    trial = replace(trial, swn_fingers=counts, rbn_units=units)
     a1 = cg_gains(trial, model, "tt", "hg")["a1"]
 
     def error(i2):
@@ -801,9 +830,10 @@ def trim(s, model, log=print, drawn=None, spread=(0.3, 2.0)):
     worst = np.maximum(np.abs(path_gains(trial, model, "tt", "hg")["mismatch_db"]),
                        np.abs(path_gains(trial, model, "tt", "lg")["mismatch_db"]))
     best = int(np.argmin(worst))
-    log(f"CS switch: {counts.size} finger counts, the best ({int(counts[best])}) leaves {1e3 * worst[best]:.2f} mdB")
+    log(f"CS switch and RBn: {counts.size} pairs, the best ({int(counts[best])} fingers, {int(units[best])} units) "
+        f"leaves {1e3 * worst[best]:.2f} mdB")
     if worst[best] >= TOLERANCE_DB:
-        raise RuntimeError(f"no CS switch count matches the paths within {1e3 * TOLERANCE_DB:.0f} mdB")
+        raise RuntimeError(f"no CS switch and RBn pair matches the paths within {1e3 * TOLERANCE_DB:.0f} mdB")
     return trial.pick(np.array([best]))
 
 
@@ -812,27 +842,31 @@ def finalize(s, model, choices=Choices(), log=print):
     unit, then I2 and the CS switch trimmed for the match."""
     tt = model.passives["tt"]
     whole = lambda x: np.maximum(np.round(x), 1)
-    values = {name: tt.resistance(*pair) for name, pair in {
-        "tail": (s.tail_rdeg_w, s.tail_rdeg_l), "sink": (s.sink_rdeg_w, s.sink_rdeg_l), "rb": (s.rb_w, s.rb_l)}.items()}
+    values = {name: tt.resistance(*pair) / units for name, (*pair, units) in {
+        "tail": (s.tail_rdeg_w, s.tail_rdeg_l, s.tail_rdeg_units), "sink": (s.sink_rdeg_w, s.sink_rdeg_l, s.sink_rdeg_units),
+        "rb": (s.rb_w, s.rb_l, 1.0)}.items()}
     pinned = lambda x, drawn: whole(x) if drawn is None else np.full_like(x, drawn)
     s = replace(s, m1_fingers=pinned(s.m1_fingers, choices.m1_fingers), m2_fingers=pinned(s.m2_fingers, choices.m2_fingers),
                 tail_fingers=whole(s.tail_fingers), sf_fingers=whole(s.sf_fingers), sink_fingers=whole(s.sink_fingers),
                 cc_w=snap(s.cc_w), cc_l=snap(s.cc_l))
-    tail_w, tail_l = geometry(tt, values["tail"], length=choices.resistor_length, rounded=True)
-    sink_w, sink_l = geometry(tt, values["sink"], length=choices.resistor_length, rounded=True)
+    tail_w, tail_l, tail_units = degeneration_geometry(tt, values["tail"], rounded=True)
+    sink_w, sink_l, sink_units = degeneration_geometry(tt, values["sink"], rounded=True)
     rb_w, rb_l = geometry(tt, values["rb"], width=s.rb_w, rounded=True)
-    s = replace(s, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l, sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, rb_w=rb_w, rb_l=rb_l)
+    s = replace(s, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l, sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, rb_w=rb_w, rb_l=rb_l,
+                tail_rdeg_units=tail_units, sink_rdeg_units=sink_units)
 
-    # The unit keeps RAp, and the counts are the drawn ones.
+    # The unit keeps RAp, and the counts are the drawn ones or the nearest whole ones.
     unit = load_unit(s, model, "tt")
-    log("continuous load units: " + ", ".join(f"{name} {float(np.ravel(getattr(s, name))[0]):.2f}"
-                                             for name in ("rap_units", "rbp_units", "ran_units", "rbn_units")))
+    names = ("rap_units", "rbp_units", "ran_units", "rbn_units")
+    log("continuous load units: " + ", ".join(f"{name} {float(np.ravel(getattr(s, name))[0]):.2f}" for name in names))
     unit_l = snap(tt.length_for(unit / s.rap_units * LOAD_UNITS[0], UNIT_W))
     if choices.unit_l is not None:
         unit_l = np.full_like(unit_l, choices.unit_l)
+    scale = tt.resistance(UNIT_W, unit_l) / unit
+    whole_units = choices.load_units or [LOAD_UNITS[0]] + [float(np.maximum(np.round(getattr(s, name) * scale), 1)[0])
+                                                          for name in names[1:]]
     s = replace(s, unit_w=np.full_like(unit_l, UNIT_W), unit_l=unit_l,
-                **{name: np.full_like(unit_l, count) for name, count in
-                   zip(("rap_units", "rbp_units", "ran_units", "rbn_units"), LOAD_UNITS)})
+                **{name: np.full_like(unit_l, count) for name, count in zip(names, whole_units)})
     s = calibrate(s, model, drawn=True)
     s = size_switches(s, model, choices.switch_share)
     if choices.swp_fingers is not None:
@@ -926,7 +960,8 @@ def describe(s, model):
         ("M1 (CG)", mos(s.m1_fingers, s.m1_l, FLAVOUR["m1"]) + f", {s.i1_ma:.3f} mA"),
         ("M2 (CS)", mos(s.m2_fingers, s.m2_l, FLAVOUR["m2"]) + f", {s.i2_ma:.3f} mA"),
         ("tail", mos(s.tail_fingers, s.tail_l, FLAVOUR["tail"])
-         + f", Rdeg W {s.tail_rdeg_w:.2f} L {s.tail_rdeg_l:.2f} ({res(s.tail_rdeg_w, s.tail_rdeg_l):.1f} ohm)"),
+         + f", Rdeg {int(s.tail_rdeg_units)} x W {s.tail_rdeg_w:.2f} L {s.tail_rdeg_l:.2f} "
+           f"({res(s.tail_rdeg_w, s.tail_rdeg_l) / s.tail_rdeg_units:.1f} ohm)"),
         ("load unit", f"res_high_po W {s.unit_w:.2f} L {s.unit_l:.2f} ({res(s.unit_w, s.unit_l):.1f} ohm)"),
         ("RAp, RBp", f"{int(s.rap_units)} and {int(s.rbp_units)} units ({res(s.unit_w, s.unit_l) / s.rap_units:.1f}, "
                      f"{res(s.unit_w, s.unit_l) / s.rbp_units:.1f} ohm)"),
@@ -937,7 +972,8 @@ def describe(s, model):
         ("Rb", f"W {s.rb_w:.2f} L {s.rb_l:.2f} ({res(s.rb_w, s.rb_l) / 1e3:.2f} kohm)"),
         ("followers", mos(s.sf_fingers, s.sf_l, FLAVOUR["follower"]) + f", {s.isf_ma:.3f} mA each"),
         ("sinks", mos(s.sink_fingers, s.sink_l, FLAVOUR["sink"])
-         + f", Rdeg W {s.sink_rdeg_w:.2f} L {s.sink_rdeg_l:.2f} ({res(s.sink_rdeg_w, s.sink_rdeg_l):.1f} ohm)"),
+         + f", Rdeg {int(s.sink_rdeg_units)} x W {s.sink_rdeg_w:.2f} L {s.sink_rdeg_l:.2f} "
+           f"({res(s.sink_rdeg_w, s.sink_rdeg_l) / s.sink_rdeg_units:.1f} ohm)"),
         ("g1 replica", f"one M1 finger, {s.replica_ua:.2f} uA, on W {s.vx_res_w:.2f} L {s.vx_res_l:.2f} "
                        f"({res(s.vx_res_w, s.vx_res_l) / 1e3:.2f} kohm), VX {s.vx_v:.2f} V"),
         ("tail ref", f"one tail finger, {s.tail_ref_ua:.2f} uA, on W {s.tail_ref_res_w:.2f} L {s.tail_ref_res_l:.2f} "
@@ -1005,7 +1041,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    chosen, point, count, stage_one, total = design(model, Space() if args.explore else DRAWN, size=args.shortlist)
+    space, choices = (Space(), FREE) if args.explore else (DRAWN, Choices())
+    chosen, point, count, stage_one, total = design(model, space, choices, size=args.shortlist)
     print(f"evaluated {count} design points in {stage_one:.2f} s; the whole sizing took {total:.1f} s")
     print("CHOSEN POINT")
     print("  " + ", ".join(f"{name} {point[name]:g}" for name in ("x1", "length", "ratio", "drop", "tail_gmid", "tail_margin",

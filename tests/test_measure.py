@@ -796,5 +796,7 @@ def test_probes_follow_the_cells():
     for cell, name, key in resistors:
         expected = {("sky130_fd_pr__res_high_po", values[f"{key}_w"], values[f"{key}_l"])}
         assert _geometry(netlists[cell], name) == expected, (cell, name)
+        units = len(re.findall(rf"(?im)^x{name}(?:\[\d+\])?\s", netlists[cell]))
+        assert units == values.get(f"{key}_units", 1), (cell, name)
     assert _geometry(netlists["lna_bias"], "mstart") == {("sky130_fd_pr__nfet_01v8", values["start_w"], values["start_l"])}
     assert _geometry(netlists["lna_tail"], "mtail") == {("sky130_fd_pr__nfet_01v8", values["finger_w"], values["tail_l"])}

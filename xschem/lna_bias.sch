@@ -219,8 +219,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} -40 60 0 0 {name=Rbeta
-W=1
-L=8.1
+W=1.41
+L=11.87
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -352,8 +352,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 280 60 0 1 {name=Rtaildeg
-W=1
-L=29.61
+W=1.41
+L=42.15
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -383,8 +383,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 520 60 0 1 {name=Rsinkdeg
-W=1
-L=14.84
+W=1.41
+L=21.35
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -415,8 +415,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 760 60 0 1 {name=Rvx
-W=1
-L=40.22
+W=1.41
+L=57.17
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -428,8 +428,8 @@ vbcg sees about 12 kohm, so the g1 decoupling in lna_tail stays near 5 pF to set
 
 T {CS GATE REFERENCE} 1000 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 -280 0 0 {name=Rcsload
-W=1
-L=56.35
+W=1.41
+L=79.94
 model=res_high_po
 spiceprefix=X
 mult=1}

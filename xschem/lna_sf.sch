@@ -19,13 +19,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=MSFN L=0.18 W=152.5 nf=61 
 T {SINKS} -160 300 0 0 0.3 0.3 {}
 T {79 single fingers, each a copy of Msinkunit in lna_bias, 1.6 mA; 0.1 V across the degeneration} -160 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MSKP[78:0] L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 20 120 0 1 {name=RSKP W=17.15 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 120 0 1 {name=RSKP[1:0] W=5.73 L=0.92 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MSKN[78:0] L=0.5 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l1 lab=vbsf}
-C {sky130_fd_pr/res_high_po.sym} 520 120 0 1 {name=RSKN W=17.15 L=2 model=res_high_po spiceprefix=X mult=1}
-T {WIRE-LOAD ESTIMATES, removed once drawn} -160 380 0 0 0.3 0.3 {}
-C {devices/capa.sym} 100 -60 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire load estimate"}
-C {devices/capa.sym} 600 -60 0 0 {name=CW2 m=1 value=15f footprint=1206 device="wire load estimate"}
+C {sky130_fd_pr/res_high_po.sym} 520 120 0 1 {name=RSKN[1:0] W=5.73 L=0.92 model=res_high_po spiceprefix=X mult=1}
 N -160 -300 520 -300 {}
 N -160 240 600 240 {}
 N 20 -230 20 -300 {}
@@ -34,8 +31,6 @@ N 20 -170 20 -120 {}
 N 20 -120 20 -30 {}
 N 20 -120 100 -120 {}
 N 100 -120 160 -120 {}
-N 100 -120 100 -90 {}
-N 100 -30 100 240 {}
 N -160 0 -20 0 {}
 N 20 30 20 60 {}
 N 20 60 20 90 {}
@@ -50,8 +45,6 @@ N 520 -170 520 -120 {}
 N 520 -120 520 -30 {}
 N 520 -120 600 -120 {}
 N 600 -120 660 -120 {}
-N 600 -120 600 -90 {}
-N 600 -30 600 240 {}
 N 440 0 480 0 {}
 N 520 30 520 60 {}
 N 520 60 520 90 {}

@@ -19,8 +19,8 @@ The tail's noise falls with the drop across Rdeg, so L = 0.25 keeps VDSAT low
 and leaves 0.24 V for Rdeg. At gm/ID 12 the tail has 0.23 V above VDSAT at tt,
 and about 0.13 V at ff_hot_lowvdd, where the CG replica's mirror loses current.} -200 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -80 0 0 {name=Rdeg
-W=7.9
-L=2
+W=5.73
+L=1.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -28,8 +28,8 @@ T {135 ohm, 0.24 V at 1.78 mA.} -200 320 0 0 0.25 0.25 {}
 
 T {GATE FILTER} -200 -400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 3 0 {name=Rfilter
-W=1
-L=23.46
+W=1.41
+L=33.53
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -45,8 +45,8 @@ The 25 uA reference charges it after en rises, so it is kept small.} -200 40 0 0
 
 T {CG GATE} 560 -400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 680 -200 3 0 {name=Rgate
-W=10
-L=2
+W=5.73
+L=0.6
 model=res_high_po
 spiceprefix=X
 mult=1}

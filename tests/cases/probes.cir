@@ -34,8 +34,10 @@ vgate tail_gate 0 0.9
 .ends
 
 .subckt sf
-xrskp 0 sinkp_src 0 sky130_fd_pr__res_high_po w={sink_rdeg_w} l={sink_rdeg_l}
-xrskn 0 sinkn_src 0 sky130_fd_pr__res_high_po w={sink_rdeg_w} l={sink_rdeg_l}
+xrskp0 0 sinkp_src 0 sky130_fd_pr__res_high_po w={sink_rdeg_w} l={sink_rdeg_l}
+xrskp1 0 sinkp_src 0 sky130_fd_pr__res_high_po w={sink_rdeg_w} l={sink_rdeg_l}
+xrskn0 0 sinkn_src 0 sky130_fd_pr__res_high_po w={sink_rdeg_w} l={sink_rdeg_l}
+xrskn1 0 sinkn_src 0 sky130_fd_pr__res_high_po w={sink_rdeg_w} l={sink_rdeg_l}
 isinkp 0 sinkp_src 2.1m
 isinkn 0 sinkn_src 1.2m
 .ends
