@@ -79,11 +79,12 @@ RUN ?= build/signoff/lna
 plots: deps
 	python3 -m lna.plots $(RUN) doc/ --twotone build/twotone --model $(RUN)
 
-# the datasheet's tables from the same run folder; RUN_NAME names the run in every table
+# the datasheet's tables from the same run folder, and each drawn block's area and wiring from the run of its
+# own configuration beside it; RUN_NAME names the run in every table
 .PHONY: datasheet
 
 datasheet: deps
-	python3 -m lna.datasheet $(RUN) doc/results.rst --run "$(RUN_NAME)"
+	python3 -m lna.datasheet $(RUN) doc/results.rst --run "$(RUN_NAME)" --blocks $(DRAWN:%=$(dir $(RUN))%/report.json)
 
 # every configuration in signoff/, each run whole even when an earlier one fails
 define signoff_all
@@ -124,8 +125,8 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl build/xschem/%.spice
 extract: $(LAYOUTS)
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
-layout-plot: build/layout/lna_core.gds
-	$${PYTHON_EXE:-python3} layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+layout-plot: $(LAYOUTS)
+	@for cell in $(DRAWN); do $${PYTHON_EXE:-python3} layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build

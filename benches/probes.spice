@@ -14,7 +14,7 @@ bprobem1 probe_m1 0 v={rap_units*unit_ma*1e-3}*(v(vdd)-v(xdut.cgo))/v(unit)
 bprobem2 probe_m2 0 v={ran_units*unit_ma*1e-3}*(v(vdd)-v(xdut.cso))/v(unit)
 
 * TAIL DEGENERATION, lna_tail
-.param tail_rdeg_w=5.73 tail_rdeg_l=1.1
+.param tail_rdeg_w=5.73 tail_rdeg_l=0.91
 .param tail_ma=1.8
 itail 0 tail_replica dc {tail_ma*1e-3}
 xtail tail_replica 0 0 sky130_fd_pr__res_high_po w={tail_rdeg_w} l={tail_rdeg_l}

@@ -286,14 +286,19 @@ Leaf schematics drawn with wires
   instance with its netlist before the redraw: the same models, parameters and nets under one
   renaming of internal nets.
 
-Tail and coupling drawn
------------------------
+Tail, coupling and followers drawn
+----------------------------------
 
 - Magic's res_high_po generator draws five widths only, so the schematic's resistors of 1, 7.9 and
   17.15 um could not be drawn. The tail's degeneration is now one 5.73 um unit (L 1.1 um), each
   sink's two 5.73 um units in parallel (L 0.92 um), and Rb, the gate filter and every bias
   resistor 1.41 um wide. The sizing sizes a degeneration as the fewest parallel units of at least
   0.8 um, so that the contact heads stay under half of a unit's resistance.
+- The followers were one instance of 61 fingers each. They are now 61 single fingers, as the kit
+  scales a corner's threshold shift by the width of one instance.
+- In lna_sf the sink's and the follower's output straps met over the output bus at unrelated
+  places, some under 0.3 um apart, and Magic's DRC gave 24 metal 3 spacing errors. A metal 3
+  plate over each output bus now merges them.
 - With the tail and the coupling drawn, the model's CG drain sweep at ff_hot_lowvdd left a
   fit residual of 1.01e-3 of its swing (the limit is 1e-3), and the model bench stopped there.
   M1 nears triode at the low end of the input window, which a fifth-order fit over 0.1 V does not
@@ -301,6 +306,30 @@ Tail and coupling drawn
   seventh order, with a residual of 1.2e-4 and a cubic term of -89 V/V3 there. The model's
   low-gain IIP3 at tt is then 4.60 dBm (model bench through ``signoff sim``, tail and coupling
   extracted), against 4.51 dBm in the landed run of 06b0795 with both still schematics.
+
+Tail margin under mismatch
+--------------------------
+
+With the followers written as single fingers the mismatch draws of every later device changed, and
+tail_margin_mismatch_lowvdd read 0.0989 V at one of its ten samples against 0.1 V (ac bench at
+ff_hot_lowvdd through ``signoff sim``, core, tail, coupling and followers extracted). The samples
+ran from 0.099 to 0.130 V with a mean of 0.118 V, under the 0.132 V of the nominal run, and the
+low ones were those where I1 came out high, with M1's VDS lowest too. The sizing's tail margin at
+tt went from 0.23 to 0.25 V, which takes Rdeg from 135 to 124 ohm. The sizing predicted 0.055 dB
+more NF at ff_hot_lowvdd for it. In the next full run (``make test`` of the commit that draws the
+followers) the row read 0.121 V at its worst sample, high-gain NF at 500 MHz 4.77 dB at its worst
+corner, and the stretch row 3.99 dB at tt against 3.94 dB before.
+
+Follower fault on a drawn cell
+------------------------------
+
+The fault follower_length sets the followers to L = 1.8 um in the schematic, and with lna_sf
+drawn its build now redraws the layout from that netlist. The longer fingers first overran the
+axis between the two halves, which was set by the sink columns alone, and the dummies' contacts
+fell outside the metal strip that ties them to the body, so the extraction failed and the fault
+caught nothing. The axis now clears the wider of the two columns, and a long dummy gets a metal 1
+plate over its contacts. The drawn cells at their own lengths extract to the same netlists as
+before.
 
 Coupling capacitor's bottom plate
 ---------------------------------

@@ -169,6 +169,11 @@ proc mos_column {name device fingers per_row w l x0 y0 nets straps_cycle} {
             place $device ${name}_dummy_${row}$tag $xd $yc [list w $w l $l nf 1 guard 0]
             draw metal1 [expr {$xd - 0.4}] [expr {$yc - $row_pitch / 2.0}] \
                 [expr {$xd + 0.4}] [expr {$yc + $row_pitch / 2.0}]
+            # A long dummy's contacts lie beyond the strip, so a plate joins them to it.
+            if {$pitch / 2.0 - 0.115 > 0.4} {
+                draw metal1 [expr {$xd - $pitch / 2.0 - 0.115}] [expr {$yc - $w / 2.0 + 0.1}] \
+                    [expr {$xd + $pitch / 2.0 + 0.115}] [expr {$yc + $w / 2.0 - 0.1}]
+            }
         }
 
         # drain and source bars

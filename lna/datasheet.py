@@ -1,6 +1,7 @@
 import argparse
 import csv
 import dataclasses
+import json
 import re
 import sys
 import tomllib
@@ -373,7 +374,29 @@ def noise_table(run, name, corners):
     return list_table(title, headings, lines)
 
 
-def results(run, name, config, pending):
+def block_table(reports, name):
+    """Area and wiring capacitance of each drawn block, from the report of its own sign-off run."""
+    lines = []
+    for path in map(Path, reports):
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no sign-off report of a drawn block")
+        try:
+            report = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise DatasheetError(f"{path}: not a report ({error})") from None
+        cell = report.get("name")
+        figures = report.get("figures", {})
+        keys = (f"{cell}.area_um2", f"{cell}.wiring_fF")
+        if not cell or any(key not in figures for key in keys):
+            raise DatasheetError(f"{path}: no area or wiring figure")
+        lines.append([cell, f"{figures[keys[0]]:.0f}", f"{figures[keys[1]]:.0f}", str(report.get("verdict"))])
+    if not lines:
+        raise DatasheetError("no drawn block was given")
+    headings = ["Block", "Area, um2", "Wiring capacitance, fF", "Sign-off"]
+    return list_table(f"Drawn blocks, each from its own configuration, run {name}", headings, lines)
+
+
+def results(run, name, config, pending, blocks=()):
     corners, rows = read_config(config)
     if not corners or not rows:
         raise DatasheetError(f"{config}: no corner or no row")
@@ -385,6 +408,8 @@ def results(run, name, config, pending):
     text += level_table(run, name, corners)
     text += gain_table(run, name, rows, corners, figures)
     text += noise_table(run, name, corners)
+    if blocks:
+        text += block_table(blocks, name)
     return "\n".join(text).rstrip("\n") + "\n"
 
 
@@ -402,11 +427,12 @@ def main(argv=None):
     parser.add_argument("--run", dest="name", required=True, help="name of the run, printed with every table")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--blocks", nargs="*", default=[], help="report.json of each drawn block's own sign-off run")
     try:
         arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
         if not arguments.name.strip() or "\n" in arguments.name:
             raise DatasheetError("--run needs a name on one line")
-        text = results(arguments.run, arguments.name.strip(), arguments.config, arguments.pending)
+        text = results(arguments.run, arguments.name.strip(), arguments.config, arguments.pending, arguments.blocks)
     except (DatasheetError, MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

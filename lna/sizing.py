@@ -238,7 +238,7 @@ class Space:
 # The core is drawn at this point (M1 38 and M2 171 fingers), so the sizing stays on it and sizes
 # the rest around it. The whole space is searched with --explore.
 DRAWN = Space(gmid1=(12.0,), length=(0.18,), ratio=(2.3,), drop=(0.45,), vx=(0.60,), follower_ma=(1.6,),
-              follower_l=(0.18,), tail_gmid=(12.0,), tail_margin=(0.23,))
+              follower_l=(0.18,), tail_gmid=(12.0,), tail_margin=(0.25,))
 
 
 @dataclass(frozen=True)

@@ -206,3 +206,24 @@ def test_run_name_is_needed(run, capsys):
     status = datasheet.main([str(run), str(run / "results.rst"), "--config", str(CONFIG)])
     assert status == 1
     assert "--run" in capsys.readouterr().err
+
+
+BLOCKS = [CASE / "blocks" / "lna_tail" / "report.json", CASE / "blocks" / "lna_sf" / "report.json"]
+
+
+def test_block_table_gives_area_wiring_and_verdict_of_each_block():
+    rows = datasheet.block_table(BLOCKS, "case")
+    assert rows[0] == ".. list-table:: Drawn blocks, each from its own configuration, run case"
+    lines = table("\n".join(rows), "Drawn blocks, each from its own configuration, run case")
+    assert lines[1:] == [["lna_tail", "4961", "325", "PASS"], ["lna_sf", "1795", "391", "FAIL"]]
+
+
+def test_block_table_refuses_a_missing_or_incomplete_report(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.block_table([tmp_path / "lna_bias" / "report.json"], "case")
+    broken = tmp_path / "report.json"
+    broken.write_text('{"name": "lna_bias", "verdict": "PASS", "figures": {"lna_bias.area_um2": 10.0}}')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.block_table([broken], "case")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.block_table([], "case")

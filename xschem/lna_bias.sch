@@ -353,7 +353,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 280 60 0 1 {name=Rtaildeg
 W=1.41
-L=42.15
+L=38.73
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -429,7 +429,7 @@ vbcg sees about 12 kohm, so the g1 decoupling in lna_tail stays near 5 pF to set
 T {CS GATE REFERENCE} 1000 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 -280 0 0 {name=Rcsload
 W=1.41
-L=79.94
+L=79.91
 model=res_high_po
 spiceprefix=X
 mult=1}

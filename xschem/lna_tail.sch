@@ -16,15 +16,15 @@ T {CG TAIL} 160 -400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=Mtail[69:0] L=0.25 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {70 single fingers, each a copy of Mtailunit in lna_bias, 1.78 mA at tt.
 The tail's noise falls with the drop across Rdeg, so L = 0.25 keeps VDSAT low
-and leaves 0.24 V for Rdeg. At gm/ID 12 the tail has 0.23 V above VDSAT at tt,
-and about 0.13 V at ff_hot_lowvdd, where the CG replica's mirror loses current.} -200 160 0 0 0.25 0.25 {}
+and leaves 0.22 V for Rdeg. At gm/ID 12 the tail has 0.25 V above VDSAT at tt,
+and about 0.15 V at ff_hot_lowvdd, where the CG replica's mirror loses current.} -200 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -80 0 0 {name=Rdeg
 W=5.73
-L=1.1
+L=0.91
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {135 ohm, 0.24 V at 1.78 mA.} -200 320 0 0 0.25 0.25 {}
+T {124 ohm, 0.22 V at 1.78 mA.} -200 320 0 0 0.25 0.25 {}
 
 T {GATE FILTER} -200 -400 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 3 0 {name=Rfilter
