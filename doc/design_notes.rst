@@ -360,3 +360,25 @@ plate adds 85 fF to ground on whichever node it sits on.
 On g2 the plate divides the CS gate swing, so the CS path loses about 0.05 dB and the NF rises by
 0.014 dB. On in it loads the match, which costs 0.05 to 0.07 dB of S11 and grows toward 2 GHz. The
 plate is on g2.
+
+Bias drawn
+----------
+
+The entries below come from ``signoff extract`` and ``signoff run signoff/lna_bias.toml`` while the
+bias was drawn, with the other cells as schematics.
+
+- Magic's DRC first found vias as wide as the metal 1 over a 0.23 um diffusion strip, rail vias
+  with no metal 2 beyond them, metal 1 under its minimum area on the unused lower gate contacts of
+  the short fingers, and metal 3 risers starting flush with via 2. Both metals now run 0.05 um
+  past each via, each rail via has its own metal 2 tail, each lower gate contact is a 0.36 um pad,
+  and the risers start 0.1 um below their via.
+- Settling after en was 0.71 us extracted against 0.57 us on the schematic at ss_cold. The
+  start-up node kick is charged by Mpull's 1 uA, and its bus ran the whole 250 um width of the cell
+  beside enb, which falls at the en edge. The buses now end at their last connection, kick is the
+  lowest and shortest, away from enb, and Mpull, Mkoff, Mstart and Msense stand side by side. kick's
+  wiring fell from about 37 to 14 fF and settling to 0.59 us.
+- The extracted bias gives currents 1 to 2 % under the schematic's, because the kit's models
+  depend on the width of one instance and not only on W/nf. A scratch copy of the schematic with
+  the mirrors written as single fingers matched the layout's beta core current within 0.2 % and M1,
+  the tail and the followers within 0.4 % (M2 within 1.1 %). The schematic keeps its multi-finger
+  mirrors, and every row simulates the extracted bias.
