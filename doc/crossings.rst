@@ -35,8 +35,108 @@ configuration, and ``make crossings`` runs them.
      - -40 C
      - high
 
-Results
--------
+Results with every cell drawn
+-----------------------------
+
+This run is ``make crossings`` on the tree of commit 6b383a2, with the startup bench integrating by
+Gear's method as the next commit has it, and with all five cells extracted from their layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot_rlow
+     - ff_cold_rhigh
+     - ff_cold_lowvdd_rhigh
+     - ss_cold_hivdd
+   * - High-gain gain, 500 MHz (dB)
+     - at least 14
+     - 16.74
+     - 18.94
+     - 18.16
+     - 18.47
+   * - High-gain flatness (dB)
+     - at most 3
+     - 1.15
+     - 1.39
+     - 1.45
+     - 1.60
+   * - S11, high gain (dB)
+     - at most -10
+     - -11.62
+     - -11.17
+     - -11.41
+     - -11.82
+   * - S11, low gain (dB)
+     - at most -10
+     - -13.65
+     - -13.21
+     - -13.40
+     - -13.56
+   * - Gain step (dB)
+     - 5 to 7
+     - 5.49
+     - 5.57
+     - 5.58
+     - 5.91
+   * - NF, high gain, 500 MHz (dB)
+     - at most 5.0
+     - 4.84
+     - 3.04
+     - 3.16
+     - 3.11
+   * - NF, high gain, 100 MHz (dB)
+     - at most 5.5
+     - 5.17
+     - 3.19
+     - 3.29
+     - 3.25
+   * - NF, high gain, 1 GHz (dB)
+     - at most 5.5
+     - 5.18
+     - 3.32
+     - 3.49
+     - 3.43
+   * - NF, low gain, 500 MHz (dB)
+     - at most 6.5
+     - 6.42
+     - 4.09
+     - 4.31
+     - 4.27
+   * - Bias settling (us)
+     - at most 1.0
+     - 0.30
+     - 0.54
+     - 0.47
+     - 0.46
+   * - Supply current, ramp over toggle
+     - 0.98 to 1.02
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - Function bench, high gain (dB)
+     - at least 14
+     - 16.72
+     - 18.93
+     - 18.15
+     - 18.46
+
+Every row holds at every crossing. The stretch row reads 4.84 dB at ss_hot_rlow and judges
+nothing. ss_hot_rlow stays the noisiest case, and its low-gain NF now has only 0.08 dB of margin,
+against 0.17 dB in the run with the core alone drawn. Since that run the tail's degeneration was
+lowered to hold its margin under mismatch (design notes, "Tail margin under mismatch") and the
+other four cells were drawn, and no run separates the two. This is the first row to watch when the
+circuit next changes.
+
+A first run of these crossings with every cell drawn could not judge the startup row at
+ss_cold_hivdd: the supply current rang from one time point to the next under the trapezoidal rule,
+and the measurement refused a final value that was not flat (design notes, "Crossings with every
+block drawn"). The startup bench now integrates by Gear's method.
+
+Results with the core drawn
+---------------------------
 
 Both runs are of commit 2b6e715. Each cell gives the schematic figure first (``make crossings
 VIEW=--schematic``, lna_core as its schematic without wire loads) and the extracted figure second

@@ -76,11 +76,13 @@ simulated.
 Results
 -------
 
-Every figure below comes from one sign-off run, ``make test`` of commit 06b0795 in the working
-tree (build/signoff/lna), which printed SIGNOFF PASS for both configurations. Each table names it
-again. Every row on the transistors runs with lna_core extracted from its Magic layout
-(capacitance only) and the other four cells from their schematics. The rows of the model come from
-the Verilog-A model, fitted at the same corner in the same run. Corners are tt (1.8 V, 27 C),
+Every figure below comes from one sign-off run, ``make test`` on the tree of commit 6b383a2
+(its run folders kept as build/signoff_6b383a2), which printed SIGNOFF PASS for all six
+configurations. Each table names it again. Every row on the transistors runs with all five cells
+extracted from their Magic layouts (capacitance only). The wiring between the cells is not drawn,
+since there is no top-level layout yet, so none of its capacitance is in these figures. The rows of
+the model come from the Verilog-A model, fitted at the same corner in the same run to the same
+extracted cells. Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_lowvdd (1.62 V,
 85 C). The stretch row (nf_hg_500m_stretch) is missed and gates nothing.
 
@@ -100,8 +102,8 @@ branches, each for a row, and the total stays under the 12 mA limit of idd_hg:
 Plots
 -----
 
-The curves are drawn by lna/plots.py from the sign-off run above (build/signoff/lna, commit
-06b0795), on the extracted core; each plot's footer names its folder and corner. The transistor
+The curves are drawn by lna/plots.py from the sign-off run above, with every cell extracted; each
+plot's footer names its folder and corner. The transistor
 spectrum of the two-tone plot comes from the ``make twotone`` run named under Linearity, and the
 model's from the sign-off run.
 
@@ -117,7 +119,7 @@ Noise figure against frequency in both ranges at tt and at the worst corner for 
 
 Bias currents after en rises at tt, with the 2 % band and the 1 us mark. The enable time is the
 bias_settle row: every bias current, M1's included, stays within 2 % of its final value after
-0.57 us at the slowest corner (ss_cold). en low turns off the bias head switch and pulls every
+0.63 us at the slowest corner (ss_cold). en low turns off the bias head switch and pulls every
 mirror gate to its off rail.
 
 .. image:: twotone.png
@@ -163,8 +165,33 @@ prints the absolute gain difference, which the rows model_gain_hg and model_gain
 Layout
 ------
 
+Each cell is drawn in Magic by its own script in layout/ with the kit's device generators, from
+the sizes in its netlist. DRC (Magic and KLayout) is clean and LVS matches in the sign-off run of
+each cell's configuration, whose area and wiring capacitance are in the last table of the results
+above. The wiring capacitance is signoff's wiring_fF figure of the extraction. The cells are not yet placed
+and wired together, so the wiring between them is in no figure of this datasheet.
+
 .. image:: lna_core_layout.png
 
-lna_core (M1, M2 and both switched loads) is drawn in Magic by layout/lna_core.tcl with the kit's
-device generators. DRC (Magic and KLayout) is clean and LVS matches in the sign-off run of
-signoff/lna_core.toml. The other cells are schematics.
+lna_core: M1 and M2 with dummies at each end, the interleaved row of load units, and the range
+switches in one n-well.
+
+.. image:: lna_tail_layout.png
+
+lna_tail: the tail's single fingers with dummies, its degeneration, the gate filter and the CG gate
+decoupling.
+
+.. image:: lna_cscoup_layout.png
+
+lna_cscoup: Cc as four MIM units with the bottom plate on g2, and Rb.
+
+.. image:: lna_sf_layout.png
+
+lna_sf: the two followers over their sinks and degeneration units, mirrored about one axis so that
+outp and outn see the same wiring.
+
+.. image:: lna_bias_layout.png
+
+lna_bias: one row of single-finger devices (the beta multiplier's pair and mirrors interleaved with
+dummies, start-up and enable beside them) under the metal 2 buses, with the MIM filters and the
+resistors above.

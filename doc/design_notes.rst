@@ -382,3 +382,13 @@ bias was drawn, with the other cells as schematics.
   the mirrors written as single fingers matched the layout's beta core current within 0.2 % and M1,
   the tail and the followers within 0.4 % (M2 within 1.1 %). The schematic keeps its multi-finger
   mirrors, and every row simulates the extracted bias.
+
+Crossings with every block drawn
+--------------------------------
+
+At ss_cold_hivdd the startup bench refused its own run: over the last tenth of the state after the
+en toggle the supply current alternated by 0.65 % from one time point to the next, against the
+0.5 % that a final value allows, while every bias current stayed flat within 1e-9 A. This is the
+trapezoidal rule ringing on the supply source's current once the bias is extracted. The startup
+bench now integrates with Gear's method, and idd_ratio is 1.00 there and at tt (startup bench
+through ``signoff sim`` on benches/crossings.toml).

@@ -7,40 +7,42 @@
      - Transistors less model, dB
      - Transistor IM3 slope
    * - tt
-     - 4.51
-     - 5.82
-     - 1.31
-     - 3.05
+     - 4.56
+     - 5.70
+     - 1.14
+     - 3.03
    * - ss_cold
-     - -0.05
-     - 0.84
-     - 0.89
-     - 3.04
+     - -0.17
+     - 0.71
+     - 0.88
+     - 3.03
    * - ss_hot
-     - 4.78
-     - 5.69
-     - 0.91
+     - 4.73
+     - 5.57
+     - 0.84
      - 3.03
    * - ff_hot
-     - 9.31
-     - 11.38
-     - 2.07
-     - 3.06
+     - 9.52
+     - 11.31
+     - 1.79
+     - 3.11
    * - ff_hot_lowvdd
-     - 8.28
-     - 10.17
-     - 1.89
-     - 3.05
+     - 8.51
+     - 10.10
+     - 1.59
+     - 2.91
 
 The model column is the iip3_lg row of the sign-off run named in the results above (-30 and
 -24 dBm a tone). The transistor column is one ``make twotone`` run on 2026-12-24 (build/twotone,
-lna_core extracted, -30 and -25 dBm a tone, a 100 ns window after 400 ns of settling, 20 ps steps).
-It ran from the working tree between commits 10664c9 and 2f42412, whose netlists equal those of
-the sign-off run, since only the drawing of the leaf schematics changed. Its step size carries
-about 0.1 dB: the tt figure read 0.12 dB higher with 80 ps steps in the window.
+every cell extracted, -30 and -25 dBm a tone, a 100 ns window after 400 ns of settling, 20 ps steps),
+from the tree of commit 6b383a2 with the startup bench's change of the next commit, which the
+two-tone bench does not use. Its step size carries about 0.1 dB: the tt figure read 0.12 dB higher
+with 80 ps steps in the window, in an earlier run with the core alone extracted.
 
 The model is the lower of the two at every corner, so the row is judged on the conservative side.
-At ff_hot the two differ by 2.07 dB, and we looked for the cause:
+At ff_hot the two differ most (1.79 dB). An earlier run, with the core alone extracted and the
+model's cubics fitted to fifth order, differed by 2.07 dB there, and we looked for the cause on
+that circuit:
 
 - The fit windows and orders are not it. With every window cut to three quarters, the model's IIP3
   moved by at most 0.07 dB at any corner, and a third-order fit over the same windows fails the

@@ -10,6 +10,7 @@ from matplotlib.ticker import FuncFormatter
 from skrf.mathFunctions import complex_2_db
 
 from . import measure
+from .datasheet import DatasheetError, netlist_view
 from .measure import MeasureError
 
 TYPICAL = "tt"
@@ -25,6 +26,7 @@ NOISE_SPAN_MHZ = (50, 2000)
 NOISE_SPAN_DB = (0, 12)
 SPECTRUM_FLOOR_DBV = -160
 RANGES = {"hg": "high gain", "lg": "low gain"}
+CELLS = ("lna_core", "lna_tail", "lna_cscoup", "lna_sf", "lna_bias")
 
 # the model bench's low-power two-tone window and its IIP3 row
 MODEL_TWO_TONE = "twotone_low.dat"
@@ -98,6 +100,15 @@ def frequency_axis(axis):
     axis.grid(True, which="both", linewidth=0.3)
 
 
+def view(folder):
+    """What a run simulated, shortened where every cell of the lna is extracted."""
+    try:
+        text = netlist_view(folder)
+    except DatasheetError as error:
+        raise PlotError(str(error)) from None
+    return "every cell extracted" if text == f"{', '.join(CELLS)} extracted" else text
+
+
 def plot_gain(run, out):
     folder = bench_folder(run, "ac", TYPICAL)
     figure, (gain_axis, match_axis) = new_figure(rows=2)
@@ -118,7 +129,7 @@ def plot_gain(run, out):
     match_axis.set_ylabel("S11 (dB)")
     match_axis.set_xlabel("Frequency (MHz)")
     gain_axis.set_title("Gain and input match", fontsize=10)
-    return save(figure, f"{run}, {TYPICAL}, extracted core", out / "gain_s11.png")
+    return save(figure, f"{run}, {TYPICAL}, {view(folder)}", out / "gain_s11.png")
 
 
 def plot_noise(run, out):
@@ -142,12 +153,12 @@ def plot_noise(run, out):
     axis.set_ylabel("NF (dB)")
     title = "Noise figure" + ("" if worst == TYPICAL else f", typical and worst corner ({worst})")
     axis.set_title(title, fontsize=10)
-    return save(figure, f"{run}, {', '.join(corners)}, extracted core", out / "nf.png")
+    return save(figure, f"{run}, {', '.join(corners)}, {view(folder)}", out / "nf.png")
 
 
 def plot_enable(run, out):
-    table = measure.read_table(bench_folder(run, "enable", TYPICAL) / "enable.dat", measure.TRANSIENT_COLUMNS,
-                               measure.CURRENT_NAME)
+    folder = bench_folder(run, "enable", TYPICAL)
+    table = measure.read_table(folder / "enable.dat", measure.TRANSIENT_COLUMNS, measure.CURRENT_NAME)
     time = table["time"]
 
     # en is driven to the supply through 1 kohm, so its last sample stands in for vdd
@@ -169,7 +180,7 @@ def plot_enable(run, out):
     axis.set_xlabel("Time after en rises (us)")
     axis.set_ylabel("Current over its final value")
     axis.set_title("Bias settling after enable, high gain", fontsize=10)
-    return save(figure, f"{run}, {TYPICAL}, extracted core", out / "enable.png")
+    return save(figure, f"{run}, {TYPICAL}, {view(folder)}", out / "enable.png")
 
 
 def line_spectrum(time, values):
@@ -218,7 +229,7 @@ def plot_twotone(run, out, model=None):
     axis.set_xlabel("Frequency (MHz)")
     axis.set_ylabel("v(outp, outn) (dBV)")
     axis.set_title(f"Two tones, low gain, {power:.0f} dBm a tone", fontsize=10)
-    return save(figure, f"{', '.join(sources)}, {TYPICAL}, extracted core", out / "twotone.png")
+    return save(figure, f"{', '.join(sources)}, {TYPICAL}, {view(folder)}", out / "twotone.png")
 
 
 # COMMAND

@@ -37,6 +37,7 @@ def write_noise(run, corner, nf_db):
         lines = [" frequency       onoise_spectrum inoise_spectrum "]
         lines += [f" {f: .8e}  {4 * v: .8e}  {v: .8e} " for f, v in zip(frequency, inoise)]
         (folder / f"noise_{label}.dat").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text("* lna_core, extracted by signoff\n")
 
 
 # WORST CORNER
@@ -110,6 +111,7 @@ def write_two_tone(run, bench, cubic, columns):
         pin = source / 2
         values = {"time": time, "v_src": source, "v_in": pin, "v_out": 2 * pin + cubic * pin ** 3}
         write_columns(folder / f"twotone_{name}.dat", {column: values[column] for column in columns})
+    (folder / "cells.spice").write_text("".join(f"* {cell}, extracted by Magic\n" for cell in plots.CELLS))
 
 
 def test_two_tone_plot_with_model(run):
@@ -121,6 +123,7 @@ def test_two_tone_plot_with_model(run):
     path = plots.plot_twotone(run / "transistors", run, run / "model")
     assert 0 < path.stat().st_size < plots.LARGEST_BYTES
     assert plots.model_iip3(run / "model") == -1.75
+    assert plots.view(run / "transistors" / "spec" / "twotone" / "tt") == "every cell extracted"
 
 
 def test_model_without_iip3_row_fails(run):
