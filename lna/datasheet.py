@@ -15,6 +15,7 @@ CONFIG = ROOT / "signoff" / "lna.toml"
 PENDING = ROOT / "signoff" / "pending"
 TYPICAL = "tt"
 MODEL_BENCH = "model"
+ENABLE_BENCH = "enable"
 SETTLE_ROW = "bias_settle"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
@@ -357,6 +358,21 @@ def gain_table(run, name, rows, corners, figures):
     return list_table(title, headings, lines)
 
 
+def enable_table(run, name, corners):
+    names = ("settle_us", "idd_peak_ma", "idd_over_us")
+    lines, views = [], set()
+    for corner in corners:
+        folder = run_folder(run, ENABLE_BENCH, corner["name"])
+        values = printed(folder / "post.log", names)
+        views.add(netlist_view(folder))
+        lines.append([corner["name"], number_text(values["settle_us"], "us"), number_text(values["idd_peak_ma"], "mA"),
+                      number_text(values["idd_over_us"], "us")])
+    headings = ["Corner", "Settling, us", "Peak supply current, mA",
+                f"Time above {measure.PEAK_SHARE:g} times the final supply current, us"]
+    title = f"Enable, high gain, run {name}, {', '.join(sorted(views))}"
+    return list_table(title, headings, lines)
+
+
 def noise_table(run, name, corners):
     names = [f"nf_{gain_range}_{spot}_{kind}_db" for gain_range in RANGES for spot in NOISE_SPOTS
              for kind in ("model", "transistors")]
@@ -407,6 +423,7 @@ def results(run, name, config, pending, blocks=()):
     text += current_table(run, name, typical_corner(corners)["vdd"])
     text += level_table(run, name, corners)
     text += gain_table(run, name, rows, corners, figures)
+    text += enable_table(run, name, corners)
     text += noise_table(run, name, corners)
     if blocks:
         text += block_table(blocks, name)

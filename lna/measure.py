@@ -42,6 +42,7 @@ STABILITY_COLUMNS = ("frequency", "vport", "vport", "zoutp", "zoutp", "zoutn", "
 LOOP_COLUMNS = ("frequency", "vgate", "vgate", "vdrain", "vdrain")
 LOOP_START_DEG = 30  # largest phase of the loop gain at the first point of the sweep
 TRANSIENT_COLUMNS = ("time", "v_en", "v_hg", "idd")
+PEAK_SHARE = 1.2  # of the final supply current: the enable peak is timed above it
 EDGE_START_SHARE = 0.98  # of vdd: where a falling control edge begins
 FUNCTION_COLUMNS = ("time", "v_in", "v_outp", "v_outn", "v_hg", "v_en")
 CURRENT_NAME = re.compile(r"i_[a-z0-9_]+")
@@ -476,7 +477,18 @@ def measure_enable(folder, corner, prediction):
         edge = finals[name] * (1 + math.copysign(SETTLE_BAND, current[last] - finals[name]))
         share = (edge - current[last]) / (current[last + 1] - current[last])
         latest = max(latest, span[last] + share * (span[last + 1] - span[last]))
-    return {"settle_us": (latest - start) * 1e6}
+
+    # supply peak, and how long after en the supply stays above PEAK_SHARE of its final value
+    idd = supply_final(table, start, time[-1], f"{table.path}: ")
+    span, supply = time[after], table["idd"][after]
+    above = np.nonzero(supply > PEAK_SHARE * idd)[0]
+    over = start
+    if above.size:
+        last = int(above[-1])
+        share = (PEAK_SHARE * idd - supply[last]) / (supply[last + 1] - supply[last])
+        over = span[last] + share * (span[last + 1] - span[last])
+    return {"settle_us": (latest - start) * 1e6, "idd_peak_ma": float(np.max(supply)) * 1e3,
+            "idd_over_us": (over - start) * 1e6}
 
 
 def measure_startup(folder, corner, prediction):

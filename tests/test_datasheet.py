@@ -227,3 +227,16 @@ def test_block_table_refuses_a_missing_or_incomplete_report(tmp_path):
         datasheet.block_table([broken], "case")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.block_table([], "case")
+
+
+def test_enable_table_gives_settling_and_supply_peak_at_every_corner(run, capsys):
+    status, text, error = generate(run, capsys)
+    assert status == 0, error
+    rows = table(text, "Enable, high gain, run case, lna_core extracted")
+    assert rows[1:] == [["tt", "0.46", "11.31", "0.00"], ["ss_hot", "0.52", "19.04", "0.19"]]
+
+
+def test_enable_table_refuses_a_missing_peak(run, capsys):
+    replace_line(run / "spec" / "enable" / "ss_hot" / "post.log", "idd_peak_ma = 19.04\n", "")
+    status, text, error = generate(run, capsys)
+    assert status == 1 and "no idd_peak_ma" in error

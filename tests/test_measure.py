@@ -264,12 +264,12 @@ def settling(time, start, final, tau):
     return np.where(time >= start, final * (1 - np.exp(-np.clip(time - start, 0, None) / tau)), 0)
 
 
-def enable_run(folder, tau_m1, tau_tail, drift=0.0, scale=1.0):
+def enable_run(folder, tau_m1, tau_tail, drift=0.0, scale=1.0, idd=None):
     time = transient_time(10e-6, 1e-9)
     v_en = np.clip((time - 1e-6) / 1e-9, 0, 1) * VDD
     start = 1e-6 + 0.5e-9
     columns = [("time", time), ("v_en", v_en), ("v_hg", np.full(len(time), VDD)),
-               ("idd", settling(time, start, 7e-3, 0.1e-6)),
+               ("idd", settling(time, start, 7e-3, 0.1e-6) if idd is None else idd(time - start)),
                ("i_m1", settling(time, start, 2e-3 * scale, tau_m1)),
                ("i_tail", settling(time, start, 2e-3 * scale, tau_tail) * (1 + drift * time / 10e-6)),
                ("i_core", settling(time, start, 0.05e-3 * scale, 0.05e-6))]
@@ -282,6 +282,31 @@ def test_settle_takes_slowest_current(folder, tau_m1, tau_tail):
     enable_run(folder, tau_m1, tau_tail)
     figures = measure.measure_enable(folder, TT, measure.read_prediction(PREDICTION, TT))
     assert figures["settle_us"] == pytest.approx(0.2 * math.log(50), abs=1e-3)
+
+
+def overshoot(elapsed, first, second):
+    """Supply current of 7 mA with two decaying bumps, first at en and second 0.5 us later."""
+    bump = lambda height, delay: height * np.exp(-np.clip(elapsed - delay, 0, None) / 0.2e-6) * (elapsed >= delay)
+    return np.where(elapsed >= 0, 7e-3 * (1 + bump(first, 0.0) + bump(second, 0.5e-6)), 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.5), (0.5, 1.0)])
+def test_enable_peak_and_time_above_its_share(folder, first, second):
+    enable_run(folder, 0.1e-6, 0.1e-6, idd=lambda elapsed: overshoot(elapsed, first, second))
+    figures = measure.measure_enable(folder, TT, measure.read_prediction(PREDICTION, TT))
+    elapsed = np.linspace(0, 3e-6, 300001)
+    supply = overshoot(elapsed, first, second)
+    assert figures["idd_peak_ma"] == pytest.approx(1e3 * supply.max(), rel=5e-3)
+    assert figures["idd_peak_ma"] > 7 * (1 + 0.9 * max(first, second))
+    above = elapsed[supply > 1.2 * 7e-3]
+    assert figures["idd_over_us"] == pytest.approx(1e6 * above[-1], abs=2e-3)
+
+
+def test_enable_without_overshoot_is_never_above(folder):
+    enable_run(folder, 0.1e-6, 0.1e-6)
+    figures = measure.measure_enable(folder, TT, measure.read_prediction(PREDICTION, TT))
+    assert figures["idd_over_us"] == 0.0
+    assert figures["idd_peak_ma"] == pytest.approx(7.0, rel=1e-3)
 
 
 def test_drifting_current_fails(folder):
@@ -402,8 +427,9 @@ def test_command_takes_corner_from_environment(folder):
     result = run_command(["enable", "--prediction", str(PREDICTION)],
                          corner_environment(folder, "tt", "tt", "1.8", "27.0", "typ"))
     assert result.returncode == 0, result.stderr
-    assert re.fullmatch(r"settle_us = (\S+)\n", result.stdout)
-    assert float(result.stdout.split()[-1]) == pytest.approx(0.2 * math.log(50), abs=1e-3)
+    printed = re.fullmatch(r"settle_us = (\S+)\nidd_peak_ma = (\S+)\nidd_over_us = (\S+)\n", result.stdout)
+    assert printed
+    assert float(printed[1]) == pytest.approx(0.2 * math.log(50), abs=1e-3)
 
 
 def test_command_needs_resistor_corner(folder):
