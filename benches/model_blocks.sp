@@ -12,10 +12,12 @@ coutn outn 0 100f
 
 * INPUT AND CS GATE SOURCES
 * The input is fed through a noiseless 50 ohm, and chold of 1 F holds it at AC while it is in place.
-* A milliohm source resistor would hold it too, but stalls every DC point in gmin stepping.
+* A milliohm source resistor would hold it too, but stalls every DC point in gmin stepping. vhold
+* reads the current that the held input takes from each drain.
 vin drive 0 dc {vx} ac 1
 rterm drive in 50 noisy=0
-chold in 0 1
+chold in hold 1
+vhold hold 0 dc 0 ac 0
 vcs vbcs_gate 0 dc {vg2}
 
 * TEST CURRENTS AT THE DRAINS
@@ -49,18 +51,22 @@ let v_cgo = v(cgo)
 let v_cso = v(cso)
 wrdata input_ac.dat i_in v_in v_g1 v_g2 v_cgo v_cso
 
-* DRAIN IMPEDANCES, INPUT HELD
+* DRAIN IMPEDANCES AND THEIR FEEDBACK TO THE HELD INPUT
+* The CG drain's run starts at 10 kHz, below the corner of M1's gate decoupling, because its
+* feedback still has a reactive part at 1 MHz.
 alter chold 1
 alter vin ac=0
 alter icgo ac=1
-ac dec 20 1meg 2g
+ac dec 20 10k 2g
 let z_cgo = v(cgo)
-wrdata cgo_ac.dat z_cgo
+let i_held = i(vhold)
+wrdata cgo_ac.dat z_cgo i_held
 alter icgo ac=0
 alter icso ac=1
 ac dec 20 1meg 2g
 let z_cso = v(cso)
-wrdata cso_ac.dat z_cso
+let i_held = i(vhold)
+wrdata cso_ac.dat z_cso i_held
 alter icso ac=0
 alter vin ac=1
 

@@ -13,6 +13,7 @@ set wr_singlescale
 set wr_vecnames
 
 * HIGH GAIN
+* S11 is read at the port, ahead of the DC block, against the source's EMF of 1 V.
 op
 let vx = v(in)
 let vg2 = v(xdut.g2)
@@ -21,9 +22,18 @@ let vcso = v(xdut.cso)
 let voutp = v(outp)
 let voutn = v(outn)
 print vx vg2 vcgo vcso voutp voutn > op_hg.txt
-ac lin 1 $&spot $&spot
+ac lin 1 100meg 100meg
 let gain_db = vdb(outp, outn) - vdb(in)
-print gain_db > gain_hg.txt
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_hg_100m.txt
+ac lin 1 500meg 500meg
+let gain_db = vdb(outp, outn) - vdb(in)
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_hg_500m.txt
+ac lin 1 1g 1g
+let gain_db = vdb(outp, outn) - vdb(in)
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_hg_1g.txt
 noise v(outp, outn) vsrc lin 1 100meg 100meg
 print onoise_spectrum inoise_spectrum > noise_hg_100m.txt
 noise v(outp, outn) vsrc lin 1 500meg 500meg
@@ -41,9 +51,18 @@ let vcso = v(xdut.cso)
 let voutp = v(outp)
 let voutn = v(outn)
 print vx vg2 vcgo vcso voutp voutn > op_lg.txt
-ac lin 1 $&spot $&spot
+ac lin 1 100meg 100meg
 let gain_db = vdb(outp, outn) - vdb(in)
-print gain_db > gain_lg.txt
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_lg_100m.txt
+ac lin 1 500meg 500meg
+let gain_db = vdb(outp, outn) - vdb(in)
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_lg_500m.txt
+ac lin 1 1g 1g
+let gain_db = vdb(outp, outn) - vdb(in)
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_lg_1g.txt
 noise v(outp, outn) vsrc lin 1 100meg 100meg
 print onoise_spectrum inoise_spectrum > noise_lg_100m.txt
 noise v(outp, outn) vsrc lin 1 500meg 500meg

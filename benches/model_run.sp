@@ -18,10 +18,20 @@ set wr_singlescale
 set wr_vecnames
 
 * HIGH GAIN
+* S11 is read at the port, ahead of the DC block, against the source's EMF of 1 V.
 op
-ac lin 1 $&spot $&spot
+ac lin 1 100meg 100meg
 let gain_db = vdb(outp, outn) - vdb(in)
-print gain_db > gain_hg.txt
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_hg_100m.txt
+ac lin 1 500meg 500meg
+let gain_db = vdb(outp, outn) - vdb(in)
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_hg_500m.txt
+ac lin 1 1g 1g
+let gain_db = vdb(outp, outn) - vdb(in)
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_hg_1g.txt
 noise v(outp, outn) vtone1 lin 1 100meg 100meg
 print onoise_spectrum inoise_spectrum > noise_hg_100m.txt
 noise v(outp, outn) vtone1 lin 1 500meg 500meg
@@ -32,9 +42,18 @@ print onoise_spectrum inoise_spectrum > noise_hg_1g.txt
 * LOW GAIN
 alter vhg dc=0
 op
-ac lin 1 $&spot $&spot
+ac lin 1 100meg 100meg
 let gain_db = vdb(outp, outn) - vdb(in)
-print gain_db > gain_lg.txt
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_lg_100m.txt
+ac lin 1 500meg 500meg
+let gain_db = vdb(outp, outn) - vdb(in)
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_lg_500m.txt
+ac lin 1 1g 1g
+let gain_db = vdb(outp, outn) - vdb(in)
+let s11_db = db(2 * v(port) - 1)
+print gain_db s11_db > ac_lg_1g.txt
 noise v(outp, outn) vtone1 lin 1 100meg 100meg
 print onoise_spectrum inoise_spectrum > noise_lg_100m.txt
 noise v(outp, outn) vtone1 lin 1 500meg 500meg

@@ -142,9 +142,10 @@ Model
 
 The Verilog-A model (model/lna.va, compiled by OpenVAF) has the pins of the lna and holds, for
 each range, the input admittance, the CG path as a cubic current drawn from the input into the CG
-drain, the CS path as a cubic of its gate swing behind the coupling, the two drain nodes, one
-cubic for each follower with its output node, and noise sources at the input, between the input
-and the CG drain, at each drain and at each output. The CS drain and the followers also carry a
+drain, the CS path as a cubic of its gate swing behind the coupling, the two drain nodes, the
+drains' feedback on the input (a conductance and a capacitance from the CG drain, a capacitance
+from the CS drain), one cubic for each follower with its output node, and noise sources at the
+input, between the input and the CG drain, at each drain and at each output. The CS drain and the followers also carry a
 flicker part. hg selects the range's parameters. The
 model bench (lna/model.py) fits them at each corner to block runs through the corner's own
 netlist, never to the whole circuit's gain:
@@ -158,9 +159,13 @@ netlist, never to the whole circuit's gain:
   and of the followers with their gates held, at 500 MHz, and for the CS drain and the followers
   also at 100 MHz, which sets their flicker parts.
 
-The bench then runs the model and the whole transistor circuit at 500 MHz in both ranges and
-prints the absolute gain difference, which the rows model_gain_hg and model_gain_lg hold to
-0.5 dB. The noise figures of the model against the transistors are in the results above.
+The bench then runs the model and the whole transistor circuit in both ranges and prints the
+absolute gain difference at 500 MHz, which the rows model_gain_hg and model_gain_lg hold to
+0.5 dB, the larger gain difference at 0.1 and 1 GHz (model_gain_edges_hg and model_gain_edges_lg,
+0.5 dB) and the S11 difference at 1 GHz (model_s11_hg and model_s11_lg, 1 dB). In high gain the
+model's gain at the band edges is the least close, since each drain carries an open load segment
+whose conductance rises with frequency and the model holds one admittance per drain, fitted at
+500 MHz. The noise figures of the model against the transistors are in the results above.
 
 Layout
 ------

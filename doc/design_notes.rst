@@ -392,3 +392,80 @@ en toggle the supply current alternated by 0.65 % from one time point to the nex
 trapezoidal rule ringing on the supply source's current once the bias is extracted. The startup
 bench now integrates with Gear's method, and idd_ratio is 1.00 there and at tt (startup bench
 through ``signoff sim`` on benches/crossings.toml).
+
+Stretch row attempts
+--------------------
+
+With every cell extracted the high-gain NF at 500 MHz is 4.00 dB at tt against the stretch row's
+3.8 dB. In the review's noise breakdown at tt, made with the core alone drawn, M2 gave 48 % of
+the output noise, the tail 20 % (14 % from its degeneration), the loads 15 % and the followers 9 %.
+We did not repeat it. Each attempt below is a scratch copy of the
+whole circuit, redrawn and extracted, with the noise, ac and supply benches through ``signoff sim``
+at tt (and at ff_hot_lowvdd where a headroom row could move). The baseline is 4.00 dB at 10.20 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - NF HG 500 MHz, tt (dB)
+     - Supply at tt (mA)
+     - Cost elsewhere
+   * - Tail's noise
+     - VX 38 mV higher (longer g1 replica resistor) and the tail's Rdeg from 124 to 153 ohm, with
+       its reference resistor scaled
+     - 3.88
+     - 10.18
+     - tail margin at tt 0.213 V against 0.225 V
+   * - M2's gm
+     - CS reference mirror from 21 to 25 fingers (I2 about 19 % higher), RAN from 10 to 12 units and
+       RBN from 18 to 21 to keep both paths matched and the step
+     - 3.83
+     - 11.34
+     - 1.14 mA, core 17 um wider
+   * - Both
+     - the two changes together
+     - 3.71
+     - 11.33
+     - tail margin at ff_hot_lowvdd 0.118 V nominal, too little for the mismatch row's 0.1 V
+   * - Both, tail's share halved
+     - as above with Rdeg at 138 ohm
+     - 3.77
+     - 11.34
+     - tail margin at ff_hot_lowvdd 0.145 V nominal, NF at ff_hot_lowvdd 4.51 dB against 4.78 dB
+
+We made no attempt on the loads. A larger load drop lowers the load and follower terms, but it
+moves the follower outputs down, and the sinks sit only 13 to 30 mV inside saturation at the
+crossing ss_hot_rlow.
+
+Only the last attempt meets the stretch row, by 0.03 dB, and it pays for it elsewhere: 1.14 mA
+more at tt, which leaves 0.66 mA of the 12 mA row in place of 1.8 mA, S11 in high gain 0.1 dB
+worse at tt (-11.40 against -11.51 dB), the range step 0.03 dB lower at ff_hot_lowvdd, and a core
+17 um wider. The tail attempt alone costs no current but takes the tail's margin at ff_hot_lowvdd
+down to about 0.12 V nominal, under the spread that the mismatch row has shown. We keep the
+design as it is, and the stretch row stays open at 4.00 dB.
+
+Model input
+-----------
+
+The entries below come from the model bench through ``signoff sim`` with every cell extracted.
+Before the change the model's high-gain S11 at 1 GHz stood 1.66 dB worse than the transistors' at
+ss_hot (-9.83 against -11.49 dB), while low gain agreed within 0.08 dB.
+
+- The CG current depended on v(in) alone, so the CG drain's swing never reached the input. A
+  conductance and a capacitance from cgo to in, fitted from the current that returns through the
+  held input in the CG drain's own AC run, brought S11 within 0.97 dB at ss_hot, just inside the
+  1 dB row. The CS drain returns about 120 fF to the input too, through M2's gate-drain
+  capacitance and Cc. A capacitance from cso to in, fitted the same way from the CS drain's run,
+  brings every corner within 0.10 dB.
+- The feedback's 5 % reactance check at 1 MHz failed at tt (5.4 %) and ss_cold (7.1 %), because
+  M1's gate decoupling has its corner near 3 MHz. The CG drain's AC run now starts at 10 kHz,
+  where the feedback is flat.
+- The high-gain gain at the band edges did not move: 0.28 dB low at 0.1 GHz and 0.40 dB high at
+  1 GHz at ss_hot, against 0.5 dB. Gain is taken from v(in), so nothing at the input can move it.
+  In high gain each drain carries an open segment (RB behind the off switch's capacitance), whose
+  conductance rises with frequency (4.29, 4.41 and 4.75 mS at 0.1, 0.5 and 1 GHz at ss_hot on the
+  CG drain), while the model holds one admittance per drain fitted at 500 MHz. With both drain
+  loads set to their 1 GHz values in a scratch run at ss_hot the 1 GHz error fell to 0.06 dB and
+  the model's NF at 1 GHz came within 0.12 dB. The segment is not modelled yet, and the model's
+  high-gain NF at 1 GHz is 0.15 to 0.22 dB under the transistors'.

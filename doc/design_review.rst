@@ -208,6 +208,23 @@ drawing of the other four blocks covers.
      - Severity
      - Fix
      - Covered by
+   * - E2
+     - On a machine whose python3 is the distribution's (Debian's 3.13), pip refuses to install
+       into it (externally-managed-environment), so ``make test`` stopped at its first step.
+     - major
+     - Both README commands create a virtual environment under build/ from whatever python3 is on
+       PATH (with python3-venv from apt where ensurepip is missing) and run every Python step from it.
+     - .ci/run of commit 864f6ac in a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an
+       empty HOME (SIGNOFF PASS for all six configurations, make test 723 s)
+   * - E3
+     - The model's input admittance did not follow its load: at ss_hot in high gain its S11 at 1 GHz
+       stood 1.7 dB worse than the transistors', since the CG current depended on v(in) alone.
+     - major
+     - A conductance and a capacitance from cgo to in and a capacitance from cso to in, fitted from
+       the current that returns through the held input in the drains' own AC runs. The model
+       bench prints the gain at 0.1 and 1 GHz and S11 at 1 GHz of the model and the transistors.
+     - own rows model_s11_hg, model_s11_lg, model_gain_edges_hg and model_gain_edges_lg at every
+       corner; tests in tests/test_fit.py and tests/test_model.py with known feedback terms
    * - E4
      - Cc's bottom plate (metal 3, about 5,000 um2) sat on in, some 85 fF to substrate by
        Magic's coefficients, more than half the pad, and no run had seen it.
@@ -216,6 +233,22 @@ drawing of the other four blocks covers.
        is 0.05 to 0.07 dB better and NF at 500 MHz 0.014 dB worse (design notes, "Coupling
        capacitor's bottom plate"), so the plate is on g2.
      - locked row nf_hg_500m_cscoup; rows s11_hg and nf_* with lna_cscoup extracted
+   * - E5
+     - After en rises M2's current stays above 1.2 times its final value for about 0.25 us and M1's
+       overshoots too, but the datasheet gave no peak supply current, which sizes the regulator
+       ahead of the lna.
+     - minor
+     - The enable bench prints the peak supply current after en and the time until it last stands
+       above 1.2 times its final value, and the datasheet gives both at every corner.
+     - tests test_enable_peak_and_time_above_its_share (bumps in both orders) and
+       test_enable_without_overshoot_is_never_above; the datasheet's enable table
+   * - E6
+     - The stretch row (high-gain NF at most 3.8 dB at tt) was left open with no recorded attempt.
+     - minor
+     - Three attempts on the whole extracted circuit: the tail's noise, M2's gm, and both. Both
+       together reach 3.77 dB but take 1.14 mA of the 12 mA row's 1.8 mA margin and some of the S11
+       and step margins, so the design is kept and the row stays open at 4.00 dB.
+     - row nf_hg_500m_stretch (printed, gates nothing); design notes, "Stretch row attempts"
    * - F3
      - Once the tail, followers and bias are extracted their device names are gone, so any current
        that a bench reads by device name there vanishes and bias_settle_bias, bias_settle and

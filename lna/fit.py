@@ -89,6 +89,14 @@ def admittance(frequency, impedance, spot, what="node"):
     return value.real, value.imag / (2 * math.pi * spot)
 
 
+def capacitance(frequency, impedance, spot, what="node"):
+    """Capacitance of a branch that is a capacitor at spot, its conductance under a tenth of its susceptance."""
+    value = 1 / at_frequency(frequency, impedance, spot, what)
+    if value.imag <= 0 or abs(value.real) > 0.1 * value.imag:
+        raise FitError(f"{what}: admittance {value:.4g} S at {spot:.3g} Hz is not a capacitance")
+    return value.imag / (2 * math.pi * spot)
+
+
 def coupling(frequency, ratio, spot, what="coupling"):
     """Gain and time constant of a high-pass coupling, from its response at the lowest frequency and at spot."""
     gain = abs(at_frequency(frequency, ratio, spot, what))
@@ -101,21 +109,29 @@ def coupling(frequency, ratio, spot, what="coupling"):
 # NOISE
 
 def input_noise(spot, cg_gain, input_conductance, input_capacitance, drain_admittance,
-                s_cgo_held, s_in_term, s_cgo_term, rs=SOURCE_OHM):
+                s_cgo_held, s_in_term, s_cgo_term, rs=SOURCE_OHM, feedback=0j,
+                cs_gain=0j, cs_drain=1.0, cs_feedback=0j, s_cso=0.0):
     """Current densities of the CG channel, the input node and the CG load, in A^2/Hz.
 
     The model's network gives three equations at spot. With the input held, the CG drain sees the
     channel and the load. Through rs the input sees the channel and the input node, and the drain sees
-    all three, the channel only in part.
+    all three, the channel only in part. Each drain admittance is its load's alone, and each feedback
+    is the admittance from that drain back to the input. The CS drain's own density, s_cso, is known
+    and reaches the input through its feedback.
     """
-    total = cg_gain + input_conductance + 1 / rs + 2j * math.pi * spot * input_capacitance
-    through = abs(cg_gain / total) ** 2
-    left = abs(1 - cg_gain / total) ** 2
-    drain = abs(drain_admittance) ** 2
-    equations = np.array([[1.0, 0.0, 1.0],
-                          [1.0, 1.0, 0.0],
-                          [left, through, 1.0]])
-    measured = np.array([s_cgo_held * drain, s_in_term * abs(total) ** 2, s_cgo_term * drain])
+    omega = 2 * math.pi * spot
+    network = np.array([
+        [input_conductance + cg_gain + feedback + cs_feedback + 1 / rs + 1j * omega * input_capacitance,
+         -feedback, -cs_feedback],
+        [-(cg_gain + feedback), drain_admittance + feedback, 0],
+        [cs_gain - cs_feedback, 0, cs_drain + cs_feedback]])
+    injections = np.array([[-1.0, -1.0, 0.0, 0.0],
+                           [1.0, 0.0, -1.0, 0.0],
+                           [0.0, 0.0, 0.0, -1.0]])  # CG channel, input node, CG load, CS drain
+    response = np.abs(np.linalg.solve(network, injections)) ** 2
+    held = abs(drain_admittance + feedback) ** -2
+    equations = np.array([[held, 0.0, held], response[0, :3], response[1, :3]])
+    measured = np.array([s_cgo_held, s_in_term - response[0, 3] * s_cso, s_cgo_term - response[1, 3] * s_cso])
     densities = np.linalg.solve(equations, measured)
 
     # A source far below the others can come out slightly negative from rounding in the runs; it is

@@ -17,6 +17,8 @@ TOP = ROOT / "spice" / "lna.spice"
 SPOT_HZ = 500e6
 LOW_SPOT_HZ = 100e6  # second noise spot, for the flicker terms
 NOISE_SPOTS = ("100m", "500m", "1g")
+AC_SPOTS = NOISE_SPOTS
+EDGE_SPOTS = ("100m", "1g")
 RANGES = ("hg", "lg")
 SPOTS = (("_low", LOW_SPOT_HZ), ("", SPOT_HZ))
 
@@ -176,17 +178,28 @@ def write_top(path, instances, keep=None, moved=None):
 # TRANSISTORS
 
 def run_circuit(folder):
-    outputs = [f"{name}_{gain_range}.txt" for gain_range in RANGES for name in ("op", "gain")]
-    outputs += [f"noise_{gain_range}_{spot}.txt" for gain_range in RANGES for spot in NOISE_SPOTS]
+    outputs = [f"op_{gain_range}.txt" for gain_range in RANGES]
+    outputs += [f"{kind}_{gain_range}_{spot}.txt" for gain_range in RANGES for kind, spots in
+                (("ac", AC_SPOTS), ("noise", NOISE_SPOTS)) for spot in spots]
     shutil.copy(BENCHES / "fixture.spice", folder / "fixture.spice")
     top = [line for line in TOP.read_text().splitlines()
            if not line.lower().startswith(".include")]
     (folder / "lna_top.spice").write_text("\n".join(top) + "\n")
-    run_deck(folder, "model_circuit.sp", parameter_lines({}, {"spot": SPOT_HZ}), outputs)
-    return {gain_range: {
-        "op": read_printed(folder / f"op_{gain_range}.txt", ("vx", "vg2", "vcgo", "vcso", "voutp", "voutn")),
-        "gain_db": read_printed(folder / f"gain_{gain_range}.txt", ("gain_db",))["gain_db"],
-        "nf_db": noise_spots(folder, gain_range)} for gain_range in RANGES}
+    run_deck(folder, "model_circuit.sp", [], outputs)
+    return {gain_range: dict(ac_spots(folder, gain_range), nf_db=noise_spots(folder, gain_range),
+                             op=read_printed(folder / f"op_{gain_range}.txt",
+                                             ("vx", "vg2", "vcgo", "vcso", "voutp", "voutn")))
+            for gain_range in RANGES}
+
+
+def ac_spots(folder, gain_range):
+    """Gain and S11 in dB at each spot, by name."""
+    figures = {"gain_db": {}, "s11_db": {}}
+    for spot in AC_SPOTS:
+        values = read_printed(folder / f"ac_{gain_range}_{spot}.txt", ("gain_db", "s11_db"))
+        for name in figures:
+            figures[name][spot] = values[name]
+    return figures
 
 
 def noise_spots(folder, gain_range):
@@ -233,6 +246,13 @@ def density(folder, name, spot=SPOT_HZ):
 
 # FIT
 
+def returned_impedance(table, drain, what):
+    """A drain's test voltage over the part of its test current that returns through the held input."""
+    if np.any(table["i_held"] == 0):
+        raise ModelError(f"{what}: no current returns through the held input")
+    return table[drain] / table["i_held"]
+
+
 def fit_range(folder, op):
     """Model parameters of one range from its block runs.
 
@@ -248,31 +268,48 @@ def fit_range(folder, op):
         def transfer(name):
             return fit.at_frequency(frequency, input_ac[name] / input_ac["v_in"], SPOT_HZ, name)
 
+        # Drains with the input held, and the part of each test current that returns through the input
+        cgo_ac = read_columns(folder / "cgo_ac.dat", "frequency", ("z_cgo", "i_held"), True)
+        returned = returned_impedance(cgo_ac, "z_cgo", "CG drain feedback")
+        gf1_dc = fit.conductance(cgo_ac["scale"], returned, "CG drain feedback")
+        gf1, cf1 = fit.admittance(cgo_ac["scale"], returned, SPOT_HZ, "CG drain feedback")
+        g1, c1 = fit.admittance(cgo_ac["scale"], cgo_ac["z_cgo"], SPOT_HZ, "CG drain")
+        g1, c1 = g1 - gf1, c1 - cf1
+        cso_ac = read_columns(folder / "cso_ac.dat", "frequency", ("z_cso", "i_held"), True)
+        returned = returned_impedance(cso_ac, "z_cso", "CS drain feedback")
+        cf2 = fit.capacitance(cso_ac["scale"], returned, SPOT_HZ, "CS drain feedback")
+        g2, c2 = fit.admittance(cso_ac["scale"], cso_ac["z_cso"], SPOT_HZ, "CS drain")
+        c2 = c2 - cf2
+        if min(g1, c1, c2) <= 0:
+            raise ModelError(f"{folder.name}: a drain's feedback exceeds the drain's own admittance")
+        feedback1 = gf1 + 1j * omega * cf1
+        feedback2 = 1j * omega * cf2
+
         # CG path. The input is swept through 50 ohm, so the input level itself is the sweep.
         sweep = read_columns(folder / "cg_sweep.dat", "v-sweep", ("v_in", "i_in", "v_cgo"))
-        cgo_ac = read_columns(folder / "cgo_ac.dat", "frequency", ("z_cgo",), True)
         conductance = fit.conductance(cgo_ac["scale"], cgo_ac["z_cgo"], "CG drain")
-        g1, c1 = fit.admittance(cgo_ac["scale"], cgo_ac["z_cgo"], SPOT_HZ, "CG drain")
         vcgo, _, *curve = fit.taylor_cubic(sweep["v_in"], sweep["v_cgo"], op["vx"], INPUT_WINDOW, "CG drain sweep")
-        a = [(transfer("v_cgo") * (g1 + 1j * omega * c1)).real] + [conductance * value for value in curve]
-
-        # Input beside the CG path
+        swing1 = transfer("v_cgo")
+        a = [(swing1 * (g1 + 1j * omega * c1 + feedback1)).real - gf1] + [conductance * value for value in curve]
         i0, _, *current = fit.taylor_cubic(sweep["v_in"], sweep["i_in"], op["vx"], INPUT_WINDOW,
                                            "input current sweep")
         if abs(i0) > 0.01 * a[0] * INPUT_WINDOW:
             raise ModelError(f"input current {i0:.3g} A at vx: the block run sits off the circuit's input level")
-        admittance = transfer("i_in")
-        cin = admittance.imag / omega
-        d = [admittance.real - a[0]] + [total - path for total, path in zip(current, a[1:])]
+        beside = [total - path + gf1_dc * value for total, path, value in zip(current, a[1:], curve)]
 
-        # CS path
+        # CS path. Its feedback is a capacitance, so it carries no current at DC.
         kc, tc = fit.coupling(frequency, input_ac["v_g2"] / input_ac["v_in"], SPOT_HZ, "CS coupling")
         sweep = read_columns(folder / "cs_sweep.dat", "v-sweep", ("v_cso",))
-        cso_ac = read_columns(folder / "cso_ac.dat", "frequency", ("z_cso",), True)
         conductance = fit.conductance(cso_ac["scale"], cso_ac["z_cso"], "CS drain")
-        g2, c2 = fit.admittance(cso_ac["scale"], cso_ac["z_cso"], SPOT_HZ, "CS drain")
         vcso, _, *curve = fit.taylor_cubic(sweep["scale"], sweep["v_cso"], op["vg2"], GATE_WINDOW, "CS drain sweep")
-        b = [-(transfer("v_cso") * (g2 + 1j * omega * c2)).real / kc] + [-conductance * value for value in curve]
+        swing2 = transfer("v_cso")
+        b = [-(swing2 * (g2 + 1j * omega * c2 + feedback2) - feedback2).real / kc]
+        b += [-conductance * value for value in curve]
+
+        # Input beside both paths and their feedback
+        admittance = transfer("i_in") - feedback1 * (1 - swing1) - feedback2 * (1 - swing2)
+        cin = admittance.imag / omega
+        d = [admittance.real - a[0]] + beside
 
         # Followers, unloaded
         gains = read_columns(folder / "sf_gain_ac.dat", "frequency", ("h_outp", "h_outn"), True)
@@ -293,12 +330,14 @@ def fit_range(folder, op):
         # The input-side sources are white, from the spot. The network behind them changes below it (g1
         # and the CS gate decouple less at 100 MHz), so a fit at the low spot gives them negative
         # densities. The CS drain and the followers, held at their inputs, also get a flicker part.
+        cs_noise = [(density(folder, f"noise_cso_held{suffix}.txt", spot)
+                     * abs(g2 + 2j * math.pi * spot * (c2 + cf2)) ** 2) for suffix, spot in SPOTS]
         scg, sin, s1 = fit.input_noise(SPOT_HZ, a[0], d[0], cin, g1 + 1j * omega * c1,
                                        density(folder, "noise_cgo_held.txt"), density(folder, "noise_in_term.txt"),
-                                       density(folder, "noise_cgo_term.txt"))
-        cs_drain = [density(folder, f"noise_cso_held{suffix}.txt", spot) * abs(g2 + 2j * math.pi * spot * c2) ** 2
-                    for suffix, spot in SPOTS]
-        noise = [(scg, 0.0), (sin, 0.0), (s1, 0.0), fit.white_and_flicker(*cs_drain, LOW_SPOT_HZ, SPOT_HZ)]
+                                       density(folder, "noise_cgo_term.txt"), feedback=feedback1,
+                                       cs_gain=b[0] * kc * 1j * omega * tc / (1 + 1j * omega * tc),
+                                       cs_drain=g2 + 1j * omega * c2, cs_feedback=feedback2, s_cso=cs_noise[1])
+        noise = [(scg, 0.0), (sin, 0.0), (s1, 0.0), fit.white_and_flicker(*cs_noise, LOW_SPOT_HZ, SPOT_HZ)]
     except fit.FitError as error:
         raise ModelError(f"{folder.name}: {error}") from None
     for name, value in (("CG transconductance", a[0]), ("CS transconductance", b[0]),
@@ -307,8 +346,8 @@ def fit_range(folder, op):
             raise ModelError(f"{folder.name}: {name} {value:.4g} is not positive")
 
     parameters = {"vx": op["vx"], "cin": cin, "d1": d[0], "d2": d[1], "d3": d[2], "a1": a[0], "a2": a[1], "a3": a[2],
-                  "g1": g1, "c1": c1, "vcgo": vcgo, "kc": kc, "b1": b[0], "b2": b[1], "b3": b[2],
-                  "g2": g2, "c2": c2, "vcso": vcso}
+                  "g1": g1, "c1": c1, "gf1": gf1, "cf1": cf1, "vcgo": vcgo,
+                  "kc": kc, "b1": b[0], "b2": b[1], "b3": b[2], "g2": g2, "c2": c2, "cf2": cf2, "vcso": vcso}
     for name, (white, flicker) in zip(("cg", "in", "1", "2"), noise):
         parameters.update({f"s{name}": white, f"k{name}": flicker})
     for side, (level, cubic, go, co, (white, flicker)) in followers.items():
@@ -328,13 +367,13 @@ def model_card(fits, tc):
 # MODEL
 
 def run_model(folder):
-    outputs = [f"gain_{gain_range}.txt" for gain_range in RANGES]
-    outputs += [f"noise_{gain_range}_{spot}.txt" for gain_range in RANGES for spot in NOISE_SPOTS]
+    outputs = [f"{kind}_{gain_range}_{spot}.txt" for gain_range in RANGES for kind, spots in
+               (("ac", AC_SPOTS), ("noise", NOISE_SPOTS)) for spot in spots]
     outputs += ["twotone_low.dat", "twotone_high.dat"]
-    params = parameter_lines({}, {"spot": SPOT_HZ, "tone_low": TONE_LOW_V, "tone_high": TONE_HIGH_V})
+    params = parameter_lines({}, {"tone_low": TONE_LOW_V, "tone_high": TONE_HIGH_V})
     run_deck(folder, "model_run.sp", params, outputs)
-    return {gain_range: {"gain_db": read_printed(folder / f"gain_{gain_range}.txt", ("gain_db",))["gain_db"],
-                         "nf_db": noise_spots(folder, gain_range)} for gain_range in RANGES}
+    return {gain_range: dict(ac_spots(folder, gain_range), nf_db=noise_spots(folder, gain_range))
+            for gain_range in RANGES}
 
 
 def two_tone(folder):
@@ -343,8 +382,42 @@ def two_tone(folder):
     return figures["iip3_lg_dbm"], figures["im3_slope"]
 
 
-def gain_error_db(model_db, transistors_db):
+def difference_db(model_db, transistors_db):
     return abs(model_db - transistors_db)
+
+
+def worst_difference_db(model_db, transistors_db, spots):
+    """Largest absolute difference over the spots, from two figures by spot."""
+    if not spots:
+        raise ModelError("no spots to compare")
+    return max(difference_db(model_db[spot], transistors_db[spot]) for spot in spots)
+
+
+def report(circuit, model, iip3, slope):
+    """Figures that the bench prints, model beside transistors."""
+    figures = {"iip3_lg_dbm": iip3, "im3_slope": slope}
+    for gain_range in RANGES:
+        for name in ("vx", "voutp", "voutn"):
+            figures[f"{name}_{gain_range}_v"] = circuit[gain_range]["op"][name]
+        model_gain, circuit_gain = model[gain_range]["gain_db"], circuit[gain_range]["gain_db"]
+        model_s11, circuit_s11 = model[gain_range]["s11_db"], circuit[gain_range]["s11_db"]
+        figures[f"gain_{gain_range}_model_db"] = model_gain["500m"]
+        figures[f"gain_{gain_range}_transistors_db"] = circuit_gain["500m"]
+        figures[f"gain_err_{gain_range}_db"] = difference_db(model_gain["500m"], circuit_gain["500m"])
+
+        # Band edges and S11
+        for spot in EDGE_SPOTS:
+            figures[f"gain_{gain_range}_{spot}_model_db"] = model_gain[spot]
+            figures[f"gain_{gain_range}_{spot}_transistors_db"] = circuit_gain[spot]
+            figures[f"gain_err_{gain_range}_{spot}_db"] = difference_db(model_gain[spot], circuit_gain[spot])
+        figures[f"gain_edge_err_{gain_range}_db"] = worst_difference_db(model_gain, circuit_gain, EDGE_SPOTS)
+        figures[f"s11_{gain_range}_1g_model_db"] = model_s11["1g"]
+        figures[f"s11_{gain_range}_1g_transistors_db"] = circuit_s11["1g"]
+        figures[f"s11_err_{gain_range}_1g_db"] = difference_db(model_s11["1g"], circuit_s11["1g"])
+        for spot in NOISE_SPOTS:
+            figures[f"nf_{gain_range}_{spot}_model_db"] = model[gain_range]["nf_db"][spot]
+            figures[f"nf_{gain_range}_{spot}_transistors_db"] = circuit[gain_range]["nf_db"][spot]
+    return figures
 
 
 # COMMAND
@@ -384,18 +457,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    figures = {"iip3_lg_dbm": iip3, "im3_slope": slope}
-    for gain_range in RANGES:
-        for name in ("vx", "voutp", "voutn"):
-            figures[f"{name}_{gain_range}_v"] = circuit[gain_range]["op"][name]
-        figures[f"gain_{gain_range}_model_db"] = model[gain_range]["gain_db"]
-        figures[f"gain_{gain_range}_transistors_db"] = circuit[gain_range]["gain_db"]
-        figures[f"gain_err_{gain_range}_db"] = gain_error_db(model[gain_range]["gain_db"],
-                                                              circuit[gain_range]["gain_db"])
-        for spot in NOISE_SPOTS:
-            figures[f"nf_{gain_range}_{spot}_model_db"] = model[gain_range]["nf_db"][spot]
-            figures[f"nf_{gain_range}_{spot}_transistors_db"] = circuit[gain_range]["nf_db"][spot]
-    for name, value in figures.items():
+    for name, value in report(circuit, model, iip3, slope).items():
         print(f"{name} = {value:.6g}")
     return 0
 

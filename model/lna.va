@@ -20,6 +20,8 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
     parameter real a3_hg = 0, a3_lg = 0;
     parameter real g1_hg = 1e-3, g1_lg = 1e-3;  // CG drain conductance
     parameter real c1_hg = 0, c1_lg = 0;
+    parameter real gf1_hg = 0, gf1_lg = 0;      // CG drain back to in
+    parameter real cf1_hg = 0, cf1_lg = 0;
     parameter real vcgo_hg = 1, vcgo_lg = 1;
 
     // CS PATH: i2(u) drawn from the CS drain, u the gate swing
@@ -30,6 +32,7 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
     parameter real b3_hg = 0, b3_lg = 0;
     parameter real g2_hg = 1e-3, g2_lg = 1e-3;  // CS drain conductance
     parameter real c2_hg = 0, c2_lg = 0;
+    parameter real cf2_hg = 0, cf2_lg = 0;      // CS drain back to in, through Cc
     parameter real vcso_hg = 1, vcso_lg = 1;
 
     // FOLLOWERS: output over drain swing, cubic
@@ -61,7 +64,7 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
     parameter real kon_hg = 0, kon_lg = 0;
 
     real high, on, v, u, wp, wn;
-    real vx, cin, d1, d2, d3, a1, a2, a3, g1, c1, vcgo, kc, b1, b2, b3, g2, c2, vcso;
+    real vx, cin, d1, d2, d3, a1, a2, a3, g1, c1, gf1, cf1, vcgo, kc, b1, b2, b3, g2, c2, cf2, vcso;
     real vop, p1, p2, p3, gop, cop, von, n1, n2, n3, gon, con;
     real scg, sinp, s1, s2, sop, son, kcg, kin, k1, k2, kop, kon;
 
@@ -75,9 +78,11 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
         d1 = high ? d1_hg : d1_lg;  d2 = high ? d2_hg : d2_lg;  d3 = high ? d3_hg : d3_lg;
         a1 = high ? a1_hg : a1_lg;  a2 = high ? a2_hg : a2_lg;  a3 = high ? a3_hg : a3_lg;
         g1 = high ? g1_hg : g1_lg;  c1 = high ? c1_hg : c1_lg;  vcgo = high ? vcgo_hg : vcgo_lg;
+        gf1 = high ? gf1_hg : gf1_lg;  cf1 = high ? cf1_hg : cf1_lg;
         kc = high ? kc_hg : kc_lg;
         b1 = high ? b1_hg : b1_lg;  b2 = high ? b2_hg : b2_lg;  b3 = high ? b3_hg : b3_lg;
         g2 = high ? g2_hg : g2_lg;  c2 = high ? c2_hg : c2_lg;  vcso = high ? vcso_hg : vcso_lg;
+        cf2 = high ? cf2_hg : cf2_lg;
         vop = high ? vop_hg : vop_lg;
         p1 = high ? p1_hg : p1_lg;  p2 = high ? p2_hg : p2_lg;  p3 = high ? p3_hg : p3_lg;
         gop = high ? gop_hg : gop_lg;  cop = high ? cop_hg : cop_lg;
@@ -104,12 +109,17 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
         // CG PATH
         // The CG current leaves the input node and enters the CG drain, as in the circuit, so its
         // distortion and noise cancel against the CS path the same way.
+        wp = V(cgo, vss) - vcgo;
         I(in, cgo) <+ on * (a1 * v + a2 * v * v + a3 * v * v * v);
         I(in, cgo) <+ white_noise(scg, "cg");
         I(in, cgo) <+ flicker_noise(kcg, 1, "cg_flicker");
-        I(cgo, vss) <+ g1 * (V(cgo, vss) - vcgo) + c1 * ddt(V(cgo, vss));
+        I(cgo, vss) <+ g1 * wp + c1 * ddt(V(cgo, vss));
         I(cgo, vss) <+ white_noise(s1, "cgload");
         I(cgo, vss) <+ flicker_noise(k1, 1, "cgload_flicker");
+
+        // The drain's swing returns to the input through M1's output conductance and gate-drain
+        // path, so the input's match follows the load.
+        I(cgo, in) <+ on * gf1 * (wp - v) + cf1 * ddt(V(cgo, in));
 
         // CS PATH
         // The coupling is a unit resistor with a capacitor of tc farads, so its time constant is tc.
@@ -117,14 +127,16 @@ module lna_model(vdd, vss, in, en, hg, outp, outn);
         I(drive, gate2) <+ tc * ddt(V(drive, gate2));
         I(gate2, vss) <+ V(gate2, vss);
         u = V(gate2, vss);
+        wn = V(cso, vss) - vcso;
         I(cso, vss) <+ on * (b1 * u + b2 * u * u + b3 * u * u * u);
-        I(cso, vss) <+ g2 * (V(cso, vss) - vcso) + c2 * ddt(V(cso, vss));
+        I(cso, vss) <+ g2 * wn + c2 * ddt(V(cso, vss));
         I(cso, vss) <+ white_noise(s2, "csdrain");
         I(cso, vss) <+ flicker_noise(k2, 1, "csdrain_flicker");
 
+        // The CS drain's swing returns to the input through M2's gate-drain capacitance and Cc.
+        I(cso, in) <+ cf2 * ddt(V(cso, in));
+
         // FOLLOWERS
-        wp = V(cgo, vss) - vcgo;
-        wn = V(cso, vss) - vcso;
         V(sfp, vss) <+ vop + on * (p1 * wp + p2 * wp * wp + p3 * wp * wp * wp);
         V(sfn, vss) <+ von + on * (n1 * wn + n2 * wn * wn + n3 * wn * wn * wn);
         I(sfp, outp) <+ gop * V(sfp, outp);

@@ -73,6 +73,19 @@ def test_node_admittance_of_a_known_rc():
     assert fit.admittance(frequency, impedance, 500e6) == pytest.approx((conductance, capacitance), rel=1e-3)
 
 
+def test_feedback_capacitance_is_recovered():
+    frequency = np.logspace(6, 9.3, 67)
+    impedance = 1 / (2e-6 + 2j * np.pi * frequency * 119e-15)
+    assert fit.capacitance(frequency, impedance, 500e6) == pytest.approx(119e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("admittance", [1e-4 + 0j, -2j * np.pi * 500e6 * 119e-15, 1e-4 + 2j * np.pi * 500e6 * 119e-15])
+def test_feedback_that_is_not_a_capacitance_fails(admittance):
+    frequency = np.logspace(6, 9.3, 67)
+    with pytest.raises(fit.FitError):
+        fit.capacitance(frequency, np.full(67, 1 / admittance), 500e6)
+
+
 def test_node_that_is_not_a_resistance_fails():
     frequency = np.logspace(6, 9.3, 67)
     impedance = 1 / (2j * np.pi * frequency * 466e-15)
@@ -125,6 +138,73 @@ def test_noise_that_the_network_cannot_give_fails():
     args[6] *= 0.1  # far too little noise at the terminated input
     with pytest.raises(fit.FitError):
         fit.input_noise(*args)
+
+
+def stamped(densities, spot=500e6, feedback=0.9e-3 + 0.055e-3j, cs_gain=0.065 + 0.0002j, cs_feedback=0.37e-3j,
+            s_cso=2.2e-21):
+    """The three block figures and the arguments of the fit, from a network stamped element by element."""
+    cg_gain, side, capacitance, drain, cs_drain = 0.02, 0.0005, 0.8e-12, 3.5e-3 + 1.5e-3j, 11e-3 + 3.5e-3j
+    omega = 2 * math.pi * spot
+    nodes = np.zeros((3, 3), dtype=complex)  # in, CG drain, CS drain
+
+    def branch(first, second, admittance):
+        nodes[first, first] += admittance
+        if second is not None:
+            nodes[second, second] += admittance
+            nodes[first, second] -= admittance
+            nodes[second, first] -= admittance
+
+    def source(leaves, enters, control, gain):
+        nodes[leaves, control] += gain
+        if enters is not None:
+            nodes[enters, control] -= gain
+
+    branch(0, None, side + 1 / 50 + 1j * omega * capacitance)
+    source(0, 1, 0, cg_gain)
+    branch(1, None, drain)
+    branch(1, 0, feedback)
+    source(2, None, 0, cs_gain)
+    branch(2, None, cs_drain)
+    branch(2, 0, cs_feedback)
+
+    figures = np.zeros(2)
+    for injection, density in zip(([-1, 1, 0], [-1, 0, 0], [0, -1, 0], [0, 0, -1]), (*densities, s_cso)):
+        figures += np.abs(np.linalg.solve(nodes, np.array(injection, dtype=complex))[:2]) ** 2 * density
+    held = (densities[0] + densities[2]) / abs(drain + feedback) ** 2
+    arguments = (spot, cg_gain, side, capacitance, drain, held, figures[0], figures[1])
+    return arguments, {"feedback": feedback, "cs_gain": cs_gain, "cs_drain": cs_drain, "cs_feedback": cs_feedback,
+                       "s_cso": s_cso}
+
+
+def test_noise_densities_are_recovered_through_both_feedbacks():
+    truth = (6.9e-22, 1.3e-22, 0.73e-22)
+    arguments, network = stamped(truth)
+    assert fit.input_noise(*arguments, **network) == pytest.approx(truth, rel=1e-6, abs=0)
+
+
+def test_noise_densities_need_the_cg_feedback():
+    truth = (6.9e-22, 1.3e-22, 0.73e-22)
+    arguments, network = stamped(truth)
+    try:
+        recovered = fit.input_noise(*arguments, **dict(network, feedback=0j))
+    except fit.FitError:
+        return
+    assert recovered != pytest.approx(truth, rel=0.02, abs=0)
+
+
+def test_cs_drain_noise_left_out_falls_on_the_input_node():
+    truth = (6.9e-22, 1.3e-22, 0.73e-22)
+    arguments, network = stamped(truth)
+    channel, node, load = fit.input_noise(*arguments, **dict(network, s_cso=0.0))
+    assert (channel, load) == pytest.approx((truth[0], truth[2]), rel=1e-6, abs=0)
+    assert node > 1.01 * truth[1]
+
+
+def test_cs_drain_noise_without_its_feedback_does_not_reach_the_input():
+    truth = (4.1e-22, 0.7e-22, 1.8e-22)
+    arguments, network = stamped(truth, feedback=0j, cs_feedback=0j)
+    assert fit.input_noise(*arguments, **network) == pytest.approx(truth, rel=1e-6, abs=0)
+    assert fit.input_noise(*arguments, **dict(network, s_cso=0.0)) == pytest.approx(truth, rel=1e-6, abs=0)
 
 
 def test_white_and_flicker_through_two_spots():

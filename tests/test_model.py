@@ -8,14 +8,17 @@ from lna import fit, model
 
 SPOT = model.SPOT_HZ
 OMEGA = 2 * math.pi * SPOT
-FREQUENCY = np.logspace(6, math.log10(2e9), 67)
+FREQUENCY = np.union1d(np.logspace(6, math.log10(2e9), 67), [SPOT])  # the spot itself, so noise sees no interpolation
 
-# A linear block set with known answers, close to the high-gain range at tt
+# A block set with known answers, close to the high-gain range at ss_hot
 KNOWN = {"vx": 0.59, "vg2": 0.68, "vcgo": 1.33, "vcso": 1.33,
-         "a1": 0.0243, "d1": -0.004, "cin": 1.8e-12, "g1": 5.2e-3, "c1": 466e-15, "g1_dc": 4.9e-3,
+         "a1": 0.0199, "d1": 0.0005, "cin": 0.8e-12, "g1": 3.5e-3, "c1": 490e-15, "g1_dc": 3.3e-3,
+         "gf1": 0.89e-3, "cf1": 17e-15, "gf1_dc": 0.75e-3, "cf2": 119e-15,
          "kc": 0.886, "tc": 58e-9, "b1": 0.073, "g2": 13.2e-3, "c2": 1.17e-12, "g2_dc": 12.3e-3,
          "p1": 0.875, "go": 0.029, "co": 0.3e-12,
-         "a2": -0.054, "a3": -0.25, "b2": 0.23, "b3": -0.38, "p2": 0.023, "p3": -0.014}
+         "a2": -0.054, "a3": -0.25, "d2": 0.006, "d3": 0.05, "b2": 0.23, "b3": -0.38, "p2": 0.023, "p3": -0.014,
+         "scg": 6.9e-22, "sin": 1.3e-22, "s1": 7.3e-23}
+HELD_CSO = 1.2e-17  # CS drain noise with the input held, V^2/Hz at the spot
 
 
 def write(path, names, scale, columns):
@@ -34,38 +37,63 @@ def write_noise(path, density, spot=SPOT):
     path.write_text(f"frequency = {spot:.10e}\nonoise_spectrum = {math.sqrt(density):.10e}\n")
 
 
+def terminated_noise(k, load1, feedback1, load2, feedback2, coupling, held2):
+    """Input and CG drain densities with the input through 50 ohm, solved node by node."""
+    s = 1j * OMEGA
+    nodes = np.array([[k["d1"] + k["a1"] + feedback1 + feedback2 + 1 / 50 + s * k["cin"], -feedback1, -feedback2],
+                      [-(k["a1"] + feedback1), load1 + feedback1, 0],
+                      [k["b1"] * coupling - feedback2, 0, load2 + feedback2]])
+    sources = {"scg": [-1, 1, 0], "sin": [-1, 0, 0], "s1": [0, -1, 0]}
+    densities = {name: k[name] for name in sources}
+    sources["s2"] = [0, 0, -1]
+    densities["s2"] = HELD_CSO * abs(held2) ** 2
+    total = np.zeros(3)
+    for name, injection in sources.items():
+        total += np.abs(np.linalg.solve(nodes, np.array(injection, dtype=complex))) ** 2 * densities[name]
+    return total[0], total[1]
+
+
 def blocks(folder, known=KNOWN):
     """The files of one range's block runs, for a circuit that is exactly the model with known values."""
     k = known
     s = 2j * np.pi * FREQUENCY
+    at_spot = np.flatnonzero(FREQUENCY == SPOT)[0]
 
-    # Each drain conductance falls from its spot value to its DC value below about 20 MHz, as a gate
-    # divider makes it do in the circuit.
+    # Each drain conductance and the CG feedback fall from their spot values to their DC values below
+    # about 20 MHz, as a gate divider makes them do in the circuit.
     low = 1 / (1 + (FREQUENCY / 20e6) ** 4)
-    drain1 = k["g1"] + s * k["c1"] + (k["g1_dc"] - k["g1"]) * low
-    drain2 = k["g2"] + s * k["c2"] + (k["g2_dc"] - k["g2"]) * low
+    load1 = k["g1"] + s * k["c1"] + (k["g1_dc"] - k["g1"]) * low
+    feedback1 = k["gf1"] + s * k["cf1"] + (k["gf1_dc"] - k["gf1"]) * low
+    load2 = k["g2"] + s * k["c2"] + (k["g2_dc"] - k["g2"]) * low
+    feedback2 = s * k["cf2"]
+    held1, held2 = load1 + feedback1, load2 + feedback2
     output = k["go"] + s * k["co"]
     coupling = k["kc"] * s * k["tc"] / (1 + s * k["tc"])
 
+    # CG sweep through the DC load and feedback
     swing = np.linspace(-0.3, 0.3, 41)
     v_in = k["vx"] + swing / 2
     dv = v_in - k["vx"]
-    cg = (k["a1"] * (k["g1_dc"] / k["g1"]) * dv + k["a2"] * dv ** 2 + k["a3"] * dv ** 3)
-    i_in = cg + k["d1"] * dv
+    cg = k["a1"] * dv + k["a2"] * dv ** 2 + k["a3"] * dv ** 3
+    cgo = (cg + k["gf1_dc"] * dv) / (k["g1_dc"] + k["gf1_dc"])
+    i_in = cg + k["d1"] * dv + k["d2"] * dv ** 2 + k["d3"] * dv ** 3 + k["gf1_dc"] * (dv - cgo)
     write(folder / "cg_sweep.dat", ("v_in", "i_in", "v_cgo"), ("v-sweep", k["vx"] + swing),
-          (v_in, i_in, k["vcgo"] + cg / k["g1_dc"]))
-    write(folder / "cgo_ac.dat", ("z_cgo",), ("frequency", FREQUENCY), (1 / drain1,))
-    write(folder / "cso_ac.dat", ("z_cso",), ("frequency", FREQUENCY), (1 / drain2,))
+          (v_in, i_in, k["vcgo"] + cgo))
+    write(folder / "cgo_ac.dat", ("z_cgo", "i_held"), ("frequency", FREQUENCY), (1 / held1, feedback1 / held1))
+    write(folder / "cso_ac.dat", ("z_cso", "i_held"), ("frequency", FREQUENCY), (1 / held2, feedback2 / held2))
 
     gate = np.arange(k["vg2"] - 0.15, k["vg2"] + 0.1501, 0.01)
     du = gate - k["vg2"]
     cs = k["b1"] * du + k["b2"] * du ** 2 + k["b3"] * du ** 3
     write(folder / "cs_sweep.dat", ("v_cso",), ("v-sweep", gate), (k["vcso"] - cs / k["g2_dc"],))
 
+    # Input driven at 1 V
     ones = np.ones_like(FREQUENCY, dtype=complex)
+    swing1 = (k["a1"] + feedback1) / held1
+    swing2 = (feedback2 - k["b1"] * coupling) / held2
+    admittance = k["a1"] + k["d1"] + s * k["cin"] + feedback1 * (1 - swing1) + feedback2 * (1 - swing2)
     write(folder / "input_ac.dat", ("i_in", "v_in", "v_g1", "v_g2", "v_cgo", "v_cso"), ("frequency", FREQUENCY),
-          (k["a1"] + k["d1"] + s * k["cin"], ones, 0 * ones, coupling, k["a1"] / drain1,
-           -k["b1"] * coupling / drain2))
+          (admittance, ones, 0 * ones, coupling, swing1, swing2))
 
     gains = k["p1"] * k["go"] / output
     write(folder / "sf_gain_ac.dat", ("h_outp", "h_outn"), ("frequency", FREQUENCY), (gains, gains))
@@ -77,9 +105,14 @@ def blocks(folder, known=KNOWN):
               (0.58 + k["p1"] * dw + k["p2"] * dw ** 2 + k["p3"] * dw ** 3,))
         write_noise(folder / f"noise_out{side}.txt", 1e-18)
         write_noise(folder / f"noise_out{side}_low.txt", 1.2e-18, model.LOW_SPOT_HZ)
-    for name, density in (("cgo_held", 2.6e-17), ("cso_held", 1.2e-17), ("in_term", 3.4e-19),
-                          ("cgo_term", 1.1e-17)):
-        write_noise(folder / f"noise_{name}.txt", density)
+
+    # Noise at the spot, where the low-frequency parts above have died away
+    in_term, cgo_term = terminated_noise(k, *(values[at_spot] for values in (load1, feedback1, load2, feedback2,
+                                                                              coupling, held2)))
+    write_noise(folder / "noise_cgo_held.txt", (k["scg"] + k["s1"]) / abs(held1[at_spot]) ** 2)
+    write_noise(folder / "noise_in_term.txt", in_term)
+    write_noise(folder / "noise_cgo_term.txt", cgo_term)
+    write_noise(folder / "noise_cso_held.txt", HELD_CSO)
     write_noise(folder / "noise_cso_held_low.txt", 1.5e-17, model.LOW_SPOT_HZ)
 
 
@@ -94,7 +127,70 @@ def known(tmp_path):
 
 @pytest.mark.parametrize("model_db, transistors_db", [(18.4, 18.1), (17.8, 18.1)])
 def test_gain_error_is_the_absolute_difference(model_db, transistors_db):
-    assert model.gain_error_db(model_db, transistors_db) == pytest.approx(0.3, abs=1e-9)
+    assert model.difference_db(model_db, transistors_db) == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.1, -0.4), (-0.4, 0.1), (0.4, -0.1), (-0.1, 0.4)])
+def test_worst_edge_is_the_larger_difference(low, high):
+    transistors = {"100m": 18.3, "500m": 17.5, "1g": 15.8}
+    figures = {"100m": 18.3 + low, "500m": 17.5 + 2.0, "1g": 15.8 + high}
+    assert model.worst_difference_db(figures, transistors, model.EDGE_SPOTS) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_worst_of_no_spots_fails():
+    with pytest.raises(model.ModelError):
+        model.worst_difference_db({"1g": 1.0}, {"1g": 2.0}, ())
+
+
+def results(gain, s11, nf=4.0):
+    """Bench results of both ranges with the same figures at every spot."""
+    op = {name: 0.5 for name in ("vx", "vg2", "vcgo", "vcso", "voutp", "voutn")}
+    return {gain_range: {"op": op, "gain_db": dict(gain), "s11_db": dict(s11),
+                         "nf_db": dict.fromkeys(model.NOISE_SPOTS, nf)} for gain_range in model.RANGES}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_report_takes_the_worst_of_each_range_in_either_order(swap):
+    circuit = results({"100m": 18.3, "500m": 17.5, "1g": 15.8}, {"100m": -18.1, "500m": -14.7, "1g": -11.5})
+    bench = results({"100m": 18.0, "500m": 17.5, "1g": 16.2}, {"100m": -18.3, "500m": -14.8, "1g": -10.6})
+    if swap:
+        circuit, bench = bench, circuit
+    figures = model.report(circuit, bench, 4.8, 3.0)
+    for gain_range in model.RANGES:
+        assert figures[f"gain_err_{gain_range}_db"] == pytest.approx(0.0, abs=1e-9)
+        assert figures[f"gain_err_{gain_range}_100m_db"] == pytest.approx(0.3, abs=1e-9)
+        assert figures[f"gain_edge_err_{gain_range}_db"] == pytest.approx(0.4, abs=1e-9)
+        assert figures[f"s11_err_{gain_range}_1g_db"] == pytest.approx(0.9, abs=1e-9)
+    assert figures["gain_hg_1g_model_db"] == (15.8 if swap else 16.2)
+    assert figures["s11_lg_1g_transistors_db"] == (-10.6 if swap else -11.5)
+
+
+def test_report_takes_each_range_on_its_own():
+    circuit = results({"100m": 18.3, "500m": 17.5, "1g": 15.8}, {"100m": -18.1, "500m": -14.7, "1g": -11.5})
+    bench = results({"100m": 18.0, "500m": 17.5, "1g": 16.2}, {"100m": -18.3, "500m": -14.8, "1g": -10.6})
+    bench["lg"] = dict(bench["lg"], gain_db={"100m": 18.25, "500m": 17.5, "1g": 15.9},
+                       s11_db={"100m": -18.1, "500m": -14.7, "1g": -11.3})
+    figures = model.report(circuit, bench, 4.8, 3.0)
+    assert figures["gain_edge_err_hg_db"] == pytest.approx(0.4, abs=1e-9)
+    assert figures["gain_edge_err_lg_db"] == pytest.approx(0.1, abs=1e-9)
+    assert figures["s11_err_hg_1g_db"] == pytest.approx(0.9, abs=1e-9)
+    assert figures["s11_err_lg_1g_db"] == pytest.approx(0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["missing", "no s11", "text"])
+def test_ac_spots_fail_on_a_garbled_print(tmp_path, garble):
+    for spot in model.AC_SPOTS:
+        (tmp_path / f"ac_hg_{spot}.txt").write_text("gain_db = 1.7e+01\ns11_db = -1.1e+01\n")
+    assert model.ac_spots(tmp_path, "hg")["s11_db"]["1g"] == pytest.approx(-11.0)
+    path = tmp_path / "ac_hg_1g.txt"
+    if garble == "missing":
+        path.unlink()
+    elif garble == "no s11":
+        path.write_text("gain_db = 1.7e+01\n")
+    elif garble == "text":
+        path.write_text("gain_db = 1.7e+01\ns11_db = Error: no such vector\n")
+    with pytest.raises(model.ModelError):
+        model.ac_spots(tmp_path, "hg")
 
 
 # FITS OF BLOCK RUNS
@@ -102,12 +198,38 @@ def test_gain_error_is_the_absolute_difference(model_db, transistors_db):
 
 def test_fit_recovers_the_known_blocks(known):
     parameters, tc = model.fit_range(known, KNOWN)
-    expected = {name: KNOWN[name] for name in ("vx", "a1", "a2", "a3", "d1", "cin", "g1", "c1", "vcgo", "kc",
-                                               "b1", "b2", "b3", "g2", "c2", "vcso")}
+    expected = {name: KNOWN[name] for name in ("vx", "a1", "a2", "a3", "d1", "d2", "d3", "cin", "g1", "c1", "vcgo",
+                                               "kc", "b1", "b2", "b3", "g2", "c2", "vcso", "scg", "sin", "s1")}
     expected.update(p1=KNOWN["p1"], p2=KNOWN["p2"], p3=KNOWN["p3"], n1=KNOWN["p1"], gop=KNOWN["go"], cop=KNOWN["co"])
     for name, value in expected.items():
         assert parameters[name] == pytest.approx(value, rel=2e-3, abs=1e-6 * abs(value)), name
     assert tc == pytest.approx(KNOWN["tc"], rel=2e-3)
+
+
+def test_fit_recovers_each_drains_feedback(known):
+    parameters, _ = model.fit_range(known, KNOWN)
+    for name in ("gf1", "cf1", "cf2"):
+        assert parameters[name] == pytest.approx(KNOWN[name], rel=2e-3), name
+
+
+@pytest.mark.parametrize("name", ["gf1", "cf1", "cf2"])
+def test_fit_splits_the_feedback_from_the_drain_and_the_input(tmp_path, name):
+    # Twice the feedback, with the same drain and input, is read as such and not folded into them
+    doubled = dict(KNOWN, **{name: 2 * KNOWN[name]})
+    blocks(tmp_path, doubled)
+    parameters, _ = model.fit_range(tmp_path, KNOWN)
+    for other in ("g1", "c1", "c2", "cin", "d1", "a1"):
+        assert parameters[other] == pytest.approx(KNOWN[other], rel=2e-3), other
+    assert parameters[name] == pytest.approx(doubled[name], rel=2e-3)
+
+
+@pytest.mark.parametrize("file, drain", [("cgo_ac.dat", "z_cgo"), ("cso_ac.dat", "z_cso")])
+def test_fit_fails_when_no_current_returns(known, file, drain):
+    # A held input that reads nothing back means the bench lost its current probe, not a drain without feedback
+    table = model.read_columns(known / file, "frequency", (drain, "i_held"), True)
+    write(known / file, (drain, "i_held"), ("frequency", table["scale"]), (table[drain], 0 * table["i_held"]))
+    with pytest.raises(model.ModelError):
+        model.fit_range(known, KNOWN)
 
 
 @pytest.mark.parametrize("name, factor", [("b1", 2.0), ("b3", -1.0), ("a3", 2.0), ("p3", -1.0)])
@@ -117,7 +239,7 @@ def test_fit_tells_a_wrong_block(tmp_path, name, factor):
     assert parameters[name] != pytest.approx(KNOWN[name], rel=0.1)
 
 
-@pytest.mark.parametrize("file", ["cg_sweep.dat", "cso_ac.dat", "sfn_sweep.dat", "noise_in_term.txt",
+@pytest.mark.parametrize("file", ["cg_sweep.dat", "cgo_ac.dat", "cso_ac.dat", "sfn_sweep.dat", "noise_in_term.txt",
                                   "noise_outp_low.txt"])
 def test_fit_fails_on_a_missing_run(known, file):
     (known / file).unlink()
@@ -143,6 +265,42 @@ def test_fit_fails_on_a_garbled_sweep(known, garble):
         path.write_text("\n".join(["v-sweep v_cgo"] + lines[1:]))
     with pytest.raises(model.ModelError):
         model.fit_range(known, KNOWN)
+
+
+@pytest.mark.parametrize("file", ["cgo_ac.dat", "cso_ac.dat"])
+@pytest.mark.parametrize("garble", ["no feedback column", "nan", "cut"])
+def test_fit_fails_on_a_garbled_drain_run(known, file, garble):
+    path = known / file
+    lines = path.read_text().split("\n")
+    if garble == "no feedback column":
+        path.write_text("\n".join(" ".join(line.split()[:3]) for line in lines))
+    elif garble == "nan":
+        lines[40] = " ".join(lines[40].split()[:3] + ["nan", "nan"])
+        path.write_text("\n".join(lines))
+    elif garble == "cut":
+        path.write_text("\n".join(lines)[:-20])
+    with pytest.raises(model.ModelError):
+        model.fit_range(known, KNOWN)
+
+
+@pytest.mark.parametrize("file, what", [("cgo_ac.dat", "a negative conductance"), ("cso_ac.dat", "a conductance"),
+                                        ("cgo_ac.dat", "more than the drain")])
+def test_fit_fails_on_a_feedback_the_model_cannot_hold(tmp_path, file, what):
+    if what == "a negative conductance":
+        known = dict(KNOWN, gf1=-KNOWN["gf1"], gf1_dc=-KNOWN["gf1_dc"])
+    elif what == "a conductance":
+        known = dict(KNOWN)
+    else:
+        known = dict(KNOWN, c1=-KNOWN["cf1"] / 2)
+    blocks(tmp_path, known)
+    if what == "a conductance":
+        # The CS drain's return current made resistive, as if the input were held through a resistor
+        path = tmp_path / file
+        table = model.read_columns(path, "frequency", ("z_cso", "i_held"), True)
+        write(path, ("z_cso", "i_held"), ("frequency", table["scale"]),
+              (table["z_cso"], np.abs(table["i_held"]) + 0j))
+    with pytest.raises(model.ModelError):
+        model.fit_range(tmp_path, KNOWN)
 
 
 def test_noise_at_the_wrong_spot_fails(known):
