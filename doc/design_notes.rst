@@ -469,3 +469,24 @@ ss_hot (-9.83 against -11.49 dB), while low gain agreed within 0.08 dB.
   loads set to their 1 GHz values in a scratch run at ss_hot the 1 GHz error fell to 0.06 dB and
   the model's NF at 1 GHz came within 0.12 dB. The segment is not modelled yet, and the model's
   high-gain NF at 1 GHz is 0.15 to 0.22 dB under the transistors'.
+
+Whole-space sizing
+------------------
+
+The figures here come from ``python3 -m lna.sizing --explore`` on this machine (the sizing's own
+prediction, no simulation).
+
+- The search stopped after stage one with "no CS switch count matches the paths within 10 mdB",
+  the best leaving 37.6 mdB. It trimmed the CS switch's fingers alone. One switch finger moves the
+  low-gain match by 1 to 2 mdB, but the switches' floors fix where that range starts, and one RBn
+  unit moves it by about 250 mdB, so no finger count could close the last step. The trim now takes
+  RBn's unit count and both switches' fingers together, and ends at 4.05 mdB.
+- The first joint trim kept the combination with the least mismatch, which put MSWN at 337 fingers
+  with Rsw far under its share in one path and near it in the other. It now keeps, of those within
+  5 mdB, the one whose switches stand least above their floor (1.63 times at the whole-space point).
+- The switch floor was first taken at ss_cold, where the switches are weakest in threshold, and
+  left Rsw at 0.101 of RB at ff_hot_lowvdd, where low mobility and the low supply weaken them more.
+  The floor is now the largest over every corner.
+- Stage one ran at 53,700 points/s. Most of its time went to np.unique on the full grid to find
+  the shared sub-grids of each device. Each sub-grid is now built once from its own axes and spread
+  to every point by index, and stage one runs at 119,000 points/s.

@@ -197,7 +197,7 @@ Review of the drawn core and the model
 
 The landed design was read again with lna_core drawn and the model fitted, and one reviewer then
 read the plan for the other four blocks and the third range. The cases below are those that the
-drawing of the other four blocks covers.
+drawing of the other four blocks and the repairs after it cover.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +208,20 @@ drawing of the other four blocks covers.
      - Severity
      - Fix
      - Covered by
+   * - E1
+     - ``python3 -m lna.sizing --explore`` evaluated 583,200 points and stopped with "no CS switch
+       count matches the paths within 10 mdB": trimming the CS switch's fingers alone left 37.6 mdB
+       at best, and the committed trim had ended at MSWN 174 with Rsw/RBn 0.18 to 0.21, twice its share.
+     - major
+     - The low-gain trim takes RBn's unit count (its own and two either side) with both switches'
+       finger counts from their floor (Rsw at most 0.1 RB at every corner) to twice it, and keeps the
+       combination within 5 mdB whose switches stand least above their floor. Stage one runs on
+       shared sub-grids, split into short functions. On this machine the whole space now ends in
+       about 55 s, with 4.05 mdB in low gain and 0.05 mdB in high gain at tt, stage one at
+       119,000 points/s (``python3 -m lna.sizing --explore``, 2026-12-24).
+     - tests test_search_from_scratch_matches_both_ranges and
+       test_search_from_scratch_ends_on_whole_counts (the whole search over a two-value space, end
+       to end), test_grid_spreads_a_sub_grid_to_every_point
    * - E2
      - On a machine whose python3 is the distribution's (Debian's 3.13), pip refuses to install
        into it (externally-managed-environment), so ``make test`` stopped at its first step.

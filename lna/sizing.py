@@ -250,7 +250,7 @@ class Choices:
     cc_count: int = 4
     rb: float = 5.6e3  # sets how fast g2 recovers after en rises, against its noise at 100 MHz
     sw_l: float = 0.15
-    switch_share: float = 0.10  # Rsw over RB at ss_cold
+    switch_share: float = 0.10  # Rsw over RB at the weakest design corner
     resistor_length: float = 2.0  # um, the stage-one estimate of a resistor's width and capacitance
     bias_resistor_w: float = BIAS_RES_W  # um, Rb and the g1 replica resistor
     m1_fingers: float = 38  # drawn core, kept when the tables move; None lets the sizing round its own
@@ -283,10 +283,251 @@ LIMITS = {"nf_hg_500m_db": ("max", 5.0, 1.0), "nf_hg_100m_db": ("max", 5.5, 1.0)
 TT_LIMITS = {"idd_hg_ma": ("max", 12.0, 2.0)}
 
 
-def _unique(*columns):
-    stacked = np.stack([np.asarray(c, dtype=float) for c in columns], axis=1)
-    values, inverse = np.unique(stacked, axis=0, return_inverse=True)
-    return [values[:, i] for i in range(values.shape[1])], inverse.ravel()
+# STAGE ONE
+
+AXES = ("gmid1", "length", "ratio", "drop", "tail_gmid", "tail_margin", "follower_ma", "follower_l", "vx", "out_level",
+        "sink_drop")
+SCREEN_COLUMNS = [0, HALF_GHZ, len(FREQUENCIES) - 1]  # 0.1, 0.5 and 1 GHz
+CHUNK = 20000  # points a network solve
+DESIGN_KEYS = ("length", "ratio", "drop", "tail_gmid", "tail_margin", "follower_ma", "follower_l", "vx", "out_level",
+               "sink_drop", "i1", "i2", "isf", "n1", "n2", "n_t", "n_f", "n_s", "rap", "ran", "rbp", "rbn", "tail_rdeg",
+               "sink_rdeg", "vgs1", "vgs2", "j1")
+
+
+class Grid:
+    """Points of a design space in np.meshgrid's ij order. A quantity that depends on a few axes is
+    worked out once on their own grid and spread to every point by index."""
+
+    def __init__(self, axes):
+        self.axes = {name: np.asarray(values, dtype=float) for name, values in axes.items()}
+        self.shape = tuple(values.size for values in self.axes.values())
+        self.count = int(np.prod(self.shape))
+
+    @classmethod
+    def of(cls, space):
+        return cls({name: getattr(space, name) for name in AXES})
+
+    def sub(self, *names):
+        return Grid({name: self.axes[name] for name in names})
+
+    def _along(self, name, values):
+        shape = [1] * len(self.shape)
+        shape[list(self.axes).index(name)] = -1
+        return np.reshape(values, shape)
+
+    def value(self, name):
+        return np.broadcast_to(self._along(name, self.axes[name]), self.shape).ravel()
+
+    def spread(self, sub):
+        """Index of every point in a grid over some of the same axes."""
+        index, stride = 0, 1
+        for name in reversed(list(sub.axes)):
+            index = index + self._along(name, np.arange(sub.axes[name].size)) * stride
+            stride *= sub.axes[name].size
+        return np.broadcast_to(index, self.shape).ravel()
+
+
+def _spread(grid, sub, quantities):
+    place = grid.spread(sub)
+    return {key: value[place] for key, value in quantities.items()}
+
+
+def _cg_device(model, grid, vdd):
+    """M1 at its gm/ID, with its drain one load drop below vdd and its source at VX."""
+    sub = grid.sub("gmid1", "length", "drop", "vx")
+    x1, length, drop, vx = (sub.value(name) for name in sub.axes)
+    m1 = model.table("m1", "tt")
+    vds1 = vdd - drop - vx
+    vgs1 = m1.vgs_for_gmid(x1, length, vds1, vx)
+    return sub, select_frequencies(device(m1, length, vgs1, vds1, vx), SCREEN_COLUMNS)
+
+
+def _tail(model, grid, choices):
+    """Tail at its gm/ID and VDS margin. Its source drop is what VX leaves over."""
+    sub = grid.sub("tail_gmid", "tail_margin", "vx")
+    gmid, margin, vx = (sub.value(name) for name in sub.axes)
+    tail = model.table("tail", "tt")
+    vds = np.full_like(gmid, 0.3)
+    for _ in range(4):
+        vgs = tail.vgs_for_gmid(gmid, choices.tail_l, vds, vx - vds)
+        q = device(tail, choices.tail_l, vgs, vds, vx - vds)
+        vds = q["vdsat"] + margin
+    q = device(tail, choices.tail_l, vgs, vds, vx - vds)
+    return sub, select_frequencies(q, SCREEN_COLUMNS), vx - vds
+
+
+def _match(grid, cg, tail):
+    """CG current for a 50 ohm input, with the tail's output conductance beside it, and its gain."""
+    sub = grid.sub("gmid1", "length", "drop", "vx", "tail_gmid", "tail_margin")
+    x1, drop = sub.value("gmid1"), sub.value("drop")
+    q1 = _spread(sub, cg[0], {key: cg[1][key] for key in ("id", "gm", "gmb", "gds")})
+    qt = _spread(sub, tail[0], {key: tail[1][key] for key in ("id", "gm", "gmb", "gds")})
+    degeneration = tail[2][sub.spread(tail[0])]
+    body, output = q1["gmb"] / q1["gm"], q1["gds"] / q1["gm"]
+    tail_g = (qt["gds"] / qt["id"]) / (1 + (qt["gm"] + qt["gmb"] + qt["gds"]) / qt["id"] * degeneration)
+    divider = (output * drop * x1 + 1) / (output + 1 + body)
+    i1 = 1 / (RS * (x1 / divider + tail_g))
+    return sub, dict(i1=i1, gm1=x1 * i1, n1=i1 / q1["id"], rap=drop / i1, body=body, output=output,
+                     a1=(1 + body + output) * x1 * drop / (1 + output * x1 * drop),
+                     n_t=i1 / qt["id"], tail_rdeg=degeneration / i1, degeneration=degeneration)
+
+
+def _cs_curves(model, sub, vdd):
+    """M2 swept in VGS at each length and load drop, with A2 before the coupling divides it."""
+    lengths, drops = sub.value("length"), sub.value("drop")
+    sweep = np.arange(0.30, 1.40, 0.005)
+    curves = device(model.table("m2", "tt"), lengths[:, None], sweep[None, :], (vdd - drops)[:, None], 0.0)
+    curves = select_frequencies(curves, SCREEN_COLUMNS)
+    curves = {key: np.broadcast_to(value, (lengths.size, sweep.size) + np.shape(value)[2:]) for key, value in curves.items()}
+    gmid = curves["gm"] / curves["id"]
+    shape = gmid * drops[:, None] / (1 + curves["gds"] / curves["gm"] * gmid * drops[:, None])
+    return sweep, curves, shape
+
+
+def _cs_device(model, grid, choices, vdd, match):
+    """gm2/ID2 for A2 = A1 on the falling side of A2 against VGS, with the coupling's division
+    eta iterated on M2's gate capacitance."""
+    sub = grid.sub("gmid1", "length", "drop", "vx", "tail_gmid", "tail_margin", "ratio")
+    place = sub.spread(match[0])
+    a1, i2 = match[1]["a1"][place], sub.value("ratio") * match[1]["i1"][place]
+    groups = sub.sub("length", "drop")
+    group = sub.spread(groups)
+    sweep, curves, shape = _cs_curves(model, groups, vdd)
+    vgs2, eta = np.full(sub.count, np.nan), np.full(sub.count, 0.97)
+    q2 = {key: np.zeros((sub.count,) + value.shape[2:]) for key, value in curves.items()}
+    for g in range(groups.count):
+        members = np.nonzero(group == g)[0]
+        falling = slice(int(np.argmax(shape[g])), None)
+        local_eta = eta[members]
+        for _ in range(4):
+            v = np.interp(-a1[members] / local_eta, -shape[g][falling], sweep[falling], left=np.nan, right=np.nan)
+            fingers = i2[members] / np.interp(v, sweep, curves["id"][g])
+            gate = fingers * (np.interp(v, sweep, curves["cgg"][g] - curves["cgd"][g])
+                              + np.interp(v, sweep, curves["cgd"][g]) * (1 + a1[members]))
+            local_eta = choices.cc / (choices.cc + gate)
+        vgs2[members], eta[members] = v, local_eta
+        for key, value in curves.items():
+            row = value[g]
+            q2[key][members] = (np.interp(v, sweep, row) if row.ndim == 1 else
+                                np.stack([np.interp(v, sweep, row[:, f]) for f in range(row.shape[1])], axis=1))
+    n2 = i2 / q2["id"]
+    return sub, q2, dict(i2=i2, n2=n2, vgs2=vgs2, eta=eta, gm2=n2 * q2["gm"], gds2=n2 * q2["gds"])
+
+
+def _followers(model, grid, choices, vdd):
+    """Followers with their gates at the CG drain's level, sinks at their own gm/ID."""
+    sub = grid.sub("drop", "follower_l", "out_level")
+    drop, length, out = (sub.value(name) for name in sub.axes)
+    follower = select_frequencies(device(model.table("follower", "tt"), length, vdd - drop - out, vdd - out, out),
+                                  SCREEN_COLUMNS)
+    sinks = grid.sub("out_level", "sink_drop")
+    out, sink_drop = sinks.value("out_level"), sinks.value("sink_drop")
+    table = model.table("sink", "tt")
+    vgs = table.vgs_for_gmid(choices.sink_gmid, choices.sink_l, out - sink_drop, sink_drop)
+    sink = select_frequencies(device(table, choices.sink_l, vgs, out - sink_drop, sink_drop), SCREEN_COLUMNS)
+    return (sub, follower), (sinks, sink)
+
+
+def _switch_estimate(model, choices, vdd):
+    """Switch conductance of one finger, sized at ss_cold, on at tt in low gain, and its drain
+    capacitance when off in high gain."""
+    cold = model.table("switch", "ss_cold")
+    typical = model.table("switch", "tt")
+    off = device(typical, choices.sw_l, 0.0, 0.3, 0.0)
+    passives = model.passives
+    return dict(g_cold=float(cold("gds", choices.sw_l, lut.CORNERS["ss_cold"].vdd, 0.02, 0.0)),
+                g_on=float(typical("gds", choices.sw_l, vdd, 0.02, 0.0)), cap_off=float(off["cdd"] - 0.5 * off["cdb"]),
+                cold_ratio=float(passives["ss_cold"].resistance(5.0, 2.0) / passives["tt"].resistance(5.0, 2.0)))
+
+
+def _range_loads(p, switch, choices):
+    """Each low-gain load as one resistance for the step and the match, then split into RB and an
+    ideal switch of the estimated size."""
+    a1_lg = p["a1"] / 10 ** (STEP_DB / 20)
+    rp_lg = a1_lg / (p["gm1"] * ((1 + p["body"] + p["output"]) - p["output"] * a1_lg))
+    rn_lg = a1_lg / (p["eta"] * p["gm2"] - a1_lg * p["gds2"])
+    rbp = 1 / (1 / rp_lg - 1 / p["rap"])
+    rbn = 1 / (1 / rn_lg - 1 / p["ran"])
+    switch_p = 1 / (choices.switch_share * rbp * switch["cold_ratio"] * switch["g_cold"])
+    switch_n = switch_p * p["ratio"]
+    return dict(rbp=np.maximum(rbp - 1 / (switch_p * switch["g_on"]), 0.2 * rbp),
+                rbn=np.maximum(rbn - 1 / (switch_n * switch["g_on"]), 0.2 * rbn), switch_p=switch_p, switch_n=switch_n)
+
+
+def _headroom(model, p, vgs_f, sink_vdsat):
+    """M1's and the sinks' headroom at ff_hot_lowvdd. Every drop that is a bias current times poly
+    (loads, replica, sink degeneration) grows by the corner's current and resistor factors."""
+    low = "ff_hot_lowvdd"
+    passives = model.passives
+    growth = model.bias_scale(low) * float(passives[low].resistance(5.0, 2.0) / passives["tt"].resistance(5.0, 2.0))
+    drain_low = lut.CORNERS[low].vdd - p["drop"] * growth
+    return dict(m1_headroom_v=drain_low - p["vx"] * growth - p["vdsat1"] - 0.1,
+                sink_headroom_v=drain_low - vgs_f - p["sink_drop"] * growth - sink_vdsat - 0.05)
+
+
+def _screen_stamps(model, choices, parts, p, switch, index, kelvin):
+    """Stamps of the points at index, common to both ranges, and each path's load for each range."""
+    size = index.size
+    tt = model.passives["tt"]
+    frequencies = FREQUENCIES[SCREEN_COLUMNS]
+    at = {key: p[key][index] for key in ("n1", "n_t", "tail_rdeg", "n2", "rap", "rbp", "switch_p", "ran", "rbn", "switch_n",
+                                         "n_f", "n_s", "sink_rdeg")}
+    gather = lambda name: {key: value[parts[name][0][index]] for key, value in parts[name][1].items()}
+    fit = tt.fit
+    width_of = lambda r: np.clip((fit[0] + fit[2] * (choices.resistor_length + fit[3])) / r - fit[4], MIN_RES_W, None)
+    cap_of = lambda r: tt.resistor_cap(width_of(r), choices.resistor_length)
+    side = tt.mim_side_for(choices.cc / choices.cc_count)
+    bottom = mim_bottom_plate(side, side, choices.cc_count)
+    common = [("c", "in", None, np.full(size, PAD_CAP)), ("c", "in", None, np.full(size, bottom)),
+              ("c", "in", "g2", np.full(size, choices.cc)), ("g", "g2", None, np.full(size, 1 / choices.rb)),
+              ("noise", "g2", None, np.full((size, 3), 4 * BOLTZMANN * kelvin / choices.rb), "rb"),
+              ("c", "outp", None, np.full(size, LOAD_CAP)), ("c", "outn", None, np.full(size, LOAD_CAP))]
+    common += mos_stamps("cgo", None, "in", None, gather("m1"), at["n1"], "m1", lone=True)
+    common += degenerated_stamps("in", gather("tail"), at["n_t"], at["tail_rdeg"], kelvin, "tail", frequencies, lone=True)
+    common += mos_stamps("cso", "g2", None, None, gather("m2"), at["n2"], "m2", lone=True)
+    follower, sink = gather("follower"), gather("sink")
+    paths = []
+    for node, out, ra, rb, fingers in (("cgo", "outp", at["rap"], at["rbp"], at["switch_p"]),
+                                       ("cso", "outn", at["ran"], at["rbn"], at["switch_n"])):
+        output = mos_stamps(None, node, out, None, follower, at["n_f"], "followers")
+        output += degenerated_stamps(out, sink, at["n_s"], at["sink_rdeg"], kelvin, "sinks", frequencies, lone=True)
+        loads = {}
+        for gain_range in RANGES:
+            on = gain_range == "lg"
+            blank = {"gds": np.zeros(size), "cdd": np.full(size, 0.0 if on else switch["cap_off"]), "cdb": np.zeros(size),
+                     "sid": np.zeros((size, 3))}
+            load = {"ra": ra, "rb": rb, "fingers": fingers,
+                    "switch": {"q": blank, "g_ac": fingers * switch["g_on"] if on else np.full(size, 1e-12)}}
+            loads[gain_range] = load_stamps(node, load, cap_of(ra), cap_of(rb), kelvin, frequencies) + output
+        paths.append(loads)
+    return {gain_range: common + paths[0][gain_range] + paths[1][gain_range] for gain_range in RANGES}
+
+
+def _screen(model, choices, parts, p, switch, valid):
+    """Small-signal solve of every valid point in both ranges at 0.1, 0.5 and 1 GHz. Invalid points
+    are left out, since their score is -inf whatever the network gives."""
+    kelvin = lut.CORNERS["tt"].temp + 273.15
+    frequencies = FREQUENCIES[SCREEN_COLUMNS]
+    count = valid.size
+    results = {gain_range: {"gain": np.full((count, 3), np.nan, dtype=complex), "nf_db": np.full((count, 3), np.nan),
+                            "s11": np.full((count, 3), np.nan, dtype=complex)} for gain_range in RANGES}
+    points = np.nonzero(valid)[0]
+    for start in range(0, points.size, CHUNK):
+        index = points[start:start + CHUNK]
+        for gain_range, stamps in _screen_stamps(model, choices, parts, p, switch, index, kelvin).items():
+            summary = summarize(network(stamps, index.size, frequencies), frequencies)
+            for key, value in results[gain_range].items():
+                value[index] = summary[key]
+    return results
+
+
+def _score(figures, valid):
+    score = np.full(valid.size, np.inf)
+    for name, (kind, limit, scale) in SCREEN.items():
+        margin = (figures[name] - limit) if kind == "min" else (limit - figures[name])
+        score = np.minimum(score, margin / scale)
+    score = np.where(valid, score, -np.inf)
+    return np.where(np.isfinite(score) | (score == -np.inf), score, -np.inf)
 
 
 def explore(model, space=Space(), choices=Choices(), log=print):
@@ -300,194 +541,44 @@ def explore(model, space=Space(), choices=Choices(), log=print):
 
 def _explore(model, space, choices, log):
     started = time.time()
-    corner, vdd = "tt", lut.CORNERS["tt"].vdd
-    kelvin = lut.CORNERS[corner].temp + 273.15
-    columns = [0, HALF_GHZ, len(FREQUENCIES) - 1]
-    frequencies = FREQUENCIES[columns]
-    axes = (space.gmid1, space.length, space.ratio, space.drop, space.tail_gmid, space.tail_margin,
-            space.follower_ma, space.follower_l, space.vx, space.out_level, space.sink_drop)
-    grids = [g.ravel() for g in np.meshgrid(*[np.asarray(a, dtype=float) for a in axes], indexing="ij")]
-    x1, length, ratio, drop, tail_gmid, tail_margin, follower_ma, follower_l, vx, out_level, sink_drop = grids
-    count = x1.size
-    m1, m2 = model.table("m1", corner), model.table("m2", corner)
-    tail, follower, sink = model.table("tail", corner), model.table("follower", corner), model.table("sink", corner)
-    tt = model.passives[corner]
+    vdd = lut.CORNERS["tt"].vdd
+    grid = Grid.of(space)
+    cg, tail = _cg_device(model, grid, vdd), _tail(model, grid, choices)
+    match = _match(grid, cg, tail)
+    cs = _cs_device(model, grid, choices, vdd, match)
+    follower, sink = _followers(model, grid, choices, vdd)
 
-    # CG DEVICE
-    (u_x1, u_length, u_drop, u_vx), inverse = _unique(x1, length, drop, vx)
-    vds1 = vdd - u_drop - u_vx
-    vgs1 = m1.vgs_for_gmid(u_x1, u_length, vds1, u_vx)
-    q1_unique = select_frequencies(device(m1, u_length, vgs1, vds1, u_vx), columns)
-    q1 = {key: q1_unique[key][inverse] for key in ("id", "gm", "gmb", "gds", "vgs", "vdsat")}
-    body, output = q1["gmb"] / q1["gm"], q1["gds"] / q1["gm"]
-
-    # TAIL
-    (u_gmid, u_margin, t_vx), tail_index = _unique(tail_gmid, tail_margin, vx)
-    vds_t = np.full_like(u_gmid, 0.3)
-    for _ in range(4):
-        vgs_t = tail.vgs_for_gmid(u_gmid, choices.tail_l, vds_t, t_vx - vds_t)
-        qt = device(tail, choices.tail_l, vgs_t, vds_t, t_vx - vds_t)
-        vds_t = qt["vdsat"] + u_margin
-    qt = device(tail, choices.tail_l, vgs_t, vds_t, t_vx - vds_t)
-    degeneration = (t_vx - vds_t)[tail_index]
-    qt_unique = select_frequencies(qt, columns)
-    qt = {key: qt_unique[key][tail_index] for key in ("id", "gm", "gmb", "gds")}
-    tail_g = (qt["gds"] / qt["id"]) / (1 + (qt["gm"] + qt["gmb"] + qt["gds"]) / qt["id"] * degeneration)
-
-    # MATCH
-    p = (output * drop * x1 + 1) / (output + 1 + body)
-    i1 = 1 / (RS * (x1 / p + tail_g))
-    gm1 = x1 * i1
-    n1 = i1 / q1["id"]
-    rap = drop / i1
-    a1 = (1 + body + output) * x1 * drop / (1 + output * x1 * drop)
-    tail_fingers = i1 / qt["id"]
-    tail_rdeg = degeneration / i1
-
-    # CS DEVICE: gm2/ID2 FROM A2 = A1
-    i2 = ratio * i1
-    ran = drop / i2
-    (g_length, g_drop), group = _unique(length, drop)
-    sweep = np.arange(0.30, 1.40, 0.005)
-    curves = device(m2, g_length[:, None], sweep[None, :], (vdd - g_drop)[:, None], 0.0)
-    curves = select_frequencies(curves, columns)
-    curves = {key: np.broadcast_to(value, (g_length.size, sweep.size) + np.shape(value)[2:]) for key, value in curves.items()}
-    vgs2 = np.full(count, np.nan)
-    eta = np.full(count, 0.97)
-    q2 = {key: np.zeros((count,) + value.shape[2:]) for key, value in curves.items()}
-    for g in range(g_length.size):
-        members = np.nonzero(group == g)[0]
-        gmid = curves["gm"][g] / curves["id"][g]
-        shape = gmid * g_drop[g] / (1 + curves["gds"][g] / curves["gm"][g] * gmid * g_drop[g])
-        top = int(np.argmax(shape))
-        falling = slice(top, None)
-        local_eta = eta[members]
-        for _ in range(4):
-            target = a1[members] / local_eta
-            v = np.interp(-target, -shape[falling], sweep[falling], left=np.nan, right=np.nan)
-            j = np.interp(v, sweep, curves["id"][g])
-            fingers = i2[members] / j
-            gate = fingers * (np.interp(v, sweep, curves["cgg"][g] - curves["cgd"][g])
-                              + np.interp(v, sweep, curves["cgd"][g]) * (1 + a1[members]))
-            local_eta = choices.cc / (choices.cc + gate)
-        vgs2[members] = v
-        eta[members] = local_eta
-        for key, value in curves.items():
-            row = value[g]
-            if row.ndim == 1:
-                q2[key][members] = np.interp(v, sweep, row)
-            else:
-                q2[key][members] = np.stack([np.interp(v, sweep, row[:, f]) for f in range(row.shape[1])], axis=1)
-    n2 = i2 / q2["id"]
-    gm2, gds2 = n2 * q2["gm"], n2 * q2["gds"]
-
-    # FOLLOWERS AND SINKS
-    (f_drop, f_length, f_out), f_index = _unique(drop, follower_l, out_level)
-    qf_unique = select_frequencies(device(follower, f_length, vdd - f_drop - f_out, vdd - f_out, f_out), columns)
-    qf = {key: qf_unique[key][f_index] for key in ("id", "vgs", "vth")}
-    vgs_f = qf["vgs"]
-    isf = follower_ma * 1e-3
-    n_f = isf / qf["id"]
-    (s_out, s_drop), s_index = _unique(out_level, sink_drop)
-    vds_s = s_out - s_drop
-    vgs_s = sink.vgs_for_gmid(choices.sink_gmid, choices.sink_l, vds_s, s_drop)
-    qs_unique = select_frequencies(device(sink, choices.sink_l, vgs_s, vds_s, s_drop), columns)
-    qs = {key: qs_unique[key][s_index] for key in ("id", "vdsat")}
-    n_s = isf / qs["id"]
-    sink_rdeg = sink_drop / isf
-
-    # LOW-GAIN LOADS, FIRST GUESS WITH AN IDEAL SWITCH
-    a1_lg = a1 / 10 ** (STEP_DB / 20)
-    rp_lg = a1_lg / (gm1 * ((1 + body + output) - output * a1_lg))
-    rn_lg = a1_lg / (eta * gm2 - a1_lg * gds2)
-    rbp = 1 / (1 / rp_lg - 1 / rap)
-    rbn = 1 / (1 / rn_lg - 1 / ran)
-
-    # Switch estimate: sized at ss_cold, on at tt in low gain, off with its drain capacitance in high gain.
-    switch_cold = model.table("switch", "ss_cold")
-    switch_tt = model.table("switch", corner)
-    g_cold = float(switch_cold("gds", choices.sw_l, lut.CORNERS["ss_cold"].vdd, 0.02, 0.0))
-    g_on = float(switch_tt("gds", choices.sw_l, vdd, 0.02, 0.0))
-    off = device(switch_tt, choices.sw_l, 0.0, 0.3, 0.0)
-    cap_off = float(off["cdd"] - 0.5 * off["cdb"])
-    cold_ratio = float(model.passives["ss_cold"].resistance(5.0, 2.0) / tt.resistance(5.0, 2.0))
-    switch_p = 1 / (choices.switch_share * rbp * cold_ratio * g_cold)
-    switch_n = switch_p * ratio
-    rbp = np.maximum(rbp - 1 / (switch_p * g_on), 0.2 * rbp)
-    rbn = np.maximum(rbn - 1 / (switch_n * g_on), 0.2 * rbn)
-
-    # Headroom estimate at the low-supply hot corner: every drop that is a bias current times poly
-    # (loads, replica, sink degeneration) grows by the corner's current and resistor factors.
-    low = "ff_hot_lowvdd"
-    growth = model.bias_scale(low) * float(model.passives[low].resistance(5.0, 2.0) / tt.resistance(5.0, 2.0))
-    drain_low = lut.CORNERS[low].vdd - drop * growth
-    m1_headroom = drain_low - vx * growth - q1["vdsat"] - 0.1
-    sink_headroom = drain_low - vgs_f - sink_drop * growth - qs["vdsat"] - 0.05
-
-    valid = (np.isfinite(vgs2) & (n1 > 0) & (degeneration > 0.1) & (rbp > 0) & (rbn > 0)
-             & (qf["id"] > 1e-7) & (vgs_f > qf["vth"] + 0.05) & (n_f < 400) & (n2 < 400) & (n1 < 200))
+    # EVERY POINT
+    p = {name: grid.value(name) for name in AXES}
+    p.update(_spread(grid, *match))
+    p.update(_spread(grid, cs[0], cs[2]))
+    p.update(_spread(grid, cg[0], {"vgs1": cg[1]["vgs"], "j1": cg[1]["id"], "vdsat1": cg[1]["vdsat"]}))
+    qf = _spread(grid, follower[0], {key: follower[1][key] for key in ("id", "vgs", "vth")})
+    qs = _spread(grid, sink[0], {key: sink[1][key] for key in ("id", "vdsat")})
+    p["isf"] = p["follower_ma"] * 1e-3
+    p.update(ran=p["drop"] / p["i2"], n_f=p["isf"] / qf["id"], n_s=p["isf"] / qs["id"], sink_rdeg=p["sink_drop"] / p["isf"])
+    switch = _switch_estimate(model, choices, vdd)
+    p.update(_range_loads(p, switch, choices))
+    figures = _headroom(model, p, qf["vgs"], qs["vdsat"])
+    valid = (np.isfinite(p["vgs2"]) & (p["n1"] > 0) & (p["degeneration"] > 0.1) & (p["rbp"] > 0) & (p["rbn"] > 0)
+             & (qf["id"] > 1e-7) & (qf["vgs"] > qf["vth"] + 0.05) & (p["n_f"] < 400) & (p["n2"] < 400) & (p["n1"] < 200))
 
     # SMALL-SIGNAL SCREEN
-    fit = tt.fit
-    width_of = lambda r: np.clip((fit[0] + fit[2] * (choices.resistor_length + fit[3])) / r - fit[4], MIN_RES_W, None)
-    cap_of = lambda r: tt.resistor_cap(width_of(r), choices.resistor_length)
-    cc = np.full(count, choices.cc)
-    side = tt.mim_side_for(choices.cc / choices.cc_count)
-    bottom = np.full(count, mim_bottom_plate(side, side, choices.cc_count))
-    results = {}
-    chunk = 20000
-    for gain_range in RANGES:
-        parts = []
-        for start in range(0, count, chunk):
-            part = slice(start, min(start + chunk, count))
-            take = lambda q: {key: value[part] for key, value in q.items()}
-            gather = lambda q, index: {key: value[index[part]] for key, value in q.items()}
-            size = part.stop - part.start
-            on = gain_range == "lg"
-            blank = {"gds": np.zeros(size), "cdd": np.full(size, 0.0 if on else cap_off), "cdb": np.zeros(size),
-                     "sid": np.zeros((size, 3))}
-            stamps = [("c", "in", None, np.full(size, PAD_CAP)), ("c", "in", None, bottom[part]),
-                      ("c", "in", "g2", cc[part]), ("g", "g2", None, np.full(size, 1 / choices.rb)),
-                      ("noise", "g2", None, np.full((size, 3), 4 * BOLTZMANN * kelvin / choices.rb), "rb"),
-                      ("c", "outp", None, np.full(size, LOAD_CAP)), ("c", "outn", None, np.full(size, LOAD_CAP))]
-            stamps += mos_stamps("cgo", None, "in", None, gather(q1_unique, inverse), n1[part], "m1", lone=True)
-            stamps += degenerated_stamps("in", gather(qt_unique, tail_index), tail_fingers[part], tail_rdeg[part], kelvin,
-                                         "tail", frequencies, lone=True)
-            stamps += mos_stamps("cso", "g2", None, None, take(q2), n2[part], "m2", lone=True)
-            for node, out, ra, rb, fingers in (("cgo", "outp", rap[part], rbp[part], switch_p[part]),
-                                               ("cso", "outn", ran[part], rbn[part], switch_n[part])):
-                load = {"ra": ra, "rb": rb, "fingers": fingers,
-                        "switch": {"q": blank, "g_ac": fingers * g_on if on else np.full(size, 1e-12)}}
-                stamps += load_stamps(node, load, cap_of(ra), cap_of(rb), kelvin, frequencies)
-                stamps += mos_stamps(None, node, out, None, gather(qf_unique, f_index), n_f[part], "followers")
-                stamps += degenerated_stamps(out, gather(qs_unique, s_index), n_s[part], sink_rdeg[part], kelvin, "sinks",
-                                             frequencies, lone=True)
-            parts.append(summarize(network(stamps, size, frequencies), frequencies))
-        results[gain_range] = {key: np.concatenate([p[key] for p in parts]) for key in ("gain", "nf_db", "s11")}
-
+    parts = {name: (grid.spread(sub), quantities) for name, (sub, quantities) in
+             {"m1": cg, "tail": tail[:2], "m2": cs[:2], "follower": follower, "sink": sink}.items()}
+    results = _screen(model, choices, parts, p, switch, valid)
     hg, lg = results["hg"], results["lg"]
-    idd = 1e3 * (i1 + i2 + 2 * isf) + 0.25
-    figures = {
+    figures.update({
         "nf_hg_500m_db": hg["nf_db"][:, 1], "nf_hg_100m_db": hg["nf_db"][:, 0], "nf_hg_1g_db": hg["nf_db"][:, 2],
         "nf_lg_500m_db": lg["nf_db"][:, 1], "gain_hg_db": 20 * np.log10(np.abs(hg["gain"][:, 1])),
         "s11_db": 20 * np.log10(np.maximum(np.abs(hg["s11"]).max(axis=1), np.abs(lg["s11"]).max(axis=1))),
-        "idd_ma": idd, "m1_headroom_v": m1_headroom, "sink_headroom_v": sink_headroom,
-    }
-    score = np.full(count, np.inf)
-    for name, (kind, limit, scale) in SCREEN.items():
-        margin = (figures[name] - limit) if kind == "min" else (limit - figures[name])
-        score = np.minimum(score, margin / scale)
-    score = np.where(valid, score, -np.inf)
-    score = np.where(np.isfinite(score) | (score == -np.inf), score, -np.inf)
+        "idd_ma": 1e3 * (p["i1"] + p["i2"] + 2 * p["isf"]) + 0.25})
+    score = _score(figures, valid)
     elapsed = time.time() - started
-    log(f"stage one: {count} design points at tt, {int(valid.sum())} valid, {int((score > 0).sum())} inside the screen, "
-        f"{elapsed:.2f} s")
-
-    design = dict(x1=x1, length=length, ratio=ratio, drop=drop, tail_gmid=tail_gmid, tail_margin=tail_margin,
-                  follower_ma=follower_ma, follower_l=follower_l, vx=vx, out_level=out_level, sink_drop=sink_drop, i1=i1, i2=i2, isf=isf, n1=n1, n2=n2, n_t=tail_fingers,
-                  n_f=n_f, n_s=n_s, rap=rap, ran=ran, rbp=rbp, rbn=rbn, tail_rdeg=tail_rdeg, sink_rdeg=sink_rdeg,
-                  vgs1=q1["vgs"], vgs2=vgs2, j1=q1["id"], score=score, **figures)
-    return design, count, elapsed
+    log(f"stage one: {grid.count} design points at tt, {int(valid.sum())} valid, {int((score > 0).sum())} inside the "
+        f"screen, {elapsed:.2f} s ({grid.count / elapsed:,.0f} points/s)")
+    design = {"x1": p["gmid1"], **{key: p[key] for key in DESIGN_KEYS}, "score": score, **figures}
+    return design, grid.count, elapsed
 
 
 # RESISTOR AND CAPACITOR GEOMETRY
@@ -672,15 +763,28 @@ def cg_gains(s, model, corner, gain_range, refs=None):
     return dict(side, load=load)
 
 
-def size_switches(s, model, share):
-    """Switch fingers for Rsw <= share * RB at ss_cold, in the ratio I2/I1 with equal L."""
-    corner = "ss_cold"
-    cold = model.passives[corner]
+def _switch_at(s, model, corner):
+    """Conductance of one switch finger, fully on at the corner's supply, and both RB there."""
     g = model.table("switch", corner)("gds", s.sw_l, lut.CORNERS[corner].vdd, 0.02, 0.0)
-    unit = cold.resistance(s.unit_w, s.unit_l)
-    rbp, rbn = unit / s.rbp_units, unit / s.rbn_units
+    unit = model.passives[corner].resistance(s.unit_w, s.unit_l)
+    return g, unit / s.rbp_units, unit / s.rbn_units
+
+
+def switch_floor(s, model, share):
+    """Fewest fingers of each switch for Rsw <= share * RB at every design corner. At about 1 V of
+    overdrive a switch is weakest hot, not at ss_cold."""
+    floors = []
+    for corner in lut.DESIGN_CORNERS:
+        g, rbp, rbn = _switch_at(s, model, corner)
+        floors.append((np.ceil(1 / (share * rbp * g)), np.ceil(1 / (share * rbn * g))))
+    return tuple(np.max(column, axis=0) for column in zip(*floors))
+
+
+def size_switches(s, model, share):
+    """Switch fingers for Rsw <= share * RB at every design corner, in the ratio I2/I1 with equal L."""
     ratio = s.i2_ma / s.i1_ma
-    p_fingers = np.ceil(np.maximum(1 / (share * rbp * g), 1 / (share * rbn * g * ratio)))
+    floor_p, floor_n = switch_floor(s, model, share)
+    p_fingers = np.maximum(floor_p, np.ceil(floor_n / ratio))
     return replace(s, swp_fingers=p_fingers, swn_fingers=np.round(p_fingers * ratio))
 
 
@@ -693,16 +797,13 @@ def tune_cs_hg(s, model, a1):
     return retarget_shift(replace(s, ran_units=units), model)
 
 
-def tune_ranges(s, model, share, passes=3):
-    """RBp for the 6.0 dB step and RBn for A2 = A1 in low gain. Each low-gain network is first solved
-    as one resistance, then split into RB and the switch."""
-    tt = model.passives["tt"]
-    refs = references(s, "tt", model)
+def _low_gain_resistances(s, model, refs, passes):
+    """Each path's whole low-gain load as one resistance: the CG one for the 6.0 dB step, the CS one
+    for A2 = A1, with the CS current and the followers' gain ratio followed between passes."""
     cg_hg = cg_gains(s, model, "tt", "hg", refs)
     cs_hg = cs_gains(s, model, "tt", "hg", refs)
     av_hg = cg_hg["a1"] * cg_hg["asf"] + cs_hg["a2"] * cs_hg["asf"]
-    unit = load_unit(s, model, "tt")
-    rap, ran = unit / s.rap_units, unit / s.ran_units
+    rap, ran = refs["rap"], refs["ran"]
     follower_ratio = cs_hg["asf"] / cg_hg["asf"]
     current1, current2 = cg_hg["current"], cs_hg["current"]
     rp_lg, rn_lg = rap / 2, ran / 2
@@ -719,9 +820,17 @@ def tune_ranges(s, model, share, passes=3):
         cs_lg = cs_side(s, model, refs, _fixed_load(rn_lg), current2)
         follower_ratio = cs_lg["asf"] / cg_lg["asf"]
         current2 = cs_lg["current"]
+    return rp_lg, rn_lg, current1, current2
 
-    branch_p = 1 / (1 / rp_lg - 1 / rap)
-    branch_n = 1 / (1 / rn_lg - 1 / ran)
+
+def tune_ranges(s, model, share, passes=3):
+    """RBp for the 6.0 dB step and RBn for A2 = A1 in low gain. Each low-gain network is first solved
+    as one resistance, then split into RB and the switch."""
+    refs = references(s, "tt", model)
+    rp_lg, rn_lg, current1, current2 = _low_gain_resistances(s, model, refs, passes)
+    unit = load_unit(s, model, "tt")
+    branch_p = 1 / (1 / rp_lg - 1 / (unit / s.rap_units))
+    branch_n = 1 / (1 / rn_lg - 1 / (unit / s.ran_units))
     s = replace(s, rbp_units=unit / branch_p, rbn_units=unit / branch_n)
     for _ in range(2):
         s = size_switches(s, model, share)
@@ -805,57 +914,34 @@ def complete(s, model, choices=Choices()):
     return polish_step(s, model)
 
 
-def trim(s, model, log=print, drawn=None, spread=(0.3, 2.0), reach=3):
-    """Drawn loads: the CS switch's finger count and RBn's unit count trimmed together. For every pair
-    I2 (through the CS reference) matches the paths in high gain, and the pair that leaves the least
-    low-gain mismatch is kept. A drawn core keeps its own pair."""
-    s = s.scalar()
-    if drawn is None:
-        middle = int(s.swn_fingers)
-        counts = np.arange(max(1, int(middle * spread[0])), int(middle * spread[1]) + 1, dtype=float)
-        nearest = int(round(s.rbn_units))
-        units = np.arange(max(1, nearest - reach), nearest + reach + 1, dtype=float)
-    else:
-        counts, units = np.array([float(drawn)]), np.array([s.rbn_units])
-    counts, units = (grid.ravel() for grid in np.meshgrid(counts, units, indexing="ij"))
-    trial = replace(s, **{f.name: np.full(counts.size, getattr(s, f.name)) for f in fields(s)})
-    trial = replace(trial, swn_fingers=counts, rbn_units=units)
-    a1 = cg_gains(trial, model, "tt", "hg")["a1"]
-
-    def error(i2):
-        shifted = retarget_shift(replace(trial, i2_ma=i2), model)
-        return 20 * np.log10(cs_gains(shifted, model, "tt", "hg")["a2"] / a1)
-    i2 = _secant(error, trial.i2_ma, 1.01 * trial.i2_ma, 0.5 * trial.i2_ma, 2.0 * trial.i2_ma)
-    trial = retarget_shift(replace(trial, i2_ma=i2), model)
-    worst = np.maximum(np.abs(path_gains(trial, model, "tt", "hg")["mismatch_db"]),
-                       np.abs(path_gains(trial, model, "tt", "lg")["mismatch_db"]))
-    best = int(np.argmin(worst))
-    log(f"CS switch and RBn: {counts.size} pairs, the best ({int(counts[best])} fingers, {int(units[best])} units) "
-        f"leaves {1e3 * worst[best]:.2f} mdB")
-    if worst[best] >= TOLERANCE_DB:
-        raise RuntimeError(f"no CS switch and RBn pair matches the paths within {1e3 * TOLERANCE_DB:.0f} mdB")
-    return trial.pick(np.array([best]))
+# DRAWABLE SIZES
 
 
-def finalize(s, model, choices=Choices(), log=print):
-    """Drawable sizes: whole fingers, resistors on the drawing grid, every load a whole number of one
-    unit, then I2 and the CS switch trimmed for the match."""
-    tt = model.passives["tt"]
+def _whole_devices(s, choices):
+    """Whole fingers, the drawn core's own where it is pinned, and Cc on the drawing grid."""
     whole = lambda x: np.maximum(np.round(x), 1)
-    values = {name: tt.resistance(*pair) / units for name, (*pair, units) in {
-        "tail": (s.tail_rdeg_w, s.tail_rdeg_l, s.tail_rdeg_units), "sink": (s.sink_rdeg_w, s.sink_rdeg_l, s.sink_rdeg_units),
-        "rb": (s.rb_w, s.rb_l, 1.0)}.items()}
     pinned = lambda x, drawn: whole(x) if drawn is None else np.full_like(x, drawn)
-    s = replace(s, m1_fingers=pinned(s.m1_fingers, choices.m1_fingers), m2_fingers=pinned(s.m2_fingers, choices.m2_fingers),
-                tail_fingers=whole(s.tail_fingers), sf_fingers=whole(s.sf_fingers), sink_fingers=whole(s.sink_fingers),
-                cc_w=snap(s.cc_w), cc_l=snap(s.cc_l))
-    tail_w, tail_l, tail_units = degeneration_geometry(tt, values["tail"], rounded=True)
-    sink_w, sink_l, sink_units = degeneration_geometry(tt, values["sink"], rounded=True)
-    rb_w, rb_l = geometry(tt, values["rb"], width=s.rb_w, rounded=True)
-    s = replace(s, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l, sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, rb_w=rb_w, rb_l=rb_l,
-                tail_rdeg_units=tail_units, sink_rdeg_units=sink_units)
+    return replace(s, m1_fingers=pinned(s.m1_fingers, choices.m1_fingers), m2_fingers=pinned(s.m2_fingers, choices.m2_fingers),
+                   tail_fingers=whole(s.tail_fingers), sf_fingers=whole(s.sf_fingers), sink_fingers=whole(s.sink_fingers),
+                   cc_w=snap(s.cc_w), cc_l=snap(s.cc_l))
 
-    # The unit keeps RAp, and the counts are the drawn ones or the nearest whole ones.
+
+def _drawn_resistors(s, model):
+    """Degeneration as parallel units of the widest drawable resistor, Rb on the drawing grid."""
+    tt = model.passives["tt"]
+    tail_w, tail_l, tail_units = degeneration_geometry(tt, tt.resistance(s.tail_rdeg_w, s.tail_rdeg_l) / s.tail_rdeg_units,
+                                                       rounded=True)
+    sink_w, sink_l, sink_units = degeneration_geometry(tt, tt.resistance(s.sink_rdeg_w, s.sink_rdeg_l) / s.sink_rdeg_units,
+                                                       rounded=True)
+    rb_w, rb_l = geometry(tt, tt.resistance(s.rb_w, s.rb_l), width=s.rb_w, rounded=True)
+    return replace(s, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l, sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, rb_w=rb_w, rb_l=rb_l,
+                   tail_rdeg_units=tail_units, sink_rdeg_units=sink_units)
+
+
+def _whole_loads(s, model, choices, log):
+    """Every load a whole number of one unit. The unit keeps RAp, and the counts are the drawn ones
+    or the nearest whole ones."""
+    tt = model.passives["tt"]
     unit = load_unit(s, model, "tt")
     names = ("rap_units", "rbp_units", "ran_units", "rbn_units")
     log("continuous load units: " + ", ".join(f"{name} {float(np.ravel(getattr(s, name))[0]):.2f}" for name in names))
@@ -865,13 +951,73 @@ def finalize(s, model, choices=Choices(), log=print):
     scale = tt.resistance(UNIT_W, unit_l) / unit
     whole_units = choices.load_units or [LOAD_UNITS[0]] + [float(np.maximum(np.round(getattr(s, name) * scale), 1)[0])
                                                           for name in names[1:]]
-    s = replace(s, unit_w=np.full_like(unit_l, UNIT_W), unit_l=unit_l,
-                **{name: np.full_like(unit_l, count) for name, count in zip(names, whole_units)})
-    s = calibrate(s, model, drawn=True)
-    s = size_switches(s, model, choices.switch_share)
-    if choices.swp_fingers is not None:
-        s = replace(s, swp_fingers=np.full_like(s.swp_fingers, choices.swp_fingers))
-    return retarget_shift(trim(s, model, log, choices.swn_fingers), model, drawn=True)
+    return replace(s, unit_w=np.full_like(unit_l, UNIT_W), unit_l=unit_l,
+                   **{name: np.full_like(unit_l, count) for name, count in zip(names, whole_units)})
+
+
+def _match_high_gain(s, model):
+    """I2, through the CS reference, for A2 = A1 in high gain, where the switches are off."""
+    a1 = cg_gains(s, model, "tt", "hg")["a1"]
+
+    def error(i2):
+        shifted = retarget_shift(replace(s, i2_ma=i2), model)
+        return 20 * np.log10(cs_gains(shifted, model, "tt", "hg")["a2"] / a1)
+    i2 = _secant(error, s.i2_ma, 1.01 * s.i2_ma, 0.5 * s.i2_ma, 2.0 * s.i2_ma)
+    return retarget_shift(replace(s, i2_ma=i2), model)
+
+
+def _counts(floor, pinned, spread):
+    if pinned is not None:
+        return np.array([float(pinned)])
+    return np.arange(floor, np.ceil(spread * floor) + 1)
+
+
+def _low_gain_options(s, model, choices, reach, spread):
+    """Candidate counts: RBn's units near its own, and each switch from its floor (Rsw at its share
+    of RB at the weakest corner) up to spread times that. Pinned counts are kept."""
+    nearest = int(round(float(s.rbn_units[0])))
+    units = (s.rbn_units if choices.load_units is not None else
+             np.arange(max(1, nearest - reach), nearest + reach + 1, dtype=float))
+    floor_p = float(switch_floor(s, model, choices.switch_share)[0][0])
+    floors_n = switch_floor(replace(s, rbn_units=units), model, choices.switch_share)[1]
+    swn = [_counts(floor, choices.swn_fingers, spread) for floor in floors_n]
+    rbn = np.concatenate([np.full(fingers.size, count) for fingers, count in zip(swn, units)])
+    floor_n = np.concatenate([np.full(fingers.size, floor) for fingers, floor in zip(swn, floors_n)])
+    return _counts(floor_p, choices.swp_fingers, spread), floor_p, rbn, np.concatenate(swn), floor_n
+
+
+def trim(s, model, choices=Choices(), log=print, reach=2, spread=2.0):
+    """Whole loads trimmed for the match. I2 matches the paths in high gain. In low gain RBn's unit
+    count and both switches' finger counts are trimmed together, since one RBn unit moves the match by
+    a few hundred mdB and one switch finger by 1 to 2 mdB. Of the combinations within half the
+    tolerance, the one whose switches stand least above their floor is kept, so that Rsw stays near its
+    share of RB in both paths and the off switches add the least capacitance. The other half is left
+    for the CS reference, whose drawn resistor moves I2 a little afterwards. A drawn core keeps its
+    own counts."""
+    s = _match_high_gain(s.scalar().arrays(), model)
+    swp, floor_p, rbn, swn, floor_n = _low_gain_options(s, model, choices, reach, spread)
+    a1 = cg_gains(replace(s, swp_fingers=swp), model, "tt", "lg")["a1"]
+    a2 = cs_gains(replace(s, rbn_units=rbn, swn_fingers=swn), model, "tt", "lg")["a2"]
+    mismatch = np.abs(20 * np.log10(a1[:, None] / a2[None, :])).ravel()
+    excess = np.maximum((swp / floor_p)[:, None], (swn / floor_n)[None, :]).ravel()
+    inside = np.nonzero(mismatch < TOLERANCE_DB / 2)[0]
+    if inside.size == 0:
+        raise RuntimeError(f"no switch and RBn counts match the paths within {1e3 * TOLERANCE_DB / 2:.0f} mdB in low gain "
+                           f"(the best leaves {1e3 * mismatch.min():.1f} mdB)")
+    best = inside[np.lexsort((mismatch[inside], excess[inside]))[0]]
+    p, n = np.unravel_index(best, (swp.size, swn.size))
+    log(f"low-gain trim: {swp.size} CG switch and {swn.size} CS switch and RBn counts, the best (MSWP {int(swp[p])}, "
+        f"MSWN {int(swn[n])}, RBn {int(rbn[n])} units, {excess[best]:.2f} times the floor) "
+        f"leaves {1e3 * mismatch[best]:.2f} mdB")
+    return replace(s, swp_fingers=swp[[p]], rbn_units=rbn[[n]], swn_fingers=swn[[n]])
+
+
+def finalize(s, model, choices=Choices(), log=print):
+    """Drawable sizes: whole fingers, resistors on the drawing grid, every load a whole number of one
+    unit, then I2, RBn and the switches trimmed for the match."""
+    s = _drawn_resistors(_whole_devices(s, choices), model)
+    s = calibrate(_whole_loads(s, model, choices, log), model, drawn=True)
+    return retarget_shift(trim(s, model, choices, log), model, drawn=True)
 
 
 # JUDGING
@@ -925,6 +1071,11 @@ def design(model=None, space=Space(), choices=Choices(), size=48, log=print):
     log(f"stage two: {order.size} candidates at {len(lut.DESIGN_CORNERS)} corners in {time.time() - started - stage_one:.2f} s, "
         f"best least margin {margins[best]:.3f} ({limiting[best]})")
     chosen = finalize(candidates.pick(np.array([best])), model, choices, log).scalar()
+    figures = evaluate(chosen, "tt", model)
+    log("drawable point: " + " and ".join(f"{1e3 * figures[f'mismatch_{gain_range}_db']:.2f} mdB in {gain_range}"
+                                          for gain_range in RANGES) + " at tt")
+    if max(abs(figures[f"mismatch_{gain_range}_db"]) for gain_range in RANGES) >= TOLERANCE_DB:
+        raise RuntimeError(f"the drawable point leaves more than {1e3 * TOLERANCE_DB:.0f} mdB of path mismatch at tt")
     point = {key: float(np.asarray(value)[order[best]]) for key, value in points.items()}
     return chosen, point, count, stage_one, time.time() - started
 

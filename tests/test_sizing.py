@@ -24,9 +24,21 @@ def model():
     return operating.Model(TABLES)
 
 
+# Two values on every axis, around the point where the whole-space search ends.
+REDUCED = sizing.Space(gmid1=(10.0, 12.0), length=(0.18, 0.25), ratio=(2.3, 2.6), drop=(0.35, 0.45), tail_gmid=(9.0, 12.0),
+                       tail_margin=(0.20, 0.26), follower_ma=(1.6, 2.0), follower_l=(0.18, 0.25), vx=(0.55, 0.60),
+                       out_level=(0.60, 0.70), sink_drop=(0.10, 0.15))
+
+
 @pytest.fixture(scope="module")
 def chosen():
     return sizing.read_sizes(PREDICTION)
+
+
+@pytest.fixture(scope="module")
+def searched(model):
+    chosen, *_ = sizing.design(model, REDUCED, sizing.FREE, size=4, log=lambda *_: None)
+    return chosen
 
 
 @pytest.fixture(scope="module")
@@ -113,6 +125,29 @@ def test_prediction_table_belongs_to_its_sizes(model, chosen):
     figures = sizing.evaluate(chosen, "tt", model)
     for name in ("gain_hg_db", "nf_hg_500m_db", "mismatch_hg_db", "mismatch_lg_db", "i_m1_ma", "idd_hg_ma"):
         assert table["tt"][name] == pytest.approx(figures[name], abs=2e-4)
+
+
+def test_search_from_scratch_matches_both_ranges(model, searched):
+    figures = sizing.evaluate(searched, "tt", model)
+    assert abs(figures["mismatch_hg_db"]) < TOLERANCE_DB
+    assert abs(figures["mismatch_lg_db"]) < TOLERANCE_DB
+
+
+def test_search_from_scratch_ends_on_whole_counts(model, searched):
+    counts = ("m1_fingers", "m2_fingers", "tail_fingers", "sf_fingers", "sink_fingers", "swp_fingers", "swn_fingers",
+              "rap_units", "rbp_units", "ran_units", "rbn_units")
+    assert all(float(getattr(searched, name)).is_integer() for name in counts)
+    floor_p, floor_n = sizing.switch_floor(searched, model, sizing.FREE.switch_share)
+    assert searched.swp_fingers >= floor_p
+    assert searched.swn_fingers >= floor_n
+
+
+def test_grid_spreads_a_sub_grid_to_every_point():
+    grid = sizing.Grid.of(REDUCED)
+    sub = grid.sub("vx", "length", "sink_drop")
+    place = grid.spread(sub)
+    for name in sub.axes:
+        assert np.array_equal(sub.value(name)[place], grid.value(name))
 
 
 def test_beta_multiplier_follows_the_corner(model):
