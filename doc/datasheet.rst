@@ -76,8 +76,8 @@ simulated.
 Results
 -------
 
-Every figure below comes from one sign-off run, ``make test`` on the tree of commit 6b383a2
-(its run folders kept as build/signoff_6b383a2), which printed SIGNOFF PASS for all six
+Every figure below comes from one sign-off run, ``make test`` on the tree of commit 94563be
+(its run folders, not committed, were build/signoff_94563be), which printed SIGNOFF PASS for all six
 configurations. Each table names it again. Every row on the transistors runs with all five cells
 extracted from their Magic layouts (capacitance only). The wiring between the cells is not drawn,
 since there is no top-level layout yet, so none of its capacitance is in these figures. The rows of
@@ -121,6 +121,10 @@ Bias currents after en rises at tt, with the 2 % band and the 1 us mark. The ena
 bias_settle row: every bias current, M1's included, stays within 2 % of its final value after
 0.63 us at the slowest corner (ss_cold). en low turns off the bias head switch and pulls every
 mirror gate to its off rail.
+
+The enable table gives the peak supply current after en rises and the time it stays above 1.2
+times its final value. Only at ff_hot does it pass that share, peaking at 19.0 mA for 0.20 us.
+A regulator ahead of the lna has to carry that peak.
 
 .. image:: twotone.png
 

@@ -7,40 +7,42 @@
      - Transistors less model, dB
      - Transistor IM3 slope
    * - tt
-     - 4.56
+     - 4.84
      - 5.70
-     - 1.14
+     - 0.86
      - 3.03
    * - ss_cold
-     - -0.17
+     - 0.02
      - 0.71
-     - 0.88
+     - 0.69
      - 3.03
    * - ss_hot
-     - 4.73
+     - 4.95
      - 5.57
-     - 0.84
+     - 0.62
      - 3.03
    * - ff_hot
-     - 9.52
+     - 9.95
      - 11.31
-     - 1.79
+     - 1.36
      - 3.11
    * - ff_hot_lowvdd
-     - 8.51
+     - 8.91
      - 10.10
-     - 1.59
+     - 1.19
      - 2.91
 
 The model column is the iip3_lg row of the sign-off run named in the results above (-30 and
--24 dBm a tone). The transistor column is one ``make twotone`` run on 2026-12-24 (build/twotone,
+-24 dBm a tone), ``make test`` on the tree of commit 94563be, whose model carries the drains'
+feedback on its input. That feedback raised the model's IIP3 by 0.19 to 0.43 dB at every corner
+against the run of commit 6b383a2. The transistor column is one ``make twotone`` run on 2026-12-24 (build/twotone,
 every cell extracted, -30 and -25 dBm a tone, a 100 ns window after 400 ns of settling, 20 ps steps),
 from the tree of commit 6b383a2 with the startup bench's change of the next commit, which the
 two-tone bench does not use. Its step size carries about 0.1 dB: the tt figure read 0.12 dB higher
 with 80 ps steps in the window, in an earlier run with the core alone extracted.
 
 The model is the lower of the two at every corner, so the row is judged on the conservative side.
-At ff_hot the two differ most (1.79 dB). An earlier run, with the core alone extracted and the
+At ff_hot the two differ most (1.36 dB). An earlier run, with the core alone extracted and the
 model's cubics fitted to fifth order, differed by 2.07 dB there, and we looked for the cause on
 that circuit:
 

@@ -21,7 +21,7 @@ supply 1.62 to 1.98 V, -40 to 85 C, no trim.
 
 ## Results
 
-`make test` on the tree of commit 6b383a2 printed SIGNOFF PASS for all six configurations: every
+`make test` on the tree of commit 94563be printed SIGNOFF PASS for all six configurations: every
 binding row is met at every corner, both planted circuit faults and both layout faults are caught,
 and each of the five cells passes DRC and LVS. The table gives each row's worst figure over the
 five corners (tt, ss_cold, ss_hot, ff_hot, ff_hot_lowvdd) from that run. Every transistor row runs
@@ -42,9 +42,13 @@ against the transistors, the two-tone records, the plots and each cell's area.
 | NF, high gain, 1 GHz | at most 5.5 dB | 5.14 dB | ss_hot | extracted |
 | NF, low gain, 500 MHz | at most 6.5 dB | 6.27 dB | ff_hot_lowvdd | extracted |
 | NF, 10 mismatch samples at tt (hg 500 MHz, 100 MHz, 1 GHz; lg 500 MHz) | 5.0, 5.5, 5.5, 6.5 dB | 4.09, 4.29, 4.45, 5.54 dB | tt | extracted |
-| Low-gain IIP3, 500 MHz | at least -8 dBm | -0.17 dBm | ss_cold | model |
-| Model gain against transistors, high gain, 500 MHz | at most 0.5 dB | 0.0030 dB | ss_hot | model and extracted |
-| Model gain against transistors, low gain, 500 MHz | at most 0.5 dB | 0.0012 dB | ss_hot | model and extracted |
+| Low-gain IIP3, 500 MHz | at least -8 dBm | 0.02 dBm | ss_cold | model |
+| Model gain against transistors, high gain, 500 MHz | at most 0.5 dB | 0.0029 dB | ss_hot | model and extracted |
+| Model gain against transistors, low gain, 500 MHz | at most 0.5 dB | 0.0009 dB | ss_hot | model and extracted |
+| Model gain against transistors, high gain, 0.1 and 1 GHz | at most 0.5 dB | 0.40 dB | ss_hot | model and extracted |
+| Model gain against transistors, low gain, 0.1 and 1 GHz | at most 0.5 dB | 0.032 dB | ss_hot | model and extracted |
+| Model S11 against transistors, high gain, 1 GHz | at most 1 dB | 0.095 dB | ss_cold | model and extracted |
+| Model S11 against transistors, low gain, 1 GHz | at most 1 dB | 0.077 dB | ff_hot_lowvdd | model and extracted |
 | Supply current, high gain | at most 12 mA | 10.20 mA | tt | extracted |
 | Bias settling after en | at most 1 us | 0.63 us | ss_cold | extracted |
 | Whole circuit from en, 500 MHz tone, high gain | at least 14 dB | 17.26 dB | ff_hot_lowvdd | extracted |
@@ -54,7 +58,7 @@ against the transistors, the two-tone records, the plots and each cell's area.
 The own rows (start-up, stability at the input and outputs, and the headroom rows over 10
 mismatch samples at ff_hot_lowvdd) and each block's own row are in the datasheet.
 The transistors' own low-gain two-tone (`make twotone`, outside sign-off, every cell extracted) gives
-0.71 to 11.3 dBm, 0.8 to 1.8 dB above the model at each corner.
+0.71 to 11.3 dBm, 0.6 to 1.4 dB above the model at each corner.
 
 ## Set-up and use
 
