@@ -6,6 +6,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 0
 ven en_drive 0 {vdd}
 vhg hg_drive 0 {vdd}
+vlo lo_drive 0 0
 
 * Test currents into the copy's gate (vbcs) and drain, from outside the cell. Each is off until its own run.
 * The loop gain taken from the two runs matches a break at the copy's gate near unity gain. Below about

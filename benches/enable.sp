@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 0
 ven en_drive 0 pwl(0 0 20n 0 21n {vdd})
 vhg hg_drive 0 {vdd}
+vlo lo_drive 0 0
 
 .control
 set wr_singlescale

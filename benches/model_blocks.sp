@@ -7,6 +7,7 @@
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vhg hg 0 {hg_level}
+vlo lo 0 {lo_level}
 coutp outp 0 100f
 coutn outn 0 100f
 

@@ -6,6 +6,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 dc 0 ac 1
 ven en_drive 0 {vdd}
 vhg hg_drive 0 {vdd}
+vlo lo_drive 0 0
 * test currents into each output, off while the port drives
 ioutp 0 outp dc 0 ac 0
 ioutn 0 outn dc 0 ac 0

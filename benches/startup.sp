@@ -8,6 +8,7 @@ vdd vdd 0 pwl(0 0 0.1u 0 1.1u {vdd})
 vsrc src 0 dc 0 ac 0
 ven en_drive 0 pwl(0 0 0.1u 0 1.1u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd})
 vhg hg_drive 0 pwl(0 0 0.1u 0 1.1u {vdd})
+vlo lo_drive 0 0
 
 .options method=gear
 

@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 vhg hg_drive 0 0
+vlo lo_drive 0 0
 
 * TONES
 * -30 dBm available per tone (20 mV EMF) in the first run, -25 dBm in the second. Both sines start at

@@ -6,21 +6,22 @@ The lna is an inductorless low-noise amplifier for the front end of a multi-stan
 input and a common-source (CS) device senses the same node through a coupling capacitor. The CG
 device's channel noise and distortion reach both drains with the same sign and cancel in the
 differential output while the two path gains are equal. Each path therefore has its own switched
-polysilicon load, and the two loads are sized together so that the paths stay matched in both
-gain ranges. Source followers drive the outputs, and a constant-gm beta multiplier with start-up
+polysilicon load, and the two loads are sized together so that the paths stay matched in all
+three gain ranges. Source followers drive the outputs, and a constant-gm beta multiplier with start-up
 and an enable pin biases every branch. There is no trim.
 
 .. code-block:: text
 
-                 vdd ──────────┬──────────────────────┬─────────────────┐
-                        [RAP || RBP+switch]     [RAN || RBN+switch]      │
-                          hg ─┤ MSWP              hg ─┤ MSWN             │
-                               │ cgo                   │ cso        lna_sf
-   50 ohm ─┤├─ in ──┬──── M1 (CG, gate g1)        M2 (CS) ───────  outp = SF(cgo)
-          DC block  │          │                       │            outn = SF(cso)
-                    │       lna_tail                   └─ g2 ── Cc ── in
-                    │                                        └─ Rb ── vbcs
+                 vdd ────────────────┬──────────────────────────────┬─────────────────┐
+                        [RAP || RBP+switch || RCP+switch]   [RAN || RBN+switch || RCN+switch]
+                        hg ─┤ MSWP   g3 ─┤ MSWCP            hg ─┤ MSWN   g3 ─┤ MSWCN   │
+                               │ cgo                               │ cso            lna_sf
+   50 ohm ─┤├─ in ──┬──── M1 (CG, gate g1)                    M2 (CS) ───────  outp = SF(cgo)
+          DC block  │          │                                   │            outn = SF(cso)
+                    │       lna_tail                               └─ g2 ── Cc ── in
+                    │                                                   └─ Rb ── vbcs
    en ───── lna_bias (beta multiplier, start-up, enable) ── vbcg, vbtail, vbcs, vbsf
+   hg, lo ── static gate ── g3 = hg OR NOT lo
 
 Pins
 ----
@@ -42,12 +43,41 @@ Pins
      - 1 enables, 0 turns off the bias and every branch
    * - hg
      - input, CMOS
-     - 1 selects high gain, 0 low gain (about 6 dB less)
+     - 1 selects high gain whatever lo is
+   * - lo
+     - input, CMOS
+     - with hg at 0, 1 selects the third range (about 6 dB below low gain), 0 low gain
    * - vdd, vss
      - supply
      - one supply, 1.62 to 1.98 V
 
 Gain is v(outp, outn) over v(in), the voltage at the input pin.
+
+Gain ranges
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - hg
+     - lo
+     - Range
+     - Loads
+   * - 1
+     - 0 or 1
+     - high gain
+     - RA alone
+   * - 0
+     - 0
+     - low gain, about 6 dB below high gain
+     - RA with RB across it
+   * - 0
+     - 1
+     - third range, about 6 dB below low gain
+     - RA with RB and RC across it
+
+Each load segment RB and RC has its own PMOS switch at vdd. The third switches' gate is hg OR NOT lo,
+from a static gate of six transistors inside lna_core, so hg wins whatever lo is.
 
 Operating conditions
 --------------------
@@ -65,7 +95,7 @@ Operating conditions
      - 50 ohm, through a DC block (the benches use 470 pF) and 150 fF of pad
    * - Load
      - 100 fF on each output
-   * - en and hg
+   * - en, hg and lo
      - CMOS levels; the benches drive them through 1 kohm with 1 ns edges
 
 The input sits at the CG source level, set by the g1 replica in the bias, so it must be AC

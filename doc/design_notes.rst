@@ -490,3 +490,47 @@ prediction, no simulation).
 - Stage one ran at 53,700 points/s. Most of its time went to np.unique on the full grid to find
   the shared sub-grids of each device. Each sub-grid is now built once from its own axes and spread
   to every point by index, and stage one runs at 119,000 points/s.
+
+The third range adds RCp and RCn to the search beside RBp and RBn. Stage one sizes RC for a step of
+6 dB below low gain and screens the third range's NF at 500 MHz (8.6 dB) and its S11 with the other
+two. Stage two solves RC for the step and the match on the network, with the third switches at
+their floor (Rsw at most RC at the weakest corner, where the low-gain switches are held to 0.17 of
+RB). The trim then rounds RCp and takes RCn's units with MSWCN's fingers, RB before RC, since the
+third range closes both segments. The CG switches stay at their floors, because the third one
+moves the step as much as the match. The search ends at 80 and 277 fingers for the low-gain
+switches, 41 and 122 for the third ones, RB 6 and 17 units and RC 18 and 52 units, with 0.05,
+-7.41 and 7.60 mdB of path mismatch at tt in hg, lg and r3. The third step is 5.52 to 5.90 dB over
+the five design corners, and the third range's NF reaches 9.32 dB at ff_hot. Stage one ran at
+112,725 points/s. These are the sizing model's predictions from ``python3 -m lna.sizing --explore``.
+
+- The drawn point keeps its switches (70, 200, 45 and 100 fingers), so only whole units can trim
+  it. No RCn count matched within 8 mdB next to 16 RCp units, the continuous value being 15.8, and
+  the trim took 14 RCp and 52 RCn units (1.8 mdB), which puts the third step at 5.28 to 5.66 dB over
+  the design corners. RBn came out 18 units (-6.9 mdB). These are predictions from
+  ``python3 -m lna.sizing``.
+- The switches' DC resistance was taken from the tables' drain current, which interpolates from a
+  floor of 1e-30 A between the first VDS points and is useless below 50 mV. In the third range it
+  made the CS operating point jump by hundreds of mdB from one RCn unit to the next. The DC
+  resistance now integrates the switch's output conductance from zero VSD.
+
+Third range switches
+--------------------
+
+The third segment first had switches scaled like the low-gain ones, 75 fingers on the CG side and
+210 on the CS side (about 0.15 and 0.42 pF of drain), with 15 RCP and 44 RCN units. With hg high
+both switches are off, but their drains and the RC units still hang on cgo and cso. The high-gain
+flatness (gain_hg_flat) at ss_hot went from 1.18 to 1.81 dB and the high-gain gain fell 0.35 dB
+(ac bench through ``signoff sim --schematic`` at ss_hot, against the same bench on the core without
+the third segment). Runs with one switch at a single finger split the cost: the RC units alone gave
+0.19 dB, the switches the rest.
+
+A segment costs the least capacitance for its resistance when the switch takes about a third of it,
+because a finger's R times C (about 1.7 ps) is well below a unit's (about 5 ps). The low-gain
+switches were far from that, at 4 % of RB on the CS side. The fix sizes every switch with its
+capacitance:
+
+- MSWP 70 and MSWN 200 fingers (were 141 and 395), with RBN at 19 units, keep the step within
+  0.2 dB of the old one at ss_hot and ff_hot_lowvdd;
+- the third switches are 45 and 100 fingers, with the RC units set by the sizing;
+- with all three segments, gain_hg_flat at ss_hot is 1.11 dB, below the 1.18 dB of the core before
+  the third range, and the third step is 5.6 to 5.9 dB at the hot corners (same bench and view).

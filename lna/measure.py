@@ -13,7 +13,8 @@ from scipy.interpolate import CubicSpline
 from skrf.mathFunctions import complex_2_db, complex_2_db10
 
 PREDICTION = Path(__file__).with_name("prediction.csv")
-BENCHES = ("ac", "noise", "stability", "supply", "enable", "startup", "function", "csloop", "twotone")
+BENCHES = ("ac", "noise", "stability", "supply", "enable", "startup", "function", "csloop", "twotone",
+           "rangechange")
 PREDICTION_HEADER = ["corner", "process", "vdd", "temp", "res", "quantity", "value", "unit"]
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESISTOR_CORNERS = ("typ", "low", "high")
@@ -22,6 +23,7 @@ SOURCE_OHM = 50.0
 BAND_HZ = (100e6, 1e9)
 STABILITY_HZ = (10e6, 10e9)
 SPOTS_HZ = {"100m": 100e6, "500m": 500e6, "1g": 1e9}
+RANGE_LABELS = ("hg", "lg", "r3")
 
 FINAL_SHARE = 0.10  # last part of a window that gives its final value
 FLAT_SHARE = 0.005  # allowed spread over that part, of the final value
@@ -44,7 +46,15 @@ LOOP_START_DEG = 30  # largest phase of the loop gain at the first point of the 
 TRANSIENT_COLUMNS = ("time", "v_en", "v_hg", "idd")
 PEAK_SHARE = 1.2  # of the final supply current: the enable peak is timed above it
 EDGE_START_SHARE = 0.98  # of vdd: where a falling control edge begins
-FUNCTION_COLUMNS = ("time", "v_in", "v_outp", "v_outn", "v_hg", "v_en")
+FUNCTION_COLUMNS = ("time", "v_in", "v_outp", "v_outn", "v_hg", "v_lo", "v_en")
+RANGECHANGE_COLUMNS = ("time", "v_in", "v_outp", "v_outn", "v_hg", "v_lo")
+DC_BLOCKS = ("470p", "1n")
+ENVELOPE_STEP_S = 2e-9  # one period of the tone; each fit spans two
+FINAL_S = 100e-9  # end of the run that gives the final values
+TONE_SETTLE_DB = 0.5
+DC_SETTLE_SHARE = 0.02  # of each output's DC step
+FUNCTION_CODES = (("high-gain", True, False), ("high-gain, lo high", True, True), ("third-range", False, True),
+                  ("low-gain", False, False))  # the bench's order, hg and lo in each
 CURRENT_NAME = re.compile(r"i_[a-z0-9_]+")
 STARTUP_DEVICE = "i_start"
 CORE_CURRENT = "i_core"
@@ -261,6 +271,8 @@ def measure_ac_range(table):
 def measure_ac(folder):
     high = measure_ac_range(read_table(Path(folder, "ac_hg.dat"), AC_COLUMNS))
     low = measure_ac_range(read_table(Path(folder, "ac_lg.dat"), AC_COLUMNS))
+    third = measure_ac_range(read_table(Path(folder, "ac_r3.dat"), AC_COLUMNS))
+    both = measure_ac_range(read_table(Path(folder, "ac_hglo.dat"), AC_COLUMNS))
     figures = {
         "gain_hg_db": high["gain"],
         "gain_hg_dev_db": high["deviation"],
@@ -268,8 +280,12 @@ def measure_ac(folder):
         "s11_lg_db": low["s11"],
         "gain_lg_db": low["gain"],
         "step_db": high["gain"] - low["gain"],
+        "gain_r3_db": third["gain"],
+        "s11_r3_db": third["s11"],
+        "r3_step_db": low["gain"] - third["gain"],
+        "code_hg_lo_db": abs(both["gain"] - high["gain"]),
     }
-    for label, results in (("hg", high), ("lg", low)):
+    for label, results in (("hg", high), ("lg", low), ("r3", third)):
         for name in ("a1", "a2", "path_mismatch"):
             figures[f"{name}_{label}_db"] = results[name]
     return figures
@@ -285,7 +301,7 @@ def noise_figure_db(inoise):
 
 def measure_noise(folder):
     figures = {}
-    for label in ("hg", "lg"):
+    for label in RANGE_LABELS:
         table = read_table(Path(folder, f"noise_{label}.dat"), NOISE_COLUMNS)
         check_span(table, *BAND_HZ)
         for name in ("onoise_spectrum", "inoise_spectrum"):
@@ -294,7 +310,7 @@ def measure_noise(folder):
         for spot, point in SPOTS_HZ.items():
             density = at_frequency(table["frequency"], table["inoise_spectrum"] ** 2, point)
             figures[f"nf_{label}_{spot}_db"] = float(noise_figure_db(math.sqrt(density)))
-    order = [f"nf_{label}_{spot}_db" for label in ("hg", "lg") for spot in ("500m", "100m", "1g")]
+    order = [f"nf_{label}_{spot}_db" for label in RANGE_LABELS for spot in ("500m", "100m", "1g")]
     return {name: figures[name] for name in order}
 
 
@@ -569,33 +585,116 @@ def tone_gain(table, start, stop, label):
     return float(complex_2_db(fits["v_outp - v_outn"][0] / fits["v_in"][0]))
 
 
+def control_edges(time, values, vdd):
+    """Times where a control leaves its level. The switches start to turn on well before a control
+    reaches vdd/2, so a window ends where the control leaves its level, not at the half crossing."""
+    falls = crossings(time, values, EDGE_START_SHARE * vdd, rising=False)
+    rises = crossings(time, values, (1 - EDGE_START_SHARE) * vdd, rising=True)
+    return [float(edge) for edge in np.concatenate([falls, rises])]
+
+
 def measure_function(folder, vdd):
     table = read_table(Path(folder, "function.dat"), FUNCTION_COLUMNS)
     time = table["time"]
-    # The switches start to turn on well before hg reaches vdd/2, so the high-gain window
-    # ends where hg leaves its high level, not at the half crossing.
-    falls = crossings(time, table["v_hg"], EDGE_START_SHARE * vdd, rising=False)
-    if len(falls) == 0:
-        raise MeasureError(f"{table.path}: hg never falls")
-    edge = float(falls[0])
+    edges = sorted(control_edges(time, table["v_hg"], vdd) + control_edges(time, table["v_lo"], vdd))
     stop = float(time[-1])
-    windows = {"high-gain": (edge - TONE_WINDOW_S, edge), "low-gain": (stop - TONE_WINDOW_S, stop)}
-    if edge - TONE_WINDOW_S < time[0] - EDGE_TOLERANCE * TONE_WINDOW_S:
-        raise MeasureError(f"{table.path}: high-gain window is shorter than 20 ns")
-    if stop - edge < TONE_WINDOW_S:
-        raise MeasureError(f"{table.path}: low-gain window is shorter than 20 ns")
+    if len(edges) != len(FUNCTION_CODES) - 1:
+        raise MeasureError(f"{table.path}: hg and lo change {len(edges)} times, the bench walks "
+                           f"{len(FUNCTION_CODES)} codes with {len(FUNCTION_CODES) - 1} changes")
+    ends = edges + [stop]
+    if ends[0] - TONE_WINDOW_S < time[0] - EDGE_TOLERANCE * TONE_WINDOW_S:
+        raise MeasureError(f"{table.path}: first window is shorter than 20 ns")
+    for before, after in zip(ends, ends[1:]):
+        if after - before < TONE_WINDOW_S:
+            raise MeasureError(f"{table.path}: a code lasts {(after - before) * 1e9:.1f} ns, under 20 ns")
 
     gains = {}
-    for label, (start, end) in windows.items():
+    for (label, hg, lo), end in zip(FUNCTION_CODES, ends):
+        start = end - TONE_WINDOW_S
         inside = (time > start) & (time < end)
         if np.any(table["v_en"][inside] < 0.5 * vdd):
             raise MeasureError(f"{table.path}: en is not high over the {label} window")
-        high = label == "high-gain"
-        if np.any((table["v_hg"][inside] >= 0.5 * vdd) != high):
-            raise MeasureError(f"{table.path}: hg is not {'high' if high else 'low'} over the {label} window")
+        for name, level in (("hg", hg), ("lo", lo)):
+            if np.any((table[f"v_{name}"][inside] >= 0.5 * vdd) != level):
+                raise MeasureError(f"{table.path}: {name} is not {'high' if level else 'low'} over the "
+                                   f"{label} window")
         gains[label] = tone_gain(table, start, end, f"{table.path}: {label}")
     return {"gain_hg_db": gains["high-gain"], "gain_lg_db": gains["low-gain"],
-            "step_db": gains["high-gain"] - gains["low-gain"]}
+            "gain_hglo_db": gains["high-gain, lo high"], "gain_r3_db": gains["third-range"],
+            "step_db": gains["high-gain"] - gains["low-gain"],
+            "r3_step_db": gains["low-gain"] - gains["third-range"],
+            "code_hg_lo_db": abs(gains["high-gain, lo high"] - gains["high-gain"])}
+
+
+# RANGE CHANGE
+
+def envelope(table, start, stop):
+    """Tone amplitude of v_outp - v_outn and the DC of each output, fitted two periods at a time."""
+    time = table["time"]
+    ends = np.arange(start + 2 * ENVELOPE_STEP_S, stop + EDGE_TOLERANCE * ENVELOPE_STEP_S, ENVELOPE_STEP_S)
+    amplitude, dc_p, dc_n = [], [], []
+    for end in ends:
+        begin = end - 2 * ENVELOPE_STEP_S
+        check_density(time, begin, end, TONE_HZ, f"{table.path}: window ending at {end * 1e9:.1f} ns")
+        count = int(round(200 * TONE_HZ * (end - begin)))
+        grid, output = resample(time, table["v_outp"] - table["v_outn"], begin, end, count)
+        amplitude.append(fit_tone(grid, output, TONE_HZ)[0])
+        dc_p.append(float(np.mean(resample(time, table["v_outp"], begin, end, count)[1])))
+        dc_n.append(float(np.mean(resample(time, table["v_outn"], begin, end, count)[1])))
+    return ends, np.array(amplitude), np.array(dc_p), np.array(dc_n)
+
+
+def last_outside(ends, outside, edge):
+    """Time after the edge until the figure stays inside its band."""
+    if not np.any(outside):
+        return 0.0
+    return float(ends[np.nonzero(outside)[0][-1]] - edge)
+
+
+def range_change(path, vdd):
+    table = read_table(path, RANGECHANGE_COLUMNS)
+    time = table["time"]
+    falls = crossings(time, table["v_hg"], EDGE_START_SHARE * vdd, rising=False)
+    if len(falls) != 1:
+        raise MeasureError(f"{table.path}: hg falls {len(falls)} times, the bench has one jump")
+    edge = float(falls[0])
+    stop = float(time[-1])
+    if stop - edge < 5 * FINAL_S:
+        raise MeasureError(f"{table.path}: the run ends {(stop - edge) * 1e9:.0f} ns after the jump")
+    if np.any(table["v_lo"][time >= edge - FINAL_S] < 0.5 * vdd):
+        raise MeasureError(f"{table.path}: lo is not high around the jump")
+
+    before_ends, _, before_p, before_n = envelope(table, edge - FINAL_S, edge)
+    ends, amplitude, dc_p, dc_n = envelope(table, edge, stop)
+    final = ends > stop - FINAL_S
+    level_db = complex_2_db(amplitude)
+    final_db = float(np.mean(level_db[final]))
+    settle = {"tone": last_outside(ends, np.abs(level_db - final_db) > TONE_SETTLE_DB, edge)}
+    steps = []
+    for name, start, values in (("outp", before_p, dc_p), ("outn", before_n, dc_n)):
+        step = float(np.mean(values[final]) - np.mean(start))
+        if abs(step) < 1e-4:
+            raise MeasureError(f"{table.path}: {name} DC moves {step * 1e3:.3f} mV, too little to time")
+        spread = float(np.ptp(values[final]))
+        if spread > DC_SETTLE_SHARE * abs(step):
+            raise MeasureError(f"{table.path}: {name} DC still moves {spread * 1e3:.3f} mV over the last "
+                               f"100 ns, over 2 % of its {step * 1e3:.2f} mV step")
+        settle[name] = last_outside(ends, np.abs(values - np.mean(values[final])) > DC_SETTLE_SHARE * abs(step), edge)
+        steps.append(step)
+    if np.ptp(level_db[final]) > 0.1 * TONE_SETTLE_DB:
+        raise MeasureError(f"{table.path}: the tone still moves {np.ptp(level_db[final]):.3f} dB over the "
+                           "last 100 ns")
+    return {("settle_tone", "ns"): settle["tone"] * 1e9,
+            ("settle_dc", "ns"): max(settle["outp"], settle["outn"]) * 1e9,
+            ("outp_step", "mv"): steps[0] * 1e3, ("outn_step", "mv"): steps[1] * 1e3}
+
+
+def measure_rangechange(folder, vdd):
+    figures = {}
+    for block in DC_BLOCKS:
+        for (name, unit), value in range_change(Path(folder, f"rangechange_{block}.dat"), vdd).items():
+            figures[f"{name}_{block}_{unit}"] = value
+    return figures
 
 
 # IIP3
@@ -784,6 +883,8 @@ def run(arguments):
         return measure_function(folder, supply_voltage(arguments))
     if bench == "twotone":
         return measure_twotone(folder)
+    if bench == "rangechange":
+        return measure_rangechange(folder, supply_voltage(arguments))
 
     corner = run_corner(arguments)
     prediction = corner_prediction(arguments.prediction, corner)

@@ -19,7 +19,9 @@ LOW_SPOT_HZ = 100e6  # second noise spot, for the flicker terms
 NOISE_SPOTS = ("100m", "500m", "1g")
 AC_SPOTS = NOISE_SPOTS
 EDGE_SPOTS = ("100m", "1g")
-RANGES = ("hg", "lg")
+RANGES = ("hg", "lg", "r3")
+CODES = {"hg": (1, 0), "lg": (0, 0), "r3": (0, 1)}  # hg and lo of each range
+TWO_TONE_RANGES = {"lg": ".", "r3": "twotone_r3"}  # the folder of each range's two-tone, in the run
 SPOTS = (("_low", LOW_SPOT_HZ), ("", SPOT_HZ))
 
 # Sweep windows, each a few times the swing of the two-tone test at its node. Every DC point of the
@@ -214,7 +216,8 @@ def run_blocks(folder, op, instances):
     write_top(folder / "blocks.spice", instances, moved={("lna_cscoup", "vbcs"): "vbcs_gate"})
     write_top(folder / "followers.spice", instances, keep=("lna_sf", "lna_bias"),
               moved={("lna_sf", "cgo"): "gatep", ("lna_sf", "cso"): "gaten"})
-    params = parameter_lines({"hg_level": op["hg_level"], "vx": op["vx"], "vg2": op["vg2"]},
+    levels = {name: op[name] for name in ("hg_level", "lo_level", "vx", "vg2")}
+    params = parameter_lines(levels,
                              {"sweep_in_start": op["vx"] - INPUT_DRIVE * (INPUT_WINDOW + SWEEP_MARGIN),
                               "sweep_in_stop": op["vx"] + INPUT_DRIVE * (INPUT_WINDOW + SWEEP_MARGIN),
                               "sweep_cs_start": op["vg2"] - GATE_WINDOW - SWEEP_MARGIN,
@@ -356,11 +359,11 @@ def fit_range(folder, op):
     return parameters, tc
 
 
-def model_card(fits, tc):
-    lines = [".model lna_fitted lna_model", f"+ tc={tc:.10g}"]
+def model_card(fits, tc, name="lna_fitted"):
+    lines = [f".model {name} lna_model", f"+ tc={tc:.10g}"]
     for gain_range in RANGES:
-        for name, value in fits[gain_range].items():
-            lines.append(f"+ {name}_{gain_range}={value:.10g}")
+        for parameter, value in fits[gain_range].items():
+            lines.append(f"+ {parameter}_{gain_range}={value:.10g}")
     return "\n".join(lines) + "\n"
 
 
@@ -369,7 +372,9 @@ def model_card(fits, tc):
 def run_model(folder):
     outputs = [f"{kind}_{gain_range}_{spot}.txt" for gain_range in RANGES for kind, spots in
                (("ac", AC_SPOTS), ("noise", NOISE_SPOTS)) for spot in spots]
-    outputs += ["twotone_low.dat", "twotone_high.dat"]
+    outputs += [f"{work}/twotone_{power}.dat" for work in TWO_TONE_RANGES.values() for power in ("low", "high")]
+    for work in TWO_TONE_RANGES.values():
+        (folder / work).mkdir(exist_ok=True)
     params = parameter_lines({}, {"tone_low": TONE_LOW_V, "tone_high": TONE_HIGH_V})
     run_deck(folder, "model_run.sp", params, outputs)
     return {gain_range: dict(ac_spots(folder, gain_range), nf_db=noise_spots(folder, gain_range))
@@ -377,9 +382,13 @@ def run_model(folder):
 
 
 def two_tone(folder):
-    """IIP3 from the lower power and the slope of the products, by the transistor two-tone's measurement."""
-    figures = measure.measure_twotone(folder)
-    return figures["iip3_lg_dbm"], figures["im3_slope"]
+    """IIP3 from the lower power and the slope of the products in each range, by the transistor two-tone's
+    measurement, which names its figures for low gain whichever range made the runs."""
+    linearity = {}
+    for gain_range, work in TWO_TONE_RANGES.items():
+        figures = measure.measure_twotone(Path(folder) / work)
+        linearity[gain_range] = (figures["iip3_lg_dbm"], figures["im3_slope"])
+    return linearity
 
 
 def difference_db(model_db, transistors_db):
@@ -393,9 +402,10 @@ def worst_difference_db(model_db, transistors_db, spots):
     return max(difference_db(model_db[spot], transistors_db[spot]) for spot in spots)
 
 
-def report(circuit, model, iip3, slope):
+def report(circuit, model, linearity):
     """Figures that the bench prints, model beside transistors."""
-    figures = {"iip3_lg_dbm": iip3, "im3_slope": slope}
+    figures = {"iip3_lg_dbm": linearity["lg"][0], "im3_slope": linearity["lg"][1],
+               "iip3_r3_dbm": linearity["r3"][0], "im3_slope_r3": linearity["r3"][1]}
     for gain_range in RANGES:
         for name in ("vx", "voutp", "voutn"):
             figures[f"{name}_{gain_range}_v"] = circuit[gain_range]["op"][name]
@@ -443,7 +453,8 @@ def main():
 
         fits, couplings = {}, []
         for gain_range in RANGES:
-            op = dict(circuit[gain_range]["op"], hg_level=vdd if gain_range == "hg" else 0.0)
+            hg, lo = CODES[gain_range]
+            op = dict(circuit[gain_range]["op"], hg_level=hg * vdd, lo_level=lo * vdd)
             work = folder / gain_range
             prepare(work, header, netlist)
             run_blocks(work, op, top_instances(netlist))
@@ -452,12 +463,12 @@ def main():
 
         (folder / "model_card.spice").write_text(model_card(fits, float(np.mean(couplings))))
         model = run_model(folder)
-        iip3, slope = two_tone(folder)
+        linearity = two_tone(folder)
     except (ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in report(circuit, model, iip3, slope).items():
+    for name, value in report(circuit, model, linearity).items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -78,24 +78,30 @@ def degenerated_stamps(drain, q, fingers, rdeg, kelvin, label, frequencies=FREQU
     return [("y", drain, None, y_out), ("c", drain, None, drain_cap), ("noise", drain, None, psd, label)]
 
 
-def load_stamps(node, load, cap_a, cap_b, kelvin, frequencies=FREQUENCIES):
+def load_stamps(node, load, cap_a, segment_caps, kelvin, frequencies=FREQUENCIES):
+    """RA, and each switched segment in series with its switch, on or off. Every resistor's
+    capacitance is split between its two ends."""
     omega = 2 * np.pi * frequencies
     thermal = 4 * BOLTZMANN * kelvin
-    ra, rb = load["ra"], load["rb"]
-    switch = load["switch"]
-    q = switch["q"]
-    switch_cap = load["fingers"] * q["cdd"]
-    z_switch = 1 / (switch["g_ac"][:, None] + 1j * omega * (switch_cap + cap_b / 2)[:, None])
-    z_branch = rb[:, None] + z_switch
+    ra = load["ra"]
     count = ra.size
-    return [
+    stamps = [
         ("g", node, None, 1 / ra),
-        ("c", node, None, (cap_a + cap_b) / 2),
+        ("c", node, None, (cap_a + sum(segment_caps.values())) / 2),
         ("noise", node, None, np.broadcast_to((thermal / ra)[:, None], (count, len(frequencies))), "loads"),
-        ("y", node, None, 1 / z_branch),
-        ("noise", node, None, thermal * rb[:, None] / np.abs(z_branch) ** 2, "loads"),
-        ("noise", node, None, load["fingers"][:, None] * q["sid"] * np.abs(z_switch / z_branch) ** 2, "switches"),
     ]
+    for name, segment in load["segments"].items():
+        switch = segment["switch"]
+        q = switch["q"]
+        switch_cap = segment["fingers"] * q["cdd"]
+        z_switch = 1 / (switch["g_ac"][:, None] + 1j * omega * (switch_cap + segment_caps[name] / 2)[:, None])
+        z_branch = segment["r"][:, None] + z_switch
+        stamps += [
+            ("y", node, None, 1 / z_branch),
+            ("noise", node, None, thermal * segment["r"][:, None] / np.abs(z_branch) ** 2, "loads"),
+            ("noise", node, None, segment["fingers"][:, None] * q["sid"] * np.abs(z_switch / z_branch) ** 2, "switches"),
+        ]
+    return stamps
 
 
 def mim_bottom_plate(width, length, count):
@@ -109,30 +115,30 @@ NODES = ("in", "cgo", "cso", "g2", "outp", "outn")
 INDEX = {name: i for i, name in enumerate(NODES)}
 
 
-def network(stamps, count, frequencies=FREQUENCIES):
-    """Small-signal solve. The source is 50 ohm behind the DC block at 'in'. Returns
-    node voltages for a 1 V source EMF, input impedance at the pin, and each noise source's output
-    density with the source's own."""
+def network(stamps, count, frequencies=FREQUENCIES, nodes=True):
+    """Small-signal solve. The source is 50 ohm behind the DC block at 'in'. Returns the input and
+    output voltages for a 1 V source EMF, input impedance at the pin, each noise source's output
+    density with the source's own, and every node's voltage unless nodes is False."""
     omega = 2 * np.pi * frequencies
     size = len(NODES)
     width = len(frequencies)
-    admittance = np.zeros((count, width, size, size), dtype=complex)
+    # Entries are gathered row and column first, so that each stamp adds to contiguous memory.
+    entries = np.zeros((size, size, count, width), dtype=complex)
 
     def add(a, b, y):
         y = np.asarray(y)
         y = y[:, None] if y.ndim == 1 else y
-        y = np.broadcast_to(y, (count, width))
         i, j = INDEX.get(a), INDEX.get(b)
         if i is not None:
-            admittance[:, :, i, i] += y
+            entries[i, i] += y
         if j is not None:
-            admittance[:, :, j, j] += y
+            entries[j, j] += y
         if i is not None and j is not None:
-            admittance[:, :, i, j] -= y
-            admittance[:, :, j, i] -= y
+            entries[i, j] -= y
+            entries[j, i] -= y
 
     def transconductance(out_from, out_to, plus, minus, g):
-        g = np.broadcast_to(np.asarray(g)[:, None], (count, width))
+        g = np.asarray(g)[:, None]
         for node, sign in ((out_from, 1), (out_to, -1)):
             row = INDEX.get(node)
             if row is None:
@@ -140,7 +146,7 @@ def network(stamps, count, frequencies=FREQUENCIES):
             for control, polarity in ((plus, 1), (minus, -1)):
                 column = INDEX.get(control)
                 if column is not None:
-                    admittance[:, :, row, column] += sign * polarity * g
+                    entries[row, column] += sign * polarity * g
 
     sources = []
     for stamp in stamps:
@@ -156,7 +162,7 @@ def network(stamps, count, frequencies=FREQUENCIES):
         elif kind == "ct":
             i, j = INDEX.get(stamp[1]), INDEX.get(stamp[2])
             if i is not None and j is not None:
-                admittance[:, :, i, j] += 1j * omega[None, :] * np.asarray(stamp[3])[:, None]
+                entries[i, j] += 1j * omega[None, :] * np.asarray(stamp[3])[:, None]
         elif kind == "noise":
             sources.append(stamp[1:])
         else:
@@ -164,39 +170,79 @@ def network(stamps, count, frequencies=FREQUENCIES):
 
     source_y = 1 / (RS + 1 / (1j * omega * BLOCK_CAP))
     add("in", None, np.broadcast_to(source_y, (count, width)))
-    excitation = np.zeros((count, width, size), dtype=complex)
-    excitation[:, :, INDEX["in"]] = source_y
-    voltages = np.linalg.solve(admittance, excitation[..., None])[..., 0]
-    output = np.zeros((count, width, size), dtype=complex)
-    output[:, :, INDEX["outp"]] = 1
-    output[:, :, INDEX["outn"]] = -1
-    transfer = np.linalg.solve(np.swapaxes(admittance, -1, -2), output[..., None])[..., 0]
+    admittance = entries.transpose(2, 3, 0, 1)
 
-    def z(node):
-        return transfer[:, :, INDEX[node]] if node in INDEX else 0.0
+    # TRANSFER TO THE OUTPUT
+    # The transposed solve also takes the input as a second right-hand side, which gives row 'in' of
+    # the inverse, so the input and output voltages come without a second solve.
+    sides = np.zeros((size, 2, count, width), dtype=complex)
+    sides[INDEX["outp"], 0] = 1
+    sides[INDEX["outn"], 0] = -1
+    sides[INDEX["in"], 1] = 1
+    if nodes:
+        solved = np.linalg.solve(np.swapaxes(admittance, -1, -2), sides.transpose(2, 3, 0, 1)).transpose(2, 3, 0, 1)
+    else:
+        solved = _eliminate(entries.transpose(1, 0, 2, 3), sides)
+    transfer = np.ascontiguousarray(solved[:, 0])
+    v_in = solved[INDEX["in"], 1] * source_y
+    v_out = transfer[INDEX["in"]] * source_y
+    power = {node: transfer[i].real ** 2 + transfer[i].imag ** 2 for node, i in INDEX.items()}
+
+    def gain_to_output(a, b):
+        if b not in INDEX:
+            return power.get(a, 0.0)
+        if a not in INDEX:
+            return power[b]
+        difference = transfer[INDEX[a]] - transfer[INDEX[b]]
+        return difference.real ** 2 + difference.imag ** 2
 
     noise = {}
     for a, b, psd, label in sources:
-        noise[label] = noise.get(label, 0.0) + np.abs(z(a) - z(b)) ** 2 * psd
-    source_noise = 4 * BOLTZMANN * T0 * RS * np.abs(source_y) ** 2 * np.abs(z("in")) ** 2
-    v_in = voltages[:, :, INDEX["in"]]
+        noise[label] = noise.get(label, 0.0) + gain_to_output(a, b) * psd
+    source_noise = 4 * BOLTZMANN * T0 * RS * np.abs(source_y) ** 2 * power["in"]
     z_in = v_in / (source_y * (1 - v_in))
-    return {"v": voltages, "z_in": z_in, "noise": noise, "source_noise": source_noise}
+    result = {"v_in": v_in, "v_out": v_out, "z_in": z_in, "noise": noise, "source_noise": source_noise}
+    if nodes:
+        excitation = np.zeros((count, width, size), dtype=complex)
+        excitation[:, :, INDEX["in"]] = source_y
+        result["v"] = np.linalg.solve(admittance, excitation[..., None])[..., 0]
+    return result
+
+
+def _eliminate(matrix, sides):
+    """Gaussian elimination without pivoting, each entry an array over the designs. On 6 by 6
+    systems it runs at twice LAPACK's batched rate. The node admittance matrices here keep large
+    diagonals, and a point that still breaks down comes out NaN and fails the screen."""
+    matrix, sides = matrix.copy(), sides.copy()
+    size = matrix.shape[0]
+    with np.errstate(invalid="ignore", divide="ignore", over="ignore"):
+        for k in range(size):
+            inverse = 1 / matrix[k, k]
+            for i in range(k + 1, size):
+                factor = matrix[i, k] * inverse
+                matrix[i, k + 1:] -= factor * matrix[k, k + 1:]
+                sides[i] -= factor * sides[k]
+        solution = np.empty_like(sides)
+        for k in range(size - 1, -1, -1):
+            total = sides[k].copy()
+            for j in range(k + 1, size):
+                total -= matrix[k, j] * solution[j]
+            solution[k] = total / matrix[k, k]
+    return solution
 
 
 def summarize(result, frequencies=FREQUENCIES):
-    v = result["v"]
-    v_in = v[:, :, INDEX["in"]]
-    gain = (v[:, :, INDEX["outp"]] - v[:, :, INDEX["outn"]]) / v_in
-    a1 = v[:, :, INDEX["cgo"]] / v_in
-    a2 = -v[:, :, INDEX["cso"]] / v_in
+    v_in = result["v_in"]
+    gain = result["v_out"] / v_in
     device_noise = sum(result["noise"].values())
     factor = 1 + device_noise / result["source_noise"]
     z_port = result["z_in"] + 1 / (1j * 2 * np.pi * frequencies * BLOCK_CAP)
     s11 = (z_port - RS) / (z_port + RS)
     shares_of_f = {label: value / result["source_noise"] for label, value in result["noise"].items()}
-    return {"gain": gain, "a1": a1, "a2": a2, "nf_db": 10 * np.log10(factor), "s11": s11,
-            "z_in": result["z_in"], "breakdown": shares_of_f}
+    summary = {"gain": gain, "nf_db": 10 * np.log10(factor), "s11": s11, "z_in": result["z_in"], "breakdown": shares_of_f}
+    if "v" in result:
+        summary.update(a1=result["v"][:, :, INDEX["cgo"]] / v_in, a2=-result["v"][:, :, INDEX["cso"]] / v_in)
+    return summary
 
 
 # STAMPS OF A GAIN RANGE
@@ -223,9 +269,10 @@ def range_stamps(s, model, refs, op, columns=slice(None)):
     stamps += degenerated_stamps("in", cg["tail"], s.tail_fingers, refs["tail_rdeg"], kelvin, "tail", frequencies, lone=True)
     stamps += mos_stamps("cso", "g2", None, None, cs["m2"], s.m2_fingers, "m2", lone=True)
     unit_cap = passives.resistor_cap(s.unit_w, s.unit_l)
-    for node, out, side, load, units_a, units_b in (("cgo", "outp", cg, op["load_p"], s.rap_units, s.rbp_units),
-                                                    ("cso", "outn", cs, op["load_n"], s.ran_units, s.rbn_units)):
-        stamps += load_stamps(node, load, units_a * unit_cap, units_b * unit_cap, kelvin, frequencies)
+    for node, out, side, load, units in (("cgo", "outp", cg, op["load_p"], (s.rap_units, s.rbp_units, s.rcp_units)),
+                                         ("cso", "outn", cs, op["load_n"], (s.ran_units, s.rbn_units, s.rcn_units))):
+        caps = {"rb": units[1] * unit_cap, "rc": units[2] * unit_cap}
+        stamps += load_stamps(node, load, units[0] * unit_cap, caps, kelvin, frequencies)
         stamps += mos_stamps(None, node, out, None, side["follower"]["follower"], s.sf_fingers, "followers")
         stamps += degenerated_stamps(out, side["follower"]["sink"], s.sink_fingers, refs["sink_rdeg"], kelvin, "sinks",
                                      frequencies, lone=True)
@@ -233,4 +280,6 @@ def range_stamps(s, model, refs, op, columns=slice(None)):
 
 
 def _select_load(load, columns):
-    return dict(load, switch=dict(load["switch"], q=select_frequencies(load["switch"]["q"], columns)))
+    segments = {name: dict(segment, switch=dict(segment["switch"], q=select_frequencies(segment["switch"]["q"], columns)))
+                for name, segment in load["segments"].items()}
+    return dict(load, segments=segments)

@@ -12,6 +12,9 @@ FINGER = lut.FINGER_W
 FLAVOUR = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "tail": "nfet_01v8", "follower": "nfet_01v8_lvt",
            "sink": "nfet_01v8", "switch": "pfet_01v8", "unit": "nfet_01v8"}
 LONE = ("m1", "m2", "switch", "tail", "sink")  # drawn as repeated single fingers, read from the lone-finger tables
+SEGMENTS = ("rb", "rc")  # switched load segments beside RA
+CLOSED = {"hg": (), "lg": ("rb",), "r3": ("rb", "rc")}  # segments across RA in each gain range
+RANGES = tuple(CLOSED)
 
 
 # BETA MULTIPLIER
@@ -137,7 +140,8 @@ def references(s, corner, model):
     res = passives.resistance
     unit = res(s.unit_w, s.unit_l)
     r = {
-        "rap": unit / s.rap_units, "rbp": unit / s.rbp_units, "ran": unit / s.ran_units, "rbn": unit / s.rbn_units,
+        "rap": unit / s.rap_units, "rbp": unit / s.rbp_units, "rcp": unit / s.rcp_units,
+        "ran": unit / s.ran_units, "rbn": unit / s.rbn_units, "rcn": unit / s.rcn_units,
         "tail_rdeg": res(s.tail_rdeg_w, s.tail_rdeg_l) / s.tail_rdeg_units,
         "sink_rdeg": res(s.sink_rdeg_w, s.sink_rdeg_l) / s.sink_rdeg_units,
         "vx": res(s.vx_res_w, s.vx_res_l), "rb": res(s.rb_w, s.rb_l), "tail_ref": res(s.tail_ref_res_w, s.tail_ref_res_l),
@@ -206,27 +210,33 @@ def switch_op(model, corner, fingers, length, vdd, on, branch_drop, rb):
     if not on:
         q = device(table, length, np.zeros_like(branch_drop), np.maximum(branch_drop, 0.0), np.zeros_like(branch_drop))
         return dict(q=q, r_dc=np.full_like(branch_drop, np.inf), g_ac=fingers * q["gds"], vsd=branch_drop)
+    # Between the tables' first VDS points the drain current interpolates from a floor of 1e-30 A and
+    # is useless, so the DC resistance integrates the output conductance from zero VSD instead.
+    g_zero = table.at(length, vsg, np.zeros_like(branch_drop), 0.0)["gds"]
     vsd = np.full_like(branch_drop, 0.01)
     for _ in range(6):
-        point = table.at(length, vsg, vsd, 0.0)
-        current = fingers * point["id"]
-        r_dc = np.where(vsd > 1e-4, vsd / np.maximum(current, 1e-15), 1 / (fingers * point["gds"]))
+        r_dc = 2 / (fingers * (g_zero + table.at(length, vsg, vsd, 0.0)["gds"]))
         vsd = branch_drop * r_dc / (r_dc + rb)
     q = device(table, length, np.full_like(vsd, vsg), vsd, np.zeros_like(vsd))
     return dict(q=q, r_dc=r_dc, g_ac=fingers * q["gds"], vsd=vsd)
 
 
 def load_network(s, model, refs, side, gain_range, current):
-    ra, rb = (refs["rap"], refs["rbp"]) if side == "p" else (refs["ran"], refs["rbn"])
-    fingers = s.swp_fingers if side == "p" else s.swn_fingers
-    on = gain_range == "lg"
+    """RA with its switched segments. A closed segment lies across RA through its switch, an open
+    one hangs its units and its switch's drain on the node."""
+    ra = refs[f"ra{side}"]
+    fingers = {"rb": s.swp_fingers, "rc": s.swcp_fingers} if side == "p" else {"rb": s.swn_fingers, "rc": s.swcn_fingers}
+    closed = CLOSED[gain_range]
     r_dc = ra
-    for _ in range(3 if on else 1):
+    for _ in range(3 if closed else 1):
         drop = current * r_dc
-        switch = switch_op(model, refs["corner"], fingers, s.sw_l, refs["vdd"], on, drop, rb)
-        r_dc = 1 / (1 / ra + 1 / (rb + switch["r_dc"]))
-    r_ac = 1 / (1 / ra + (1 / (rb + 1 / switch["g_ac"]) if on else 0.0))
-    return dict(ra=ra, rb=rb, r_dc=r_dc, r_ac=r_ac, switch=switch, fingers=fingers)
+        segments = {name: dict(r=refs[f"{name}{side}"], fingers=fingers[name],
+                               switch=switch_op(model, refs["corner"], fingers[name], s.sw_l, refs["vdd"], name in closed,
+                                                drop, refs[f"{name}{side}"]))
+                    for name in SEGMENTS}
+        r_dc = 1 / (1 / ra + sum(1 / (segment["r"] + segment["switch"]["r_dc"]) for segment in segments.values()))
+    r_ac = 1 / (1 / ra + sum(1 / (segments[name]["r"] + 1 / segments[name]["switch"]["g_ac"]) for name in closed))
+    return dict(ra=ra, r_dc=r_dc, r_ac=r_ac, segments=segments)
 
 
 def cg_side(s, model, refs, load, current):

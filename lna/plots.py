@@ -25,7 +25,7 @@ SPECTRUM_HZ = (440e6, 570e6)
 NOISE_SPAN_MHZ = (50, 2000)
 NOISE_SPAN_DB = (0, 12)
 SPECTRUM_FLOOR_DBV = -160
-RANGES = {"hg": "high gain", "lg": "low gain"}
+RANGES = {"hg": "high gain", "lg": "low gain", "r3": "third range"}
 CELLS = ("lna_core", "lna_tail", "lna_cscoup", "lna_sf", "lna_bias")
 
 # the model bench's low-power two-tone window and its IIP3 row
@@ -138,7 +138,7 @@ def plot_noise(run, out):
     figure, (axis,) = new_figure()
     for color, corner in zip(("C0", "C3"), corners):
         folder = bench_folder(run, "noise", corner)
-        for style, (label, name) in zip(("-", "--"), RANGES.items()):
+        for style, (label, name) in zip(("-", "--", ":"), RANGES.items()):
             table = measure.read_table(folder / f"noise_{label}.dat", measure.NOISE_COLUMNS)
             if np.any(table["inoise_spectrum"] <= 0):
                 raise PlotError(f"{table.path}: inoise_spectrum is not positive everywhere")

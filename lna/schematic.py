@@ -61,17 +61,17 @@ def core_sizes(folder, unit_ua=25.0):
     tail = instances(folder / "lna_tail.sch")
     coupling = instances(folder / "lna_cscoup.sch")
     bias = instances(folder / "lna_bias.sch")
-    _require(core, "lna_core", ("M1", "M2", "RAP", "RBP", "RAN", "RBN", "MSWP", "MSWN"))
+    _require(core, "lna_core", ("M1", "M2", "RAP", "RBP", "RCP", "RAN", "RBN", "RCN", "MSWP", "MSWN", "MSWCP", "MSWCN"))
     _require(followers, "lna_sf", ("MSFP", "MSFN", "MSKP", "MSKN", "RSKP", "RSKN"))
     _require(tail, "lna_tail", ("Mtail", "Rdeg"))
     _require(coupling, "lna_cscoup", ("CC", "RB"))
     _require(bias, "lna_bias", ("Rvx", "Mcgcopy", "Mcscopy", "Mtailunit", "Rtaildeg", "Msinkunit", "Rsinkdeg", "Rcsload",
                                 "Mp1", "Mbeta1", "Mtailref", "Msinkref", "Mvxref", "Mcsref", "Mcsbias", "Mcsrefsink"))
 
-    loads = [core[name] for name in ("RAP", "RBP", "RAN", "RBN")]
+    loads = [core[name] for name in ("RAP", "RBP", "RCP", "RAN", "RBN", "RCN")]
     if any((load["W"], load["L"]) != (loads[0]["W"], loads[0]["L"]) for load in loads):
         raise ValueError("lna_core: every load must be units of one resistor")
-    for name in ("M1", "M2", "MSWP", "MSWN"):
+    for name in ("M1", "M2", "MSWP", "MSWN", "MSWCP", "MSWCN"):
         if core[name].get("nf", 1) != 1 or core[name]["W"] != 2.5:
             raise ValueError(f"lna_core: {name} must be repeated single fingers of W 2.5")
     for name, copy in (("Mcgcopy", "M1"), ("Mcscopy", "M2")):
@@ -87,15 +87,16 @@ def core_sizes(folder, unit_ua=25.0):
     for one, other in (("MSFP", "MSFN"), ("MSKP", "MSKN"), ("RSKP", "RSKN")):
         if followers[one] != followers[other]:
             raise ValueError(f"lna_sf: {one} and {other} differ")
-    if core["MSWP"]["L"] != core["MSWN"]["L"]:
-        raise ValueError("lna_core: the two switches differ in L")
+    if any(core[name]["L"] != core["MSWP"]["L"] for name in ("MSWN", "MSWCP", "MSWCN")):
+        raise ValueError("lna_core: the switches differ in L")
     return {
         "m1_fingers": _fingers(core["M1"]), "m1_l": core["M1"]["L"],
         "m2_fingers": _fingers(core["M2"]), "m2_l": core["M2"]["L"],
         "unit_w": loads[0]["W"], "unit_l": loads[0]["L"],
-        "rap_units": core["RAP"]["count"], "rbp_units": core["RBP"]["count"],
-        "ran_units": core["RAN"]["count"], "rbn_units": core["RBN"]["count"],
-        "swp_fingers": _fingers(core["MSWP"]), "swn_fingers": _fingers(core["MSWN"]), "sw_l": core["MSWP"]["L"],
+        "rap_units": core["RAP"]["count"], "rbp_units": core["RBP"]["count"], "rcp_units": core["RCP"]["count"],
+        "ran_units": core["RAN"]["count"], "rbn_units": core["RBN"]["count"], "rcn_units": core["RCN"]["count"],
+        "swp_fingers": _fingers(core["MSWP"]), "swn_fingers": _fingers(core["MSWN"]),
+        "swcp_fingers": _fingers(core["MSWCP"]), "swcn_fingers": _fingers(core["MSWCN"]), "sw_l": core["MSWP"]["L"],
         "sf_fingers": _fingers(followers["MSFP"]), "sf_l": followers["MSFP"]["L"],
         "sink_fingers": _fingers(followers["MSKP"]), "sink_l": followers["MSKP"]["L"],
         "sink_rdeg_w": followers["RSKP"]["W"], "sink_rdeg_l": followers["RSKP"]["L"],

@@ -9,8 +9,8 @@ import numpy as np
 from . import lut
 from .network import (BOLTZMANN, FREQUENCIES, HALF_GHZ, LOAD_CAP, PAD_CAP, RS, degenerated_stamps, load_stamps,
                       mim_bottom_plate, mos_stamps, network, range_stamps, select_frequencies, summarize)
-from .operating import (FINGER, FLAVOUR, Model, cg_side, cs_side, default_model, device, follower_op, load_network,
-                        references, solve_range)
+from .operating import (CLOSED, FINGER, FLAVOUR, RANGES, Model, cg_side, cs_side, default_model, device, follower_op,
+                        load_network, references, solve_range)
 
 # CONSTANTS
 
@@ -21,10 +21,12 @@ MIN_UNIT_L = 0.8  # um, shortest degeneration unit, so the heads stay under half
 BIAS_RES_W = 1.41  # um, Rb and every bias resistor, a width that the layout generator draws
 STEP_DB = 6.0
 TOLERANCE_DB = 0.010
+TRIM_DB = 0.008  # the trim's own limit, since the CS reference's drawn resistor then moves I2 by under 1 mdB
 UNIT_W = 2.85  # um, the load unit (a width that the kit's generator draws)
-LOAD_UNITS = (4, 6, 10, 18)  # RAp, RBp, RAn, RBn
-RANGES = ("hg", "lg")
+LOAD_UNITS = (4, 10)  # RAp, RAn of the drawn core
 MIRROR_STEP = 5e-6  # A, one finger of the bias block's PMOS mirrors at tt
+SEGMENT = {"lg": "rb", "r3": "rc"}  # the segment that each lower range closes
+SWITCHES = {"rb": ("swp_fingers", "swn_fingers"), "rc": ("swcp_fingers", "swcn_fingers")}
 
 
 # SIZES
@@ -48,8 +50,12 @@ class Sizes:
     rbp_units: float
     ran_units: float
     rbn_units: float
-    swp_fingers: float
+    rcp_units: float
+    rcn_units: float
+    swp_fingers: float  # low-gain switches, on in lg and r3
     swn_fingers: float
+    swcp_fingers: float  # third switches, on in r3 only
+    swcn_fingers: float
     sw_l: float
     cc_w: float
     cc_l: float
@@ -163,15 +169,17 @@ def evaluate(sizes, corner, model=None, detail=False):
         out[f"v_outn_{gain_range}_v"] = cs["follower"]["v_out"]
         out[f"idd_{gain_range}_ma"] = 1e3 * (cg["current"] + cs["current"] + cg["follower"]["current"]
                                              + cs["follower"]["current"] + refs["bias_supply"])
-    hg, lg = ops["hg"], ops["lg"]
+    hg, lg, r3 = ops["hg"], ops["lg"], ops["r3"]
     result = hg["result"]
     magnitude = 20 * np.log10(np.abs(result["gain"]))
     out["gain_hg_dev_db"] = np.max(np.abs(magnitude - magnitude[:, HALF_GHZ:HALF_GHZ + 1]), axis=1)
     out["step_db"] = out["gain_hg_db"] - out["gain_lg_db"]
+    out["r3_step_db"] = out["gain_lg_db"] - out["gain_r3_db"]
     out["nf_hg_100m_db"] = result["nf_db"][:, 0]
     out["nf_hg_500m_db"] = result["nf_db"][:, HALF_GHZ]
     out["nf_hg_1g_db"] = result["nf_db"][:, -1]
     out["nf_lg_500m_db"] = lg["result"]["nf_db"][:, HALF_GHZ]
+    out["nf_r3_500m_db"] = r3["result"]["nf_db"][:, HALF_GHZ]
     z_in = result["z_in"][:, HALF_GHZ]
     out["cin_ff"] = 1e15 * np.imag(1 / z_in) / (2 * np.pi * FREQUENCIES[HALF_GHZ])
 
@@ -196,9 +204,10 @@ def evaluate(sizes, corner, model=None, detail=False):
             for q in points:
                 key = f"margin_{name}_v"
                 out[key] = np.minimum(out.get(key, np.inf), q["vds"] - q["vdsat"])
-    lg_p, lg_n = lg["load_p"], lg["load_n"]
-    out["rsw_rbp_ratio"] = 1 / lg_p["switch"]["g_ac"] / lg_p["rb"]
-    out["rsw_rbn_ratio"] = 1 / lg_n["switch"]["g_ac"] / lg_n["rb"]
+    for side in "pn":
+        for name, op in (("rb", lg), ("rc", r3)):
+            segment = op[f"load_{side}"]["segments"][name]
+            out[f"rsw_{name}{side}_ratio"] = 1 / segment["switch"]["g_ac"] / segment["r"]
 
     if scalar:
         out = {key: float(np.ravel(value)[0]) for key, value in out.items()}
@@ -250,19 +259,23 @@ class Choices:
     cc_count: int = 4
     rb: float = 5.6e3  # sets how fast g2 recovers after en rises, against its noise at 100 MHz
     sw_l: float = 0.15
-    switch_share: float = 0.10  # Rsw over RB at the weakest design corner
+    switch_share: float = 0.17  # Rsw over RB at the weakest design corner
+    third_share: float = 1.0  # Rsw over RC, larger, so that the third switch stays small
     resistor_length: float = 2.0  # um, the stage-one estimate of a resistor's width and capacitance
     bias_resistor_w: float = BIAS_RES_W  # um, Rb and the g1 replica resistor
     m1_fingers: float = 38  # drawn core, kept when the tables move; None lets the sizing round its own
     m2_fingers: float = 171
     unit_l: float = 7.62
-    swp_fingers: float = 141
-    swn_fingers: float = 395
-    load_units: tuple = LOAD_UNITS  # RAp, RBp, RAn, RBn; None rounds the continuous ones
+    swp_fingers: float = 70  # the switches are drawn for their capacitance as much as their resistance
+    swn_fingers: float = 200
+    swcp_fingers: float = 45
+    swcn_fingers: float = 100
+    load_units: tuple = LOAD_UNITS  # RAp, RAn; None rounds the continuous ones
 
 
 # The whole space is searched with nothing of the drawn core pinned.
-FREE = Choices(m1_fingers=None, m2_fingers=None, unit_l=None, swp_fingers=None, swn_fingers=None, load_units=None)
+FREE = Choices(m1_fingers=None, m2_fingers=None, unit_l=None, swp_fingers=None, swn_fingers=None, swcp_fingers=None,
+               swcn_fingers=None, load_units=None)
 
 
 # The tail is judged against 0.1 V and a guard band. The tables hold no pfet_01v8_lvt, so the bias
@@ -273,11 +286,13 @@ TAIL_MARGIN = 0.17
 # Stage-one limits are tighter than the specification's, since the corners at 85 C are noisier
 # and the gain falls there. Candidates are then judged at every corner against the limits themselves.
 SCREEN = {"nf_hg_500m_db": ("max", 4.1, 1.0), "nf_hg_100m_db": ("max", 4.6, 1.0), "nf_hg_1g_db": ("max", 4.5, 1.0),
-          "nf_lg_500m_db": ("max", 5.6, 1.0), "gain_hg_db": ("min", 15.5, 1.0), "s11_db": ("max", -12.0, 4.0),
+          "nf_lg_500m_db": ("max", 5.6, 1.0), "nf_r3_500m_db": ("max", 8.6, 1.0), "gain_hg_db": ("min", 15.5, 1.0),
+          "s11_db": ("max", -12.0, 4.0),
           "idd_ma": ("max", 10.5, 2.0), "m1_headroom_v": ("min", 0.0, 0.1), "sink_headroom_v": ("min", 0.0, 0.1)}
 LIMITS = {"nf_hg_500m_db": ("max", 5.0, 1.0), "nf_hg_100m_db": ("max", 5.5, 1.0), "nf_hg_1g_db": ("max", 5.5, 1.0),
-          "nf_lg_500m_db": ("max", 6.5, 1.0), "gain_hg_db": ("min", 14.0, 1.0), "gain_hg_dev_db": ("max", 3.0, 1.0),
-          "s11_hg_db": ("max", -10.0, 4.0), "s11_lg_db": ("max", -10.0, 4.0), "step_db": ("band", (5.0, 7.0), 1.0),
+          "nf_lg_500m_db": ("max", 6.5, 1.0), "nf_r3_500m_db": ("max", 9.5, 1.0), "gain_hg_db": ("min", 14.0, 1.0),
+          "gain_hg_dev_db": ("max", 3.0, 1.0), "s11_hg_db": ("max", -10.0, 4.0), "s11_lg_db": ("max", -10.0, 4.0),
+          "s11_r3_db": ("max", -10.0, 4.0), "step_db": ("band", (5.0, 7.0), 1.0), "r3_step_db": ("band", (5.0, 7.0), 1.0),
           "iip3_lg_dbm": ("min", -8.0, 2.0), "margin_tail_v": ("min", TAIL_MARGIN, 0.1), "margin_m1_v": ("min", 0.05, 0.1),
           "margin_m2_v": ("min", 0.05, 0.1), "margin_sf_v": ("min", 0.05, 0.1), "margin_sink_v": ("min", 0.05, 0.1)}
 TT_LIMITS = {"idd_hg_ma": ("max", 12.0, 2.0)}
@@ -290,8 +305,8 @@ AXES = ("gmid1", "length", "ratio", "drop", "tail_gmid", "tail_margin", "followe
 SCREEN_COLUMNS = [0, HALF_GHZ, len(FREQUENCIES) - 1]  # 0.1, 0.5 and 1 GHz
 CHUNK = 20000  # points a network solve
 DESIGN_KEYS = ("length", "ratio", "drop", "tail_gmid", "tail_margin", "follower_ma", "follower_l", "vx", "out_level",
-               "sink_drop", "i1", "i2", "isf", "n1", "n2", "n_t", "n_f", "n_s", "rap", "ran", "rbp", "rbn", "tail_rdeg",
-               "sink_rdeg", "vgs1", "vgs2", "j1")
+               "sink_drop", "i1", "i2", "isf", "n1", "n2", "n_t", "n_f", "n_s", "rap", "ran", "rbp", "rbn", "rcp", "rcn",
+               "tail_rdeg", "sink_rdeg", "vgs1", "vgs2", "j1")
 
 
 class Grid:
@@ -441,17 +456,25 @@ def _switch_estimate(model, choices, vdd):
 
 
 def _range_loads(p, switch, choices):
-    """Each low-gain load as one resistance for the step and the match, then split into RB and an
-    ideal switch of the estimated size."""
-    a1_lg = p["a1"] / 10 ** (STEP_DB / 20)
-    rp_lg = a1_lg / (p["gm1"] * ((1 + p["body"] + p["output"]) - p["output"] * a1_lg))
-    rn_lg = a1_lg / (p["eta"] * p["gm2"] - a1_lg * p["gds2"])
-    rbp = 1 / (1 / rp_lg - 1 / p["rap"])
-    rbn = 1 / (1 / rn_lg - 1 / p["ran"])
-    switch_p = 1 / (choices.switch_share * rbp * switch["cold_ratio"] * switch["g_cold"])
-    switch_n = switch_p * p["ratio"]
-    return dict(rbp=np.maximum(rbp - 1 / (switch_p * switch["g_on"]), 0.2 * rbp),
-                rbn=np.maximum(rbn - 1 / (switch_n * switch["g_on"]), 0.2 * rbn), switch_p=switch_p, switch_n=switch_n)
+    """Each path's load in low gain and in the third range as one resistance for the step and the
+    match, then each segment beside the range above split into its resistor and an ideal switch of
+    the estimated size."""
+    def whole_loads(a1):
+        return (a1 / (p["gm1"] * ((1 + p["body"] + p["output"]) - p["output"] * a1)),
+                a1 / (p["eta"] * p["gm2"] - a1 * p["gds2"]))
+
+    lg = whole_loads(p["a1"] / 10 ** (STEP_DB / 20))
+    r3 = whole_loads(p["a1"] / 10 ** (2 * STEP_DB / 20))
+    loads = {}
+    for segment, share, above, below in (("rb", choices.switch_share, (p["rap"], p["ran"]), lg),
+                                         ("rc", choices.third_share, lg, r3)):
+        r_p, r_n = (1 / (1 / r - 1 / r_above) for r, r_above in zip(below, above))
+        switch_p = 1 / (share * r_p * switch["cold_ratio"] * switch["g_cold"])
+        switch_n = switch_p * p["ratio"]
+        loads.update({f"{segment}p": np.maximum(r_p - 1 / (switch_p * switch["g_on"]), 0.2 * r_p),
+                      f"{segment}n": np.maximum(r_n - 1 / (switch_n * switch["g_on"]), 0.2 * r_n),
+                      f"switch_{segment}p": switch_p, f"switch_{segment}n": switch_n})
+    return loads
 
 
 def _headroom(model, p, vgs_f, sink_vdsat):
@@ -466,12 +489,12 @@ def _headroom(model, p, vgs_f, sink_vdsat):
 
 
 def _screen_stamps(model, choices, parts, p, switch, index, kelvin):
-    """Stamps of the points at index, common to both ranges, and each path's load for each range."""
+    """Stamps of the points at index, common to every range, and each path's load in each range."""
     size = index.size
     tt = model.passives["tt"]
     frequencies = FREQUENCIES[SCREEN_COLUMNS]
-    at = {key: p[key][index] for key in ("n1", "n_t", "tail_rdeg", "n2", "rap", "rbp", "switch_p", "ran", "rbn", "switch_n",
-                                         "n_f", "n_s", "sink_rdeg")}
+    at = {key: p[key][index] for key in ("n1", "n_t", "tail_rdeg", "n2", "rap", "ran", "rbp", "rbn", "rcp", "rcn",
+                                         "switch_rbp", "switch_rbn", "switch_rcp", "switch_rcn", "n_f", "n_s", "sink_rdeg")}
     gather = lambda name: {key: value[parts[name][0][index]] for key, value in parts[name][1].items()}
     fit = tt.fit
     width_of = lambda r: np.clip((fit[0] + fit[2] * (choices.resistor_length + fit[3])) / r - fit[4], MIN_RES_W, None)
@@ -486,25 +509,30 @@ def _screen_stamps(model, choices, parts, p, switch, index, kelvin):
     common += degenerated_stamps("in", gather("tail"), at["n_t"], at["tail_rdeg"], kelvin, "tail", frequencies, lone=True)
     common += mos_stamps("cso", "g2", None, None, gather("m2"), at["n2"], "m2", lone=True)
     follower, sink = gather("follower"), gather("sink")
+    quiet = np.zeros((size, 3))
     paths = []
-    for node, out, ra, rb, fingers in (("cgo", "outp", at["rap"], at["rbp"], at["switch_p"]),
-                                       ("cso", "outn", at["ran"], at["rbn"], at["switch_n"])):
+    for node, out, side in (("cgo", "outp", "p"), ("cso", "outn", "n")):
         output = mos_stamps(None, node, out, None, follower, at["n_f"], "followers")
         output += degenerated_stamps(out, sink, at["n_s"], at["sink_rdeg"], kelvin, "sinks", frequencies, lone=True)
+        ra = at[f"ra{side}"]
+        caps = {name: cap_of(at[f"{name}{side}"]) for name in ("rb", "rc")}
         loads = {}
-        for gain_range in RANGES:
-            on = gain_range == "lg"
-            blank = {"gds": np.zeros(size), "cdd": np.full(size, 0.0 if on else switch["cap_off"]), "cdb": np.zeros(size),
-                     "sid": np.zeros((size, 3))}
-            load = {"ra": ra, "rb": rb, "fingers": fingers,
-                    "switch": {"q": blank, "g_ac": fingers * switch["g_on"] if on else np.full(size, 1e-12)}}
-            loads[gain_range] = load_stamps(node, load, cap_of(ra), cap_of(rb), kelvin, frequencies) + output
+        for gain_range, closed in CLOSED.items():
+            segments = {}
+            for name in ("rb", "rc"):
+                fingers = at[f"switch_{name}{side}"]
+                on = name in closed
+                q = {"cdd": np.full(size, 0.0 if on else switch["cap_off"]), "sid": quiet}
+                segments[name] = {"r": at[f"{name}{side}"], "fingers": fingers,
+                                  "switch": {"q": q, "g_ac": fingers * switch["g_on"] if on else np.full(size, 1e-12)}}
+            load = {"ra": ra, "segments": segments}
+            loads[gain_range] = load_stamps(node, load, cap_of(ra), caps, kelvin, frequencies) + output
         paths.append(loads)
     return {gain_range: common + paths[0][gain_range] + paths[1][gain_range] for gain_range in RANGES}
 
 
 def _screen(model, choices, parts, p, switch, valid):
-    """Small-signal solve of every valid point in both ranges at 0.1, 0.5 and 1 GHz. Invalid points
+    """Small-signal solve of every valid point in every range at 0.1, 0.5 and 1 GHz. Invalid points
     are left out, since their score is -inf whatever the network gives."""
     kelvin = lut.CORNERS["tt"].temp + 273.15
     frequencies = FREQUENCIES[SCREEN_COLUMNS]
@@ -515,7 +543,7 @@ def _screen(model, choices, parts, p, switch, valid):
     for start in range(0, points.size, CHUNK):
         index = points[start:start + CHUNK]
         for gain_range, stamps in _screen_stamps(model, choices, parts, p, switch, index, kelvin).items():
-            summary = summarize(network(stamps, index.size, frequencies), frequencies)
+            summary = summarize(network(stamps, index.size, frequencies, nodes=False), frequencies)
             for key, value in results[gain_range].items():
                 value[index] = summary[key]
     return results
@@ -561,17 +589,19 @@ def _explore(model, space, choices, log):
     p.update(_range_loads(p, switch, choices))
     figures = _headroom(model, p, qf["vgs"], qs["vdsat"])
     valid = (np.isfinite(p["vgs2"]) & (p["n1"] > 0) & (p["degeneration"] > 0.1) & (p["rbp"] > 0) & (p["rbn"] > 0)
+             & (p["rcp"] > 0) & (p["rcn"] > 0)
              & (qf["id"] > 1e-7) & (qf["vgs"] > qf["vth"] + 0.05) & (p["n_f"] < 400) & (p["n2"] < 400) & (p["n1"] < 200))
 
     # SMALL-SIGNAL SCREEN
     parts = {name: (grid.spread(sub), quantities) for name, (sub, quantities) in
              {"m1": cg, "tail": tail[:2], "m2": cs[:2], "follower": follower, "sink": sink}.items()}
     results = _screen(model, choices, parts, p, switch, valid)
-    hg, lg = results["hg"], results["lg"]
+    hg = results["hg"]
     figures.update({
         "nf_hg_500m_db": hg["nf_db"][:, 1], "nf_hg_100m_db": hg["nf_db"][:, 0], "nf_hg_1g_db": hg["nf_db"][:, 2],
-        "nf_lg_500m_db": lg["nf_db"][:, 1], "gain_hg_db": 20 * np.log10(np.abs(hg["gain"][:, 1])),
-        "s11_db": 20 * np.log10(np.maximum(np.abs(hg["s11"]).max(axis=1), np.abs(lg["s11"]).max(axis=1))),
+        "nf_lg_500m_db": results["lg"]["nf_db"][:, 1], "nf_r3_500m_db": results["r3"]["nf_db"][:, 1],
+        "gain_hg_db": 20 * np.log10(np.abs(hg["gain"][:, 1])),
+        "s11_db": 20 * np.log10(np.max([np.abs(result["s11"]).max(axis=1) for result in results.values()], axis=0)),
         "idd_ma": 1e3 * (p["i1"] + p["i2"] + 2 * p["isf"]) + 0.25})
     score = _score(figures, valid)
     elapsed = time.time() - started
@@ -763,29 +793,29 @@ def cg_gains(s, model, corner, gain_range, refs=None):
     return dict(side, load=load)
 
 
-def _switch_at(s, model, corner):
-    """Conductance of one switch finger, fully on at the corner's supply, and both RB there."""
+def _switch_at(s, model, corner, segment):
+    """Conductance of one switch finger, fully on at the corner's supply, and the segment's
+    resistance in each path there."""
     g = model.table("switch", corner)("gds", s.sw_l, lut.CORNERS[corner].vdd, 0.02, 0.0)
     unit = model.passives[corner].resistance(s.unit_w, s.unit_l)
-    return g, unit / s.rbp_units, unit / s.rbn_units
+    return g, unit / getattr(s, f"{segment}p_units"), unit / getattr(s, f"{segment}n_units")
 
 
-def switch_floor(s, model, share):
-    """Fewest fingers of each switch for Rsw <= share * RB at every design corner. At about 1 V of
-    overdrive a switch is weakest hot, not at ss_cold."""
+def switch_floor(s, model, share, segment="rb"):
+    """Fewest fingers of each switch of a segment for Rsw <= share * its resistance at every design
+    corner. At about 1 V of overdrive a switch is weakest hot, not at ss_cold."""
     floors = []
     for corner in lut.DESIGN_CORNERS:
-        g, rbp, rbn = _switch_at(s, model, corner)
-        floors.append((np.ceil(1 / (share * rbp * g)), np.ceil(1 / (share * rbn * g))))
+        g, rp, rn = _switch_at(s, model, corner, segment)
+        floors.append((np.ceil(1 / (share * rp * g)), np.ceil(1 / (share * rn * g))))
     return tuple(np.max(column, axis=0) for column in zip(*floors))
 
 
-def size_switches(s, model, share):
-    """Switch fingers for Rsw <= share * RB at every design corner, in the ratio I2/I1 with equal L."""
-    ratio = s.i2_ma / s.i1_ma
-    floor_p, floor_n = switch_floor(s, model, share)
-    p_fingers = np.maximum(floor_p, np.ceil(floor_n / ratio))
-    return replace(s, swp_fingers=p_fingers, swn_fingers=np.round(p_fingers * ratio))
+def size_switches(s, model, share, segment="rb"):
+    """Switch fingers of a segment at their floors, Rsw <= share * its resistance at every design corner."""
+    floor_p, floor_n = switch_floor(s, model, share, segment)
+    p_name, n_name = SWITCHES[segment]
+    return replace(s, **{p_name: floor_p, n_name: floor_n})
 
 
 def tune_cs_hg(s, model, a1):
@@ -797,57 +827,67 @@ def tune_cs_hg(s, model, a1):
     return retarget_shift(replace(s, ran_units=units), model)
 
 
-def _low_gain_resistances(s, model, refs, passes):
-    """Each path's whole low-gain load as one resistance: the CG one for the 6.0 dB step, the CS one
-    for A2 = A1, with the CS current and the followers' gain ratio followed between passes."""
-    cg_hg = cg_gains(s, model, "tt", "hg", refs)
-    cs_hg = cs_gains(s, model, "tt", "hg", refs)
-    av_hg = cg_hg["a1"] * cg_hg["asf"] + cs_hg["a2"] * cs_hg["asf"]
-    rap, ran = refs["rap"], refs["ran"]
-    follower_ratio = cs_hg["asf"] / cg_hg["asf"]
-    current1, current2 = cg_hg["current"], cs_hg["current"]
-    rp_lg, rn_lg = rap / 2, ran / 2
+def _range_resistances(s, model, refs, gain_range, passes):
+    """Each path's whole load in a range as one resistance: the CG one for a step of STEP_DB below
+    the range above it, the CS one for A2 = A1, with the CS current and the followers' gain ratio
+    followed between passes."""
+    above = RANGES[RANGES.index(gain_range) - 1]
+    cg_above = cg_gains(s, model, "tt", above, refs)
+    cs_above = cs_gains(s, model, "tt", above, refs)
+    av_above = cg_above["a1"] * cg_above["asf"] + cs_above["a2"] * cs_above["asf"]
+    r_p, r_n = cg_above["load"]["r_ac"], cs_above["load"]["r_ac"]
+    follower_ratio = cs_above["asf"] / cg_above["asf"]
+    current1, current2 = cg_above["current"], cs_above["current"]
+    rp_range, rn_range = r_p / 2, r_n / 2
     for _ in range(passes):
         def step_error(r):
             side = cg_side(s, model, refs, _fixed_load(r), current1)
-            return 20 * np.log10(av_hg / (side["a1"] * side["asf"] * (1 + follower_ratio))) - STEP_DB
-        rp_lg = _secant(step_error, rp_lg, 1.03 * rp_lg, 0.05 * rap, 0.999 * rap)
-        cg_lg = cg_side(s, model, refs, _fixed_load(rp_lg), current1)
+            return 20 * np.log10(av_above / (side["a1"] * side["asf"] * (1 + follower_ratio))) - STEP_DB
+        rp_range = _secant(step_error, rp_range, 1.03 * rp_range, 0.05 * r_p, 0.999 * r_p)
+        cg_range = cg_side(s, model, refs, _fixed_load(rp_range), current1)
 
         def match_error(r):
-            return 20 * np.log10(cg_lg["a1"] / cs_side(s, model, refs, _fixed_load(r), current2)["a2"])
-        rn_lg = _secant(match_error, rn_lg, 1.03 * rn_lg, 0.05 * ran, 0.999 * ran)
-        cs_lg = cs_side(s, model, refs, _fixed_load(rn_lg), current2)
-        follower_ratio = cs_lg["asf"] / cg_lg["asf"]
-        current2 = cs_lg["current"]
-    return rp_lg, rn_lg, current1, current2
+            return 20 * np.log10(cg_range["a1"] / cs_side(s, model, refs, _fixed_load(r), current2)["a2"])
+        rn_range = _secant(match_error, rn_range, 1.03 * rn_range, 0.05 * r_n, 0.999 * r_n)
+        cs_range = cs_side(s, model, refs, _fixed_load(rn_range), current2)
+        follower_ratio = cs_range["asf"] / cg_range["asf"]
+        current2 = cs_range["current"]
+    return (r_p, r_n), (rp_range, rn_range), (current1, current2)
 
 
-def tune_ranges(s, model, share, passes=3):
-    """RBp for the 6.0 dB step and RBn for A2 = A1 in low gain. Each low-gain network is first solved
-    as one resistance, then split into RB and the switch."""
+def tune_range(s, model, gain_range, share, pinned=(None, None), passes=3):
+    """The segment that a range closes: its CG units for the step, its CS units for A2 = A1. Each
+    path's load is first solved as one resistance, and the segment is what it adds beside the range
+    above, less its switch. Pinned switch counts are kept, the others are sized at their share."""
+    segment = SEGMENT[gain_range]
+    p_name, n_name = SWITCHES[segment]
     refs = references(s, "tt", model)
-    rp_lg, rn_lg, current1, current2 = _low_gain_resistances(s, model, refs, passes)
+    above, target, currents = _range_resistances(s, model, refs, gain_range, passes)
     unit = load_unit(s, model, "tt")
-    branch_p = 1 / (1 / rp_lg - 1 / (unit / s.rap_units))
-    branch_n = 1 / (1 / rn_lg - 1 / (unit / s.ran_units))
-    s = replace(s, rbp_units=unit / branch_p, rbn_units=unit / branch_n)
-    for _ in range(2):
-        s = size_switches(s, model, share)
+    branch_p, branch_n = (1 / (1 / r - 1 / r_above) for r, r_above in zip(target, above))
+    # Start from the split that the share gives, since a switch sized on the whole branch at a large
+    # share would leave the resistor next to nothing.
+    s = replace(s, **{f"{segment}p_units": unit * (1 + share) / branch_p, f"{segment}n_units": unit * (1 + share) / branch_n})
+    for _ in range(3):
+        s = size_switches(s, model, share, segment)
+        s = replace(s, **{name: np.full_like(getattr(s, name), count) for name, count in zip((p_name, n_name), pinned)
+                          if count is not None})
         refs = references(s, "tt", model)
-        sw_p = load_network(s, model, refs, "p", "lg", current1)["switch"]
-        sw_n = load_network(s, model, refs, "n", "lg", current2)["switch"]
-        s = replace(s, rbp_units=unit / (branch_p - 1 / sw_p["g_ac"]), rbn_units=unit / (branch_n - 1 / sw_n["g_ac"]))
+        switch_p = load_network(s, model, refs, "p", gain_range, currents[0])["segments"][segment]["switch"]
+        switch_n = load_network(s, model, refs, "n", gain_range, currents[1])["segments"][segment]["switch"]
+        s = replace(s, **{f"{segment}p_units": unit / (branch_p - 1 / switch_p["g_ac"]),
+                          f"{segment}n_units": unit / (branch_n - 1 / switch_n["g_ac"])})
     return s
 
 
-def polish_lg(s, model):
-    """Low-gain match on the whole network, switch included: RBn by its unit count."""
-    a1 = cg_gains(s, model, "tt", "lg")["a1"]
+def polish_match(s, model, gain_range):
+    """A range's match on the whole network, switches included: the CS units of its segment."""
+    name = f"{SEGMENT[gain_range]}n_units"
+    a1 = cg_gains(s, model, "tt", gain_range)["a1"]
 
     def error(units):
-        return 20 * np.log10(cs_gains(replace(s, rbn_units=units), model, "tt", "lg")["a2"] / a1)
-    return replace(s, rbn_units=_secant(error, s.rbn_units, 1.02 * s.rbn_units, 0.05, 1e3, 6))
+        return 20 * np.log10(cs_gains(replace(s, **{name: units}), model, "tt", gain_range)["a2"] / a1)
+    return replace(s, **{name: _secant(error, getattr(s, name), 1.02 * getattr(s, name), 0.05, 1e3, 6)})
 
 
 def gain_500m(s, model, corner, gain_range):
@@ -856,21 +896,23 @@ def gain_500m(s, model, corner, gain_range):
     refs = references(s, corner, model)
     op = solve_range(s, model, refs, gain_range)
     columns = [HALF_GHZ]
-    result = summarize(network(range_stamps(s, model, refs, op, columns), s.m1_fingers.size, FREQUENCIES[columns]),
-                       FREQUENCIES[columns])
+    result = summarize(network(range_stamps(s, model, refs, op, columns), s.m1_fingers.size, FREQUENCIES[columns],
+                               nodes=False), FREQUENCIES[columns])
     return 20 * np.log10(np.abs(result["gain"][:, 0]))
 
 
-def polish_step(s, model):
-    """RBp units for a 6.0 dB step at 500 MHz, switch included, RBn following for the low-gain match.
-    The step is taken from the network, since the off switch's drain capacitance hangs on each
-    drain through RB in high gain."""
-    hg = gain_500m(s, model, "tt", "hg")
+def polish_step(s, model, gain_range):
+    """The CG units of a range's segment for a 6.0 dB step at 500 MHz from the range above, switches
+    included, the CS units following for the match. The step is taken from the network, since every
+    open segment hangs its units and its switch's drain capacitance on each drain."""
+    name = f"{SEGMENT[gain_range]}p_units"
+    above = gain_500m(s, model, "tt", RANGES[RANGES.index(gain_range) - 1])
 
     def error(units):
-        trial = polish_lg(replace(s, rbp_units=units), model)
-        return gain_500m(trial, model, "tt", "lg") + STEP_DB - hg
-    return polish_lg(replace(s, rbp_units=_secant(error, s.rbp_units, 1.02 * s.rbp_units, 0.05, 1e3, 4)), model)
+        trial = polish_match(replace(s, **{name: units}), model, gain_range)
+        return gain_500m(trial, model, "tt", gain_range) + STEP_DB - above
+    units = _secant(error, getattr(s, name), 1.02 * getattr(s, name), 0.05, 1e3, 4)
+    return polish_match(replace(s, **{name: units}), model, gain_range)
 
 
 def path_gains(s, model, corner, gain_range):
@@ -895,8 +937,9 @@ def to_sizes(design, index, model, choices):
         m1_fingers=d["n1"], m1_l=d["length"], m2_fingers=d["n2"], m2_l=d["length"],
         tail_fingers=d["n_t"], tail_l=choices.tail_l * count, tail_rdeg_w=tail_w, tail_rdeg_l=tail_l,
         unit_w=UNIT_W * count, unit_l=unit_l, rap_units=unit / d["rap"], rbp_units=unit / d["rbp"],
-        ran_units=unit / d["ran"], rbn_units=unit / d["rbn"],
-        swp_fingers=count * 40, swn_fingers=np.round(count * 40 * d["ratio"]), sw_l=choices.sw_l * count,
+        ran_units=unit / d["ran"], rbn_units=unit / d["rbn"], rcp_units=unit / d["rcp"], rcn_units=unit / d["rcn"],
+        swp_fingers=count * 40, swn_fingers=np.round(count * 40 * d["ratio"]), swcp_fingers=count * 20,
+        swcn_fingers=np.round(count * 20 * d["ratio"]), sw_l=choices.sw_l * count,
         cc_w=side * count, cc_l=side * count, cc_count=choices.cc_count * count, rb_w=rb_w, rb_l=rb_l,
         sf_fingers=d["n_f"], sf_l=d["follower_l"], sink_fingers=d["n_s"], sink_l=choices.sink_l * count,
         sink_rdeg_w=sink_w, sink_rdeg_l=sink_l, vx_res_w=choices.bias_resistor_w * count, vx_res_l=count,
@@ -906,12 +949,23 @@ def to_sizes(design, index, model, choices):
     return calibrate(s, model)
 
 
+def _pinned_switches(choices, gain_range):
+    return tuple(getattr(choices, name) for name in SWITCHES[SEGMENT[gain_range]])
+
+
+def _share(choices, gain_range):
+    return choices.switch_share if SEGMENT[gain_range] == "rb" else choices.third_share
+
+
 def complete(s, model, choices=Choices()):
-    """Continuous sizes: RAn for the high-gain match, RBp and RBn and the switches for the ranges."""
+    """Continuous sizes: RAn for the high-gain match, then each lower range's segment and its
+    switches, RB for low gain and RC for the third range."""
     a1 = cg_gains(s, model, "tt", "hg")["a1"]
     s = calibrate(tune_cs_hg(s, model, a1), model)
-    s = tune_ranges(s, model, choices.switch_share)
-    return polish_step(s, model)
+    for gain_range in SEGMENT:
+        s = tune_range(s, model, gain_range, _share(choices, gain_range), _pinned_switches(choices, gain_range))
+        s = polish_step(s, model, gain_range)
+    return s
 
 
 # DRAWABLE SIZES
@@ -939,20 +993,20 @@ def _drawn_resistors(s, model):
 
 
 def _whole_loads(s, model, choices, log):
-    """Every load a whole number of one unit. The unit keeps RAp, and the counts are the drawn ones
-    or the nearest whole ones."""
+    """RA in whole units of one resistor. The unit keeps RAp, the counts are the drawn ones or the
+    nearest whole ones, and RB and RC are carried over to the unit, still continuous."""
     tt = model.passives["tt"]
     unit = load_unit(s, model, "tt")
-    names = ("rap_units", "rbp_units", "ran_units", "rbn_units")
+    names = ("rap_units", "rbp_units", "rcp_units", "ran_units", "rbn_units", "rcn_units")
     log("continuous load units: " + ", ".join(f"{name} {float(np.ravel(getattr(s, name))[0]):.2f}" for name in names))
     unit_l = snap(tt.length_for(unit / s.rap_units * LOAD_UNITS[0], UNIT_W))
     if choices.unit_l is not None:
         unit_l = np.full_like(unit_l, choices.unit_l)
     scale = tt.resistance(UNIT_W, unit_l) / unit
-    whole_units = choices.load_units or [LOAD_UNITS[0]] + [float(np.maximum(np.round(getattr(s, name) * scale), 1)[0])
-                                                          for name in names[1:]]
-    return replace(s, unit_w=np.full_like(unit_l, UNIT_W), unit_l=unit_l,
-                   **{name: np.full_like(unit_l, count) for name, count in zip(names, whole_units)})
+    whole = choices.load_units or (LOAD_UNITS[0], float(np.maximum(np.round(s.ran_units * scale), 1)[0]))
+    return replace(s, unit_w=np.full_like(unit_l, UNIT_W), unit_l=unit_l, rap_units=np.full_like(unit_l, whole[0]),
+                   ran_units=np.full_like(unit_l, whole[1]),
+                   **{name: getattr(s, name) * scale for name in ("rbp_units", "rcp_units", "rbn_units", "rcn_units")})
 
 
 def _match_high_gain(s, model):
@@ -972,52 +1026,81 @@ def _counts(floor, pinned, spread):
     return np.arange(floor, np.ceil(spread * floor) + 1)
 
 
-def _low_gain_options(s, model, choices, reach, spread):
-    """Candidate counts: RBn's units near its own, and each switch from its floor (Rsw at its share
-    of RB at the weakest corner) up to spread times that. Pinned counts are kept."""
-    nearest = int(round(float(s.rbn_units[0])))
-    units = (s.rbn_units if choices.load_units is not None else
-             np.arange(max(1, nearest - reach), nearest + reach + 1, dtype=float))
-    floor_p = float(switch_floor(s, model, choices.switch_share)[0][0])
-    floors_n = switch_floor(replace(s, rbn_units=units), model, choices.switch_share)[1]
-    swn = [_counts(floor, choices.swn_fingers, spread) for floor in floors_n]
-    rbn = np.concatenate([np.full(fingers.size, count) for fingers, count in zip(swn, units)])
-    floor_n = np.concatenate([np.full(fingers.size, floor) for fingers, floor in zip(swn, floors_n)])
-    return _counts(floor_p, choices.swp_fingers, spread), floor_p, rbn, np.concatenate(swn), floor_n
+def _range_options(s, model, choices, gain_range, reach, spread):
+    """Candidate counts: the CS units of the range's segment near its own, and the CS switch from its
+    floor (Rsw at its share of the segment at the weakest corner) up to spread times that, unless it
+    is pinned. The CG switch keeps its count."""
+    segment = SEGMENT[gain_range]
+    name = f"{segment}n_units"
+    share = _share(choices, gain_range)
+    pinned_p, pinned_n = _pinned_switches(choices, gain_range)
+    nearest = int(round(float(getattr(s, name)[0])))
+    units = np.arange(max(1, nearest - reach), nearest + reach + 1, dtype=float)
+    floor_p = float(switch_floor(s, model, share, segment)[0][0])
+    floors_n = switch_floor(replace(s, **{name: units}), model, share, segment)[1]
+    switch_n = [_counts(floor, pinned_n, spread) for floor in floors_n]
+    units_n = np.concatenate([np.full(fingers.size, count) for fingers, count in zip(switch_n, units)])
+    floor_n = np.concatenate([np.full(fingers.size, floor) for fingers, floor in zip(switch_n, floors_n)])
+    switch_p = getattr(s, SWITCHES[segment][0])[:1]
+    excess_p = np.ones(1) if pinned_p is not None else switch_p / floor_p
+    excess_n = np.ones(units_n.size) if pinned_n is not None else np.concatenate(switch_n) / floor_n
+    return switch_p, excess_p, units_n, np.concatenate(switch_n), excess_n
 
 
-def trim(s, model, choices=Choices(), log=print, reach=2, spread=2.0):
-    """Whole loads trimmed for the match. I2 matches the paths in high gain. In low gain RBn's unit
-    count and both switches' finger counts are trimmed together, since one RBn unit moves the match by
-    a few hundred mdB and one switch finger by 1 to 2 mdB. Of the combinations within half the
-    tolerance, the one whose switches stand least above their floor is kept, so that Rsw stays near its
-    share of RB in both paths and the off switches add the least capacitance. The other half is left
-    for the CS reference, whose drawn resistor moves I2 a little afterwards. A drawn core keeps its
-    own counts."""
-    s = _match_high_gain(s.scalar().arrays(), model)
-    swp, floor_p, rbn, swn, floor_n = _low_gain_options(s, model, choices, reach, spread)
-    a1 = cg_gains(replace(s, swp_fingers=swp), model, "tt", "lg")["a1"]
-    a2 = cs_gains(replace(s, rbn_units=rbn, swn_fingers=swn), model, "tt", "lg")["a2"]
-    mismatch = np.abs(20 * np.log10(a1[:, None] / a2[None, :])).ravel()
-    excess = np.maximum((swp / floor_p)[:, None], (swn / floor_n)[None, :]).ravel()
-    inside = np.nonzero(mismatch < TOLERANCE_DB / 2)[0]
-    if inside.size == 0:
-        raise RuntimeError(f"no switch and RBn counts match the paths within {1e3 * TOLERANCE_DB / 2:.0f} mdB in low gain "
-                           f"(the best leaves {1e3 * mismatch.min():.1f} mdB)")
+def trim_range(s, model, gain_range, choices=Choices(), log=print, reach=2, spread=2.0):
+    """A lower range trimmed for the match. Its segment's CG units are rounded for the step, and its
+    CS units and the CS switch's finger count are trimmed together, since one unit moves the match by
+    tens to hundreds of mdB and one switch finger by a few. The CG switch stays at its floor, because
+    with the third switch at a large share of RC its fingers move the step as well. Of the combinations
+    within TRIM_DB, the one whose switches stand least above their floor is kept, so that Rsw stays
+    near its share and the open switches add the least capacitance in the ranges above. Pinned
+    switches leave only the units to trim, and when no CS count matches at the nearest CG count, the
+    next nearest CG counts are tried, at some cost in step."""
+    segment = SEGMENT[gain_range]
+    p_name, n_name = SWITCHES[segment]
+    units_p, units_n_name = f"{segment}p_units", f"{segment}n_units"
+    labels = {"rb": ("MSWP", "MSWN", "RBp", "RBn"), "rc": ("MSWCP", "MSWCN", "RCp", "RCn")}[segment]
+    continuous = float(getattr(s, units_p)[0])
+    nearest = round(continuous)
+    counts = sorted({max(nearest + k, 1) for k in range(-reach, reach + 1)}, key=lambda k: abs(k - continuous))
+    least = np.inf
+    for count in counts:
+        trial = replace(s, **{units_p: np.array([float(count)])})
+        if _pinned_switches(choices, gain_range)[0] is None:
+            trial = replace(trial, **{p_name: switch_floor(trial, model, _share(choices, gain_range), segment)[0]})
+        trial = polish_match(trial, model, gain_range)
+        switch_p, excess_p, units_n, switch_n, excess_n = _range_options(trial, model, choices, gain_range, reach, spread)
+        a1 = cg_gains(replace(trial, **{p_name: switch_p}), model, "tt", gain_range)["a1"]
+        a2 = cs_gains(replace(trial, **{units_n_name: units_n, n_name: switch_n}), model, "tt", gain_range)["a2"]
+        mismatch = np.abs(20 * np.log10(a1[:, None] / a2[None, :])).ravel()
+        least = min(least, mismatch.min())
+        excess = np.maximum(excess_p[:, None], excess_n[None, :]).ravel()
+        inside = np.nonzero(mismatch < TRIM_DB)[0]
+        if inside.size:
+            break
+    else:
+        raise RuntimeError(f"no {labels[0]}, {labels[1]}, {labels[2]} and {labels[3]} counts match the paths within "
+                           f"{1e3 * TRIM_DB:.0f} mdB in {gain_range} (the best leaves {1e3 * least:.1f} mdB)")
     best = inside[np.lexsort((mismatch[inside], excess[inside]))[0]]
-    p, n = np.unravel_index(best, (swp.size, swn.size))
-    log(f"low-gain trim: {swp.size} CG switch and {swn.size} CS switch and RBn counts, the best (MSWP {int(swp[p])}, "
-        f"MSWN {int(swn[n])}, RBn {int(rbn[n])} units, {excess[best]:.2f} times the floor) "
+    p, n = np.unravel_index(best, (switch_p.size, switch_n.size))
+    log(f"{gain_range} trim: {switch_p.size} CG switch and {switch_n.size} CS switch and unit counts, the best "
+        f"({labels[0]} {int(switch_p[p])}, {labels[1]} {int(switch_n[n])}, {labels[2]} {int(count)} for "
+        f"{continuous:.2f}, {labels[3]} {int(units_n[n])} units, {excess[best]:.2f} times the floor) "
         f"leaves {1e3 * mismatch[best]:.2f} mdB")
-    return replace(s, swp_fingers=swp[[p]], rbn_units=rbn[[n]], swn_fingers=swn[[n]])
+    return replace(trial, **{p_name: switch_p[[p]], units_n_name: units_n[[n]], n_name: switch_n[[n]]})
 
 
 def finalize(s, model, choices=Choices(), log=print):
-    """Drawable sizes: whole fingers, resistors on the drawing grid, every load a whole number of one
-    unit, then I2, RBn and the switches trimmed for the match."""
+    """Drawable sizes: whole fingers, resistors on the drawing grid, RA a whole number of one unit and
+    I2 for the high-gain match. Each lower range's segment is then solved again on the drawable
+    point and trimmed to whole units, RB before RC, since the third range closes both."""
     s = _drawn_resistors(_whole_devices(s, choices), model)
     s = calibrate(_whole_loads(s, model, choices, log), model, drawn=True)
-    return retarget_shift(trim(s, model, choices, log), model, drawn=True)
+    s = _match_high_gain(s.scalar().arrays(), model)
+    for gain_range in SEGMENT:
+        s = polish_step(s, model, gain_range)
+        s = trim_range(s, model, gain_range, choices, log)
+    return retarget_shift(s, model, drawn=True)
 
 
 # JUDGING
@@ -1084,20 +1167,23 @@ def design(model=None, space=Space(), choices=Choices(), size=48, log=print):
 
 PREDICTED = (
     "i_m1_ma", "i_m2_ma", "i_tail_ma", "i_sfp_ma", "i_sfn_ma", "i_core_ma", "i_unit_ua", "i_bias_ma",
-    "idd_hg_ma", "idd_lg_ma",
-    "gain_hg_db", "gain_lg_db", "step_db", "gain_hg_dev_db", "av_hg_db", "av_lg_db",
-    "a1_hg_db", "a2_hg_db", "a1_lg_db", "a2_lg_db",
-    "mismatch_hg_db", "mismatch_lg_db", "mismatch_hg_500m_db", "mismatch_lg_500m_db",
-    "nf_hg_100m_db", "nf_hg_500m_db", "nf_hg_1g_db", "nf_lg_500m_db",
-    "s11_hg_db", "s11_lg_db", "rin_hg_ohm", "rin_lg_ohm", "cin_ff", "iip3_hg_dbm", "iip3_lg_dbm",
-    "v_in_v", "v_g1_v", "v_cgo_hg_v", "v_cso_hg_v", "v_cgo_lg_v", "v_cso_lg_v",
-    "v_outp_hg_v", "v_outn_hg_v", "v_outp_lg_v", "v_outn_lg_v",
+    "idd_hg_ma", "idd_lg_ma", "idd_r3_ma",
+    "gain_hg_db", "gain_lg_db", "gain_r3_db", "step_db", "r3_step_db", "gain_hg_dev_db", "av_hg_db", "av_lg_db", "av_r3_db",
+    "a1_hg_db", "a2_hg_db", "a1_lg_db", "a2_lg_db", "a1_r3_db", "a2_r3_db",
+    "mismatch_hg_db", "mismatch_lg_db", "mismatch_r3_db", "mismatch_hg_500m_db", "mismatch_lg_500m_db",
+    "mismatch_r3_500m_db",
+    "nf_hg_100m_db", "nf_hg_500m_db", "nf_hg_1g_db", "nf_lg_500m_db", "nf_r3_500m_db",
+    "s11_hg_db", "s11_lg_db", "s11_r3_db", "rin_hg_ohm", "rin_lg_ohm", "rin_r3_ohm", "cin_ff",
+    "iip3_hg_dbm", "iip3_lg_dbm", "iip3_r3_dbm",
+    "v_in_v", "v_g1_v", "v_cgo_hg_v", "v_cso_hg_v", "v_cgo_lg_v", "v_cso_lg_v", "v_cgo_r3_v", "v_cso_r3_v",
+    "v_outp_hg_v", "v_outn_hg_v", "v_outp_lg_v", "v_outn_lg_v", "v_outp_r3_v", "v_outn_r3_v",
     "margin_m1_v", "margin_m2_v", "margin_tail_v", "margin_sf_v", "margin_sink_v",
-    "rsw_rbp_ratio", "rsw_rbn_ratio",
+    "rsw_rbp_ratio", "rsw_rbn_ratio", "rsw_rcp_ratio", "rsw_rcn_ratio",
 )
-SUMMARY = ("gain_hg_db", "step_db", "mismatch_hg_db", "mismatch_lg_db", "nf_hg_100m_db", "nf_hg_500m_db",
-           "nf_hg_1g_db", "nf_lg_500m_db", "s11_hg_db", "s11_lg_db", "iip3_lg_dbm", "idd_hg_ma", "i_m1_ma",
-           "i_m2_ma", "i_sfp_ma", "v_in_v", "v_outp_hg_v", "margin_m1_v", "margin_tail_v", "margin_sink_v")
+SUMMARY = ("gain_hg_db", "step_db", "r3_step_db", "mismatch_hg_db", "mismatch_lg_db", "mismatch_r3_db", "nf_hg_100m_db",
+           "nf_hg_500m_db", "nf_hg_1g_db", "nf_lg_500m_db", "nf_r3_500m_db", "s11_hg_db", "s11_lg_db", "s11_r3_db",
+           "iip3_lg_dbm", "idd_hg_ma", "i_m1_ma", "i_m2_ma", "i_sfp_ma", "v_in_v", "v_outp_hg_v", "margin_m1_v",
+           "margin_tail_v", "margin_sink_v")
 SIZES_TAG = "# sizes "
 HEADER = ("corner", "process", "vdd", "temp", "res", "quantity", "value", "unit")
 
@@ -1107,6 +1193,7 @@ def describe(s, model):
     res = lambda w, l: float(tt.resistance(w, l))
     mos = lambda fingers, length, flavour: f"{flavour:14s} {int(fingers):4d} x {FINGER:g} um = {fingers * FINGER:7.1f} um, L {length:g} um"
     cc = float(s.cc_count * tt.mim(s.cc_w, s.cc_l))
+    unit = res(s.unit_w, s.unit_l)
     rows = [
         ("M1 (CG)", mos(s.m1_fingers, s.m1_l, FLAVOUR["m1"]) + f", {s.i1_ma:.3f} mA"),
         ("M2 (CS)", mos(s.m2_fingers, s.m2_l, FLAVOUR["m2"]) + f", {s.i2_ma:.3f} mA"),
@@ -1114,11 +1201,11 @@ def describe(s, model):
          + f", Rdeg {int(s.tail_rdeg_units)} x W {s.tail_rdeg_w:.2f} L {s.tail_rdeg_l:.2f} "
            f"({res(s.tail_rdeg_w, s.tail_rdeg_l) / s.tail_rdeg_units:.1f} ohm)"),
         ("load unit", f"res_high_po W {s.unit_w:.2f} L {s.unit_l:.2f} ({res(s.unit_w, s.unit_l):.1f} ohm)"),
-        ("RAp, RBp", f"{int(s.rap_units)} and {int(s.rbp_units)} units ({res(s.unit_w, s.unit_l) / s.rap_units:.1f}, "
-                     f"{res(s.unit_w, s.unit_l) / s.rbp_units:.1f} ohm)"),
-        ("RAn, RBn", f"{int(s.ran_units)} and {int(s.rbn_units)} units ({res(s.unit_w, s.unit_l) / s.ran_units:.1f}, "
-                     f"{res(s.unit_w, s.unit_l) / s.rbn_units:.1f} ohm)"),
+        *((f"RA{side}, RB{side}, RC{side}", f"{int(a)}, {int(b)} and {int(c)} units "
+                                            f"({unit / a:.1f}, {unit / b:.1f}, {unit / c:.1f} ohm)")
+          for side, a, b, c in (("p", s.rap_units, s.rbp_units, s.rcp_units), ("n", s.ran_units, s.rbn_units, s.rcn_units))),
         ("switches", f"{FLAVOUR['switch']}, {int(s.swp_fingers)} and {int(s.swn_fingers)} x {FINGER:g} um, L {s.sw_l:g} um"),
+        ("third", f"{FLAVOUR['switch']}, {int(s.swcp_fingers)} and {int(s.swcn_fingers)} x {FINGER:g} um, L {s.sw_l:g} um"),
         ("Cc", f"{int(s.cc_count)} x cap_mim_m3_1 W {s.cc_w:.2f} L {s.cc_l:.2f} ({cc * 1e12:.2f} pF)"),
         ("Rb", f"W {s.rb_w:.2f} L {s.rb_l:.2f} ({res(s.rb_w, s.rb_l) / 1e3:.2f} kohm)"),
         ("followers", mos(s.sf_fingers, s.sf_l, FLAVOUR["follower"]) + f", {s.isf_ma:.3f} mA each"),
@@ -1134,7 +1221,7 @@ def describe(s, model):
         ("CS ref", f"{int(s.cs_copy_fingers)} M2 fingers, {s.cs_ref_ua:.2f} uA, drain below vdd by {s.cs_feed_ua:g} uA "
                    f"on W {s.cs_load_res_w:.2f} L {s.cs_load_res_l:.2f} ({res(s.cs_load_res_w, s.cs_load_res_l) / 1e3:.2f} kohm)"),
     ]
-    return "\n".join(f"  {name:11s} {text}" for name, text in rows)
+    return "\n".join(f"  {name:15s} {text}" for name, text in rows)
 
 
 def write_predictions(path, sizes, predictions):

@@ -150,13 +150,15 @@ def test_levels_and_model(run, capsys):
     status, text, error = generate(run, capsys)
     assert status == 0, error
     levels = table(text, "DC levels (V), run case, lna_core extracted")
-    assert levels[0] == ["Corner", "in, HG", "outp, HG", "outn, HG", "in, LG", "outp, LG", "outn, LG"]
-    assert levels[2] == ["ss_hot", "0.602", "0.781", "0.824", "0.607", "0.993", "1.012"]
+    assert levels[0] == ["Corner", "in, HG", "outp, HG", "outn, HG", "in, LG", "outp, LG", "outn, LG",
+                         "in, R3", "outp, R3", "outn, R3"]
+    assert levels[2][:7] == ["ss_hot", "0.602", "0.781", "0.824", "0.607", "0.993", "1.012"]
     gains = table(text, "Enable settling and gain at 500 MHz, model against transistors (lna_core extracted), run case")
-    assert gains[1] == ["tt", "0.34", "18.11", "18.18", "0.072", "12.31", "12.38", "0.068"]
+    assert gains[1][:8] == ["tt", "0.34", "18.11", "18.18", "0.072", "12.31", "12.38", "0.068"]
+    assert gains[1][8:] == ["6.31", "6.38", "0.068"]
     assert gains[2][:2] == ["ss_hot", "0.45"]
     noise = table(text, "Noise figure (dB), model against transistors (lna_core extracted), run case")
-    assert noise[4] == ["ss_hot", "LG", "6.12", "6.20", "5.93", "6.01", "6.18", "6.25"]
+    assert noise[5] == ["ss_hot", "LG", "6.12", "6.20", "5.93", "6.01", "6.18", "6.25"]
 
 
 # BROKEN INPUTS

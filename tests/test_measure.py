@@ -77,11 +77,12 @@ def pad_network():
     media = skrf.media.DefinedGammaZ0(frequency=skrf.Frequency(500, 500, 1, "MHz"), z0=50)
     pad = media.shunt_resistor(150) ** media.resistor(37.5) ** media.shunt_resistor(150)
     into_150 = pad ** media.resistor(150) ** media.short()
-    return pad, into_150
+    into_25 = pad ** media.resistor(25) ** media.short()
+    return pad, into_150, into_25
 
 
 def test_pad_gain_and_match(pad_run):
-    pad, into_150 = pad_network()
+    pad, into_150, into_25 = pad_network()
     figures = measure.measure_ac(pad_run)
 
     assert figures["gain_hg_db"] == pytest.approx(20 * math.log10(abs(pad.s[0, 1, 0])), abs=1e-4)
@@ -98,12 +99,20 @@ def test_pad_gain_and_match(pad_run):
     assert figures["path_mismatch_hg_db"] == pytest.approx(6.0206, abs=1e-3)
     assert figures["path_mismatch_lg_db"] == pytest.approx(6.0206, abs=1e-3)
 
+    # into 25 ohm the pin sees 37.5 ohm ahead of 150 ohm and 25 ohm in parallel
+    r3_out = 150 * 25 / 175
+    assert figures["gain_r3_db"] == pytest.approx(20 * math.log10(r3_out / (37.5 + r3_out)), abs=1e-4)
+    assert figures["r3_step_db"] == pytest.approx(figures["gain_lg_db"] - figures["gain_r3_db"], abs=1e-9)
+    assert figures["s11_r3_db"] == pytest.approx(20 * math.log10(abs(into_25.s[0, 0, 0])), abs=1e-4)
+    assert figures["path_mismatch_r3_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert figures["code_hg_lo_db"] == pytest.approx(0, abs=1e-9)
+
 
 def test_pad_noise_figure_is_its_loss(pad_run):
-    pad, _ = pad_network()
+    pad, _, _ = pad_network()
     loss_db = -20 * math.log10(abs(pad.s[0, 1, 0]))
     figures = measure.measure_noise(pad_run)
-    assert len(figures) == 6
+    assert len(figures) == 9
     for name, value in figures.items():
         assert value == pytest.approx(loss_db, abs=2e-3), name
 
@@ -138,7 +147,7 @@ def test_command_error_is_one_line(folder):
 # GARBLED FILES
 
 def pad_copy(pad_run, folder):
-    for name in ("ac_hg.dat", "ac_lg.dat"):
+    for name in ("ac_hg.dat", "ac_lg.dat", "ac_r3.dat", "ac_hglo.dat"):
         shutil.copy(pad_run / name, folder)
     return (folder / "ac_hg.dat").read_text()
 
@@ -207,6 +216,9 @@ def test_ac_picks_worst_in_band(folder, s11_ends, deviation_ends):
     write_ac(folder / "ac_hg.dat", s11 + 0j, 6.4 * 10 ** (deviation_db / 20) + 0j)
     write_ac(folder / "ac_lg.dat", np.full(len(FREQUENCY), 0.05 + 0j), np.full(len(FREQUENCY), 3.2 + 0j),
              a1=2.0, a2=1.6)
+    write_ac(folder / "ac_r3.dat", np.full(len(FREQUENCY), 0.04 + 0j), np.full(len(FREQUENCY), 1.6 + 0j),
+             a1=1.0, a2=0.9)
+    write_ac(folder / "ac_hglo.dat", s11 + 0j, 6.3 * 10 ** (deviation_db / 20) + 0j)
     figures = measure.measure_ac(folder)
 
     assert figures["s11_hg_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
@@ -217,6 +229,10 @@ def test_ac_picks_worst_in_band(folder, s11_ends, deviation_ends):
     assert figures["a1_hg_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-6)
     assert figures["path_mismatch_hg_db"] == pytest.approx(20 * math.log10(4.0 / 2.4), abs=1e-6)
     assert figures["path_mismatch_lg_db"] == pytest.approx(20 * math.log10(2.0 / 1.6), abs=1e-6)
+    assert figures["s11_r3_db"] == pytest.approx(20 * math.log10(0.04), abs=1e-6)
+    assert figures["r3_step_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert figures["path_mismatch_r3_db"] == pytest.approx(20 * math.log10(1.0 / 0.9), abs=1e-6)
+    assert figures["code_hg_lo_db"] == pytest.approx(20 * math.log10(6.4 / 6.3), abs=1e-6)
 
 
 @pytest.mark.parametrize("swap, pattern", [("outputs", "wrong output sign at 100 MHz"),
@@ -224,6 +240,8 @@ def test_ac_picks_worst_in_band(folder, s11_ends, deviation_ends):
 def test_ac_wrong_sign_fails(folder, swap, pattern):
     flat = np.ones(len(FREQUENCY))
     write_ac(folder / "ac_lg.dat", 0.1 * flat + 0j, 3.2 * flat + 0j)
+    write_ac(folder / "ac_r3.dat", 0.1 * flat + 0j, 1.6 * flat + 0j)
+    write_ac(folder / "ac_hglo.dat", 0.1 * flat + 0j, 6.4 * flat + 0j)
     if swap == "outputs":
         write_ac(folder / "ac_hg.dat", 0.1 * flat + 0j, -6.4 * flat + 0j)
     else:
@@ -477,23 +495,34 @@ def test_ac_at_predicted_corner_needs_its_mismatch(pad_run):
 
 # FUNCTION
 
-def function_run(folder, sign=1.0):
+def function_run(folder, sign=1.0, lo_edges=(51e-9, 151e-9)):
     time = transient_time(200e-9, 10e-12)
     tone = 0.05 * np.cos(2 * np.pi * 500e6 * time + 0.3)
     v_hg = np.clip((101e-9 - time) / 1e-9, 0, 1) * VDD
-    gain = np.where(time < 100.5e-9, 6.4, 3.2) * sign
+    v_lo = (np.clip((time - lo_edges[0]) / 1e-9, 0, 1) - np.clip((time - lo_edges[1]) / 1e-9, 0, 1)) * VDD
+    gain = np.select([time < 100.5e-9, time < 151.5e-9], [6.4, 1.6], 3.2) * sign
     output = gain * 0.05 * np.cos(2 * np.pi * 500e6 * time + 0.3 - 0.4)
     v_en = np.clip((time - 5e-9) / 1e-9, 0, 1) * VDD
     write_wrdata(folder / "function.dat", [("time", time), ("v_in", 0.6 + tone), ("v_outp", 0.5 + output / 2),
-                                           ("v_outn", 0.5 - output / 2), ("v_hg", v_hg), ("v_en", v_en)])
+                                           ("v_outn", 0.5 - output / 2), ("v_hg", v_hg), ("v_lo", v_lo),
+                                           ("v_en", v_en)])
 
 
 def test_function_gains(folder):
     function_run(folder)
     figures = measure.measure_function(folder, VDD)
     assert figures["gain_hg_db"] == pytest.approx(20 * math.log10(6.4), abs=1e-3)
+    assert figures["gain_hglo_db"] == pytest.approx(20 * math.log10(6.4), abs=1e-3)
+    assert figures["gain_r3_db"] == pytest.approx(20 * math.log10(1.6), abs=1e-3)
     assert figures["gain_lg_db"] == pytest.approx(20 * math.log10(3.2), abs=1e-3)
     assert figures["step_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert figures["r3_step_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert figures["code_hg_lo_db"] == pytest.approx(0, abs=1e-3)
+
+
+def test_function_codes_out_of_order_fail(folder):
+    function_run(folder, lo_edges=(121e-9, 171e-9))
+    expect_error(r"hg is not high over the high-gain, lo high window", measure.measure_function, folder, VDD)
 
 
 def test_function_wrong_sign_fails(folder):

@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -143,10 +144,13 @@ def test_worst_of_no_spots_fails():
 
 
 def results(gain, s11, nf=4.0):
-    """Bench results of both ranges with the same figures at every spot."""
+    """Bench results of every range with the same figures at every spot."""
     op = {name: 0.5 for name in ("vx", "vg2", "vcgo", "vcso", "voutp", "voutn")}
     return {gain_range: {"op": op, "gain_db": dict(gain), "s11_db": dict(s11),
                          "nf_db": dict.fromkeys(model.NOISE_SPOTS, nf)} for gain_range in model.RANGES}
+
+
+LINEARITY = {"lg": (4.8, 3.0), "r3": (9.1, 2.9)}
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -155,7 +159,7 @@ def test_report_takes_the_worst_of_each_range_in_either_order(swap):
     bench = results({"100m": 18.0, "500m": 17.5, "1g": 16.2}, {"100m": -18.3, "500m": -14.8, "1g": -10.6})
     if swap:
         circuit, bench = bench, circuit
-    figures = model.report(circuit, bench, 4.8, 3.0)
+    figures = model.report(circuit, bench, LINEARITY)
     for gain_range in model.RANGES:
         assert figures[f"gain_err_{gain_range}_db"] == pytest.approx(0.0, abs=1e-9)
         assert figures[f"gain_err_{gain_range}_100m_db"] == pytest.approx(0.3, abs=1e-9)
@@ -170,11 +174,23 @@ def test_report_takes_each_range_on_its_own():
     bench = results({"100m": 18.0, "500m": 17.5, "1g": 16.2}, {"100m": -18.3, "500m": -14.8, "1g": -10.6})
     bench["lg"] = dict(bench["lg"], gain_db={"100m": 18.25, "500m": 17.5, "1g": 15.9},
                        s11_db={"100m": -18.1, "500m": -14.7, "1g": -11.3})
-    figures = model.report(circuit, bench, 4.8, 3.0)
+    bench["r3"] = dict(bench["r3"], gain_db={"100m": 18.5, "500m": 17.2, "1g": 15.6},
+                       s11_db={"100m": -18.0, "500m": -14.6, "1g": -11.2})
+    figures = model.report(circuit, bench, LINEARITY)
     assert figures["gain_edge_err_hg_db"] == pytest.approx(0.4, abs=1e-9)
     assert figures["gain_edge_err_lg_db"] == pytest.approx(0.1, abs=1e-9)
+    assert figures["gain_edge_err_r3_db"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["gain_err_r3_db"] == pytest.approx(0.3, abs=1e-9)
     assert figures["s11_err_hg_1g_db"] == pytest.approx(0.9, abs=1e-9)
     assert figures["s11_err_lg_1g_db"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["s11_err_r3_1g_db"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_report_gives_each_ranges_two_tone():
+    circuit = results({"100m": 18.3, "500m": 17.5, "1g": 15.8}, {"100m": -18.1, "500m": -14.7, "1g": -11.5})
+    figures = model.report(circuit, circuit, LINEARITY)
+    assert (figures["iip3_lg_dbm"], figures["im3_slope"]) == LINEARITY["lg"]
+    assert (figures["iip3_r3_dbm"], figures["im3_slope_r3"]) == LINEARITY["r3"]
 
 
 @pytest.mark.parametrize("garble", ["missing", "no s11", "text"])
@@ -338,7 +354,8 @@ def pin_share(conductance):
     return abs(pin / (pin + 50 + 1 / (1j * OMEGA * 470e-12)))
 
 
-def two_tone(folder, parameters):
+def model_folder(folder):
+    """A run folder for the compiled model alone, at 1.8 V and 27 C."""
     if not model.OSDI.is_file():
         pytest.fail(f"{model.OSDI} is missing: build it with make model")
     folder.mkdir(parents=True, exist_ok=True)
@@ -347,10 +364,21 @@ def two_tone(folder, parameters):
     netlist = folder / "cells.spice"
     netlist.write_text("* no cells\n")
     model.prepare(folder, header, netlist)
+
+
+def two_tones(folder, parameters, third=None):
+    """IIP3 and slope of each two-tone range, the third range on its own set where one is given."""
+    model_folder(folder)
     shutil.copy(model.BENCHES / "fixture.spice", folder / "fixture.spice")
-    (folder / "model_card.spice").write_text(model.model_card({"hg": parameters, "lg": parameters}, 1e-6))
+    fits = dict.fromkeys(model.RANGES, parameters)
+    fits["r3"] = third or parameters
+    (folder / "model_card.spice").write_text(model.model_card(fits, 1e-6))
     model.run_model(folder)
     return model.two_tone(folder)
+
+
+def two_tone(folder, parameters):
+    return two_tones(folder, parameters)["lg"]
 
 
 def test_exact_cubic_on_the_cs_path_gives_its_iip3(tmp_path):
@@ -381,3 +409,102 @@ def test_cubic_twice_as_strong_lowers_the_iip3_by_3db(tmp_path):
 def test_linear_model_has_no_iip3(tmp_path):
     with pytest.raises((model.ModelError, model.measure.MeasureError)):
         two_tone(tmp_path, LINEAR)
+
+
+def test_third_range_two_tone_runs_on_its_own_set(tmp_path):
+    linearity = two_tones(tmp_path, dict(LINEAR, b1=0.07, b3=-0.3), third=dict(LINEAR, b1=0.07, b3=-0.6))
+    assert linearity["lg"][0] - linearity["r3"][0] == pytest.approx(10 * math.log10(2), abs=0.1)
+    assert linearity["r3"][1] == pytest.approx(3.0, abs=0.05)
+
+
+# CODES OF THE COMPILED MODEL
+
+# Every parameter of one range, with its curvature and noise, each range's set a scaled copy
+RANGE_SET = {"vx": 0.6, "cin": 0.8e-12, "d1": 0.0005, "d2": 0.006, "d3": 0.05, "a1": 0.02, "a2": -0.054,
+             "a3": -0.25, "g1": 3.5e-3, "c1": 490e-15, "gf1": 0.89e-3, "cf1": 17e-15, "vcgo": 1.33,
+             "kc": 0.886, "b1": 0.073, "b2": 0.23, "b3": -0.38, "g2": 13.2e-3, "c2": 1.17e-12, "cf2": 119e-15,
+             "vcso": 1.33, "scg": 6.9e-22, "sin": 1.3e-22, "s1": 7.3e-23, "s2": 2.2e-21,
+             "kcg": 2e-14, "kin": 1e-14, "k1": 1e-14, "k2": 5e-14,
+             "vop": 0.58, "p1": 0.875, "p2": 0.023, "p3": -0.014, "gop": 0.029, "cop": 0.3e-12,
+             "sop": 8e-22, "kop": 1e-13,
+             "von": 0.57, "n1": 0.87, "n2": 0.02, "n3": -0.012, "gon": 0.028, "con": 0.32e-12,
+             "son": 9e-22, "kon": 1.2e-13}
+SCALES = {"hg": 1.0, "lg": 0.96, "r3": 0.92}
+CODE_RANGES = {"00": "lg", "01": "r3", "10": "hg", "11": "hg"}  # hg then lo
+
+
+def scaled(gain_range):
+    return {name: value * SCALES[gain_range] for name, value in RANGE_SET.items()}
+
+
+def instance(name, card, hg, lo):
+    """One model from a source of 0.62 V through 50 ohm, off its vx so that every curvature counts at DC."""
+    return [f"rs_{name} src in_{name} 50", f"n{name} vdd 0 in_{name} vdd {hg} {lo} outp_{name} outn_{name} {card}",
+            f"cp_{name} outp_{name} 0 100f", f"cn_{name} outn_{name} 0 100f"]
+
+
+def readings(name):
+    return [f"{quantity}_{name}" for quantity in ("in", "outp", "outn", "cgo", "cso", "re", "im", "noise",
+                                                  "noise_low", "tranp", "trann")]
+
+
+@pytest.fixture(scope="module")
+def codes(tmp_path_factory):
+    """Readings of a model on the three sets in each code, and of one model for each set alone."""
+    folder = tmp_path_factory.mktemp("codes")
+    model_folder(folder)
+    fits = {gain_range: scaled(gain_range) for gain_range in model.RANGES}
+    cards = [model.model_card(fits, 58e-9, "every_range")]
+    cards += [model.model_card(dict.fromkeys(model.RANGES, fits[gain_range]), 58e-9, f"only_{gain_range}")
+              for gain_range in model.RANGES]
+    lines = ["* lna model alone in each code", ".include setup.spice", *cards,
+             "vdd vdd 0 1.8", "vsrc src 0 dc 0.62 ac 1 sin(0.62 0.05 500meg)"]
+    names = []
+    for code in CODE_RANGES:
+        lines += instance(f"code{code}", "every_range", *("vdd" if bit == "1" else "0" for bit in code))
+        names.append(f"code{code}")
+    for gain_range in model.RANGES:
+        lines += instance(gain_range, f"only_{gain_range}", "0", "0")
+        names.append(gain_range)
+
+    # The CS drain sits at vcso at DC and reaches the outputs only through its swing, so its level is read
+    # inside the model and the CS curvature from a large tone.
+    lines += [".control", "op"]
+    lines += [f"let {quantity}_{name} = v({quantity}_{name})" for name in names for quantity in ("in", "outp", "outn")]
+    lines += [f"let {drain}_{name} = v(n{name}#{drain})" for name in names for drain in ("cgo", "cso")]
+    lines += ["print " + " ".join(f"{quantity}_{name}" for name in names
+                                  for quantity in ("in", "outp", "outn", "cgo", "cso")) + " > op.txt"]
+    lines += ["tran 10p 4n", "let last = length(time) - 1"]
+    lines += [f"let tran{side}_{name} = v(out{side}_{name})[last]" for name in names for side in ("p", "n")]
+    lines += ["print " + " ".join(f"tranp_{name} trann_{name}" for name in names) + " > tran.txt",
+              "ac lin 1 500meg 500meg"]
+    for name in names:
+        lines += [f"let re_{name} = real(v(outp_{name}) - v(outn_{name}))",
+                  f"let im_{name} = imag(v(outp_{name}) - v(outn_{name}))"]
+    lines += ["print " + " ".join(f"re_{name} im_{name}" for name in names) + " > ac.txt"]
+    for name in names:
+        for suffix, spot in (("", "500meg"), ("_low", "100meg")):
+            lines += [f"noise v(outp_{name}, outn_{name}) vsrc lin 1 {spot} {spot}",
+                      f"let noise{suffix}_{name} = onoise_spectrum",
+                      f"print noise{suffix}_{name} > noise{suffix}_{name}.txt"]
+    lines += [".endc", ".end"]
+    (folder / "codes.sp").write_text("\n".join(lines) + "\n")
+
+    run = subprocess.run(["ngspice", "-b", "codes.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:]
+    values = {}
+    for file in ["op.txt", "tran.txt", "ac.txt"] + [f"noise{suffix}_{name}.txt" for name in names for suffix in ("", "_low")]:
+        values.update(model.read_printed(folder / file, ()))
+    figures = {name: np.array([values[reading] for reading in readings(name)]) for name in names}
+    for name, figure in figures.items():
+        assert np.all(np.abs(figure[-2:] - 0.6) < 0.5), f"{name}: the tone drove the outputs away"
+    return figures
+
+
+@pytest.mark.parametrize("code", CODE_RANGES)
+def test_each_code_selects_its_range(codes, code):
+    chosen = CODE_RANGES[code]
+    assert codes[f"code{code}"] == pytest.approx(codes[chosen], rel=1e-8, abs=0)
+    for other in set(model.RANGES) - {chosen}:
+        differences = np.abs(codes[f"code{code}"] / codes[other] - 1)
+        assert np.all(differences > 1e-4), other

@@ -27,12 +27,12 @@ def run(request):
 
 
 def write_noise(run, corner, nf_db):
-    """Flat noise files of both ranges whose source-referred noise gives nf_db in high gain."""
+    """Flat noise files of every range whose source-referred noise gives nf_db in high gain."""
     folder = run / "spec" / "noise" / corner
     folder.mkdir(parents=True)
     frequency = np.logspace(7, math.log10(2e9), 51)
     source = 4 * skrf.constants.K_BOLTZMANN * skrf.constants.T0 * 50
-    for label, figure in (("hg", nf_db), ("lg", nf_db + 1)):
+    for label, figure in (("hg", nf_db), ("lg", nf_db + 1), ("r3", nf_db + 3.5)):
         inoise = np.full(len(frequency), math.sqrt((10 ** (figure / 10) - 1) * source))
         lines = [" frequency       onoise_spectrum inoise_spectrum "]
         lines += [f" {f: .8e}  {4 * v: .8e}  {v: .8e} " for f, v in zip(frequency, inoise)]

@@ -51,10 +51,10 @@ def tiny(tmp_path_factory):
 # SIZING
 
 
-def test_chosen_sizes_match_both_ranges_at_tt(model, chosen):
+def test_chosen_sizes_match_every_range_at_tt(model, chosen):
     figures = sizing.evaluate(chosen, "tt", model)
-    assert abs(figures["mismatch_hg_db"]) < TOLERANCE_DB
-    assert abs(figures["mismatch_lg_db"]) < TOLERANCE_DB
+    for gain_range in sizing.RANGES:
+        assert abs(figures[f"mismatch_{gain_range}_db"]) < TOLERANCE_DB, gain_range
 
 
 def test_schematic_carries_the_chosen_point(chosen):
@@ -63,10 +63,10 @@ def test_schematic_carries_the_chosen_point(chosen):
         assert value == pytest.approx(getattr(chosen, name), abs=1e-6), name
 
 
-def test_schematic_sizes_match_both_ranges_at_tt(model, chosen):
+def test_schematic_sizes_match_every_range_at_tt(model, chosen):
     figures = sizing.evaluate(replace(chosen, **schematic.core_sizes(ROOT / "xschem")), "tt", model)
-    assert abs(figures["mismatch_hg_db"]) < TOLERANCE_DB
-    assert abs(figures["mismatch_lg_db"]) < TOLERANCE_DB
+    for gain_range in sizing.RANGES:
+        assert abs(figures[f"mismatch_{gain_range}_db"]) < TOLERANCE_DB, gain_range
 
 
 def test_chosen_sizes_match_the_input(model, chosen):
@@ -74,11 +74,14 @@ def test_chosen_sizes_match_the_input(model, chosen):
     assert figures["rin_hg_ohm"] == pytest.approx(50.0, abs=1.0)
 
 
+LOADS = ("rap_units", "rbp_units", "rcp_units", "ran_units", "rbn_units", "rcn_units")
+
+
 def test_drawn_loads_are_whole_units_of_one_resistor(chosen):
     drawn = schematic.core_sizes(ROOT / "xschem")
     assert drawn["unit_w"] == sizing.UNIT_W
-    assert (drawn["rap_units"], drawn["rbp_units"], drawn["ran_units"], drawn["rbn_units"]) == sizing.LOAD_UNITS
-    assert all(float(getattr(chosen, name)).is_integer() for name in ("rap_units", "rbp_units", "ran_units", "rbn_units"))
+    assert (drawn["rap_units"], drawn["ran_units"]) == sizing.LOAD_UNITS
+    assert all(float(getattr(chosen, name)).is_integer() for name in LOADS)
 
 
 def test_multi_finger_devices_use_the_tabulated_finger():
@@ -123,23 +126,34 @@ def test_prediction_table_belongs_to_its_sizes(model, chosen):
     assert set(table) == set(lut.CORNERS)
     assert all(set(sizing.PREDICTED) <= set(rows) for rows in table.values())
     figures = sizing.evaluate(chosen, "tt", model)
-    for name in ("gain_hg_db", "nf_hg_500m_db", "mismatch_hg_db", "mismatch_lg_db", "i_m1_ma", "idd_hg_ma"):
+    for name in ("gain_hg_db", "nf_hg_500m_db", "mismatch_hg_db", "mismatch_lg_db", "mismatch_r3_db", "gain_r3_db",
+                 "r3_step_db", "nf_r3_500m_db", "s11_r3_db", "i_m1_ma", "idd_hg_ma"):
         assert table["tt"][name] == pytest.approx(figures[name], abs=2e-4)
 
 
-def test_search_from_scratch_matches_both_ranges(model, searched):
+def test_third_range_step_lies_between_5_and_7_db_at_every_corner():
+    table = sizing.read_predictions(PREDICTION)
+    for corner in lut.CORNERS:
+        assert 5.0 < table[corner]["r3_step_db"] < 7.0, corner
+        assert table[corner]["r3_step_db"] == pytest.approx(table[corner]["gain_lg_db"] - table[corner]["gain_r3_db"],
+                                                             abs=2e-4), corner
+
+
+def test_search_from_scratch_matches_every_range(model, searched):
     figures = sizing.evaluate(searched, "tt", model)
-    assert abs(figures["mismatch_hg_db"]) < TOLERANCE_DB
-    assert abs(figures["mismatch_lg_db"]) < TOLERANCE_DB
+    for gain_range in sizing.RANGES:
+        assert abs(figures[f"mismatch_{gain_range}_db"]) < TOLERANCE_DB, gain_range
 
 
 def test_search_from_scratch_ends_on_whole_counts(model, searched):
     counts = ("m1_fingers", "m2_fingers", "tail_fingers", "sf_fingers", "sink_fingers", "swp_fingers", "swn_fingers",
-              "rap_units", "rbp_units", "ran_units", "rbn_units")
+              "swcp_fingers", "swcn_fingers") + LOADS
     assert all(float(getattr(searched, name)).is_integer() for name in counts)
-    floor_p, floor_n = sizing.switch_floor(searched, model, sizing.FREE.switch_share)
-    assert searched.swp_fingers >= floor_p
-    assert searched.swn_fingers >= floor_n
+    for segment, share in (("rb", sizing.FREE.switch_share), ("rc", sizing.FREE.third_share)):
+        floor_p, floor_n = sizing.switch_floor(searched, model, share, segment)
+        p_name, n_name = sizing.SWITCHES[segment]
+        assert getattr(searched, p_name) >= floor_p, p_name
+        assert getattr(searched, n_name) >= floor_n, n_name
 
 
 def test_grid_spreads_a_sub_grid_to_every_point():
