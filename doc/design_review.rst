@@ -274,3 +274,36 @@ drawing of the other four blocks and the repairs after it cover.
      - test test_every_drawn_cell_keeps_the_nets_the_benches_read on the extracted netlists of
        every drawn cell (make extract); rows idd_hg, bias_settle and startup with the blocks
        extracted
+   * - F1
+     - A third switch scaled like the low-gain one hangs its drain capacitance on cgo and cso behind
+       RC in high gain. With switches of 75 and 210 fingers the high-gain flatness at ss_hot grew
+       from 1.18 to 1.81 dB (schematic).
+     - blocker
+     - Every switch is sized with its capacitance. The third switches are 45 and 100 fingers, and the
+       low-gain switches went from 141 and 395 to 70 and 200 fingers. The third switch's gate comes
+       from its own gate at vdd, not from the low-gain switch's inner node.
+     - rows gain_hg, gain_hg_flat, lg_step and lg_step_core with the third segment drawn; design
+       notes, "Third range switches"
+   * - F2
+     - A PMOS third switch wired to lo would turn on with lo low and swap the codes, and a switch
+       sized at ss_cold is weakest hot.
+     - major
+     - The third switches' gate is hg OR NOT lo from a static gate of six transistors in lna_core.
+       The switches are checked at ss_hot and ff_hot_lowvdd.
+     - rows r3_step, s11_r3, code_hg_lo at every corner, r3_step_core and code_hg_lo_core on the
+       drawn core; function bench rows function_r3_step and function_code_hg_lo over the four
+       codes; fault r3_gate_decode_inverted
+   * - F4
+     - A range change moves the input by a few mV and the outputs' DC by hundreds of mV, and
+       holding a tone through four changes at every corner would overrun CI.
+     - major
+     - The function bench walks the four codes with 20 ns windows. ``make rangechange`` times the
+       largest jump (hg falling with lo high) at ff_hot and ss_hot with a 470 pF and a 1 nF block,
+       outside CI, and the datasheet gives the figures.
+     - rows function_r3_step and function_code_hg_lo; the range-change record in the datasheet
+   * - F5
+     - The third range's NF comes out about 2.5 dB above low gain's, near 9 dB at the hot corners.
+     - minor
+     - The sizing predicts it at every corner. Its row is 9.5 dB, and the follower current is not
+       raised for it.
+     - row nf_r3_500m at every corner; the sizing's nf_r3_500m_db predictions

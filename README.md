@@ -4,19 +4,20 @@ An inductorless wideband low-noise amplifier for SKY130, for the front end of a 
 receiver. A common-gate (CG) stage matches the 50 ohm input and a common-source (CS) stage senses
 the same node. The CG device's channel noise reaches both drains with equal sign and cancels in the
 differential output while the two path gains are equal, so each path has its own switched load
-network, sized to keep the gains matched in both of the two gain ranges. Band 0.1 to 1 GHz,
+network, sized to keep the gains matched in all three gain ranges. Band 0.1 to 1 GHz,
 supply 1.62 to 1.98 V, -40 to 85 C, no trim.
 
 ```
                 vdd ─────────┬─────────────────────┬──────────────┐
                        [RLp network]          [RLn network]         │
-                        hg ─┤ switch          hg ─┤ switch          │
+                     hg, g3 ─┤ switches    hg, g3 ─┤ switches      │
                              │ cgo                  │ cso          lna_sf
   50 Ω ─┤├─ in (pad) ─── M1 (CG, gate g1)       M2 (CS) ──── outp = SF(cgo)
                │              │                     │              outn = SF(cso)
                │           lna_tail                 └─ g2 ─ Cc ── in
                │                                         └ Rb ── vbcs
   en ── lna_bias (beta multiplier, start-up) ── vbcg, vbtail, vbcs, vbsf
+  hg, lo ── static gate in lna_core ── g3 = hg OR NOT lo, the third switches' gate
 ```
 
 ## Results
@@ -95,10 +96,12 @@ Other targets for the model and the datasheet:
 |---|---|
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi (both commands do it) |
 | `make twotone` | the low-gain two-tone on the transistors, every cell extracted, at the five corners, outside sign-off (build/twotone) |
+| `make rangechange` | the largest range change (hg falling with lo high) with a 500 MHz tone, at ff_hot and ss_hot with a 470 pF and a 1 nF DC block, every cell extracted, outside sign-off (build/rangechange) |
 | `make plots RUN=folder` | draws the datasheet's plots from a run folder (default build/signoff/lna) and the two-tone run |
 | `make datasheet RUN=folder RUN_NAME=name` | writes doc/results.rst, the datasheet's tables, from the same run folder and the block runs beside it |
 
-The IP has no synthesised logic: en and hg act on transistors directly, so there is no logic
+The IP has no synthesised logic: en, hg and lo act on transistors directly (the third switches' gate
+hg OR NOT lo is six drawn transistors in lna_core), so there is no logic
 bench and no OpenROAD flow.
 
 Python needs numpy, scipy, scikit-rf, pytest and matplotlib; both commands install them from PyPI
@@ -111,11 +114,12 @@ when they are missing.
 | in | in | about 0.6 V DC at tt | RF input, behind an external DC block (the benches use 470 pF) |
 | outp, outn | out | source-follower outputs, DC coupled | differential output; outp follows the CG path, outn the CS path |
 | en | in | CMOS | 1 enables; 0 turns the bias and every branch off |
-| hg | in | CMOS | 1 high gain, 0 low gain (about 6 dB less) |
+| hg | in | CMOS | 1 high gain whatever lo is |
+| lo | in | CMOS | with hg at 0: 1 the third range (about 6 dB below low gain), 0 low gain (about 6 dB below high gain) |
 | vdd, vss | supply | 1.62 to 1.98 V | one supply |
 
-Gain is v(outp, outn) over v(in). The low-gain outputs sit higher than the high-gain ones,
-because the loads fall. The DC block charges through the source and the input after en rises.
+Gain is v(outp, outn) over v(in). The low-gain outputs sit higher than the high-gain ones, and the
+third range's higher again, because the loads fall. The DC block charges through the source and the input after en rises.
 By the settling budget a block of up to 1 nF keeps the 1 us enable time; that has not been
 simulated, since the benches use 470 pF.
 
@@ -123,7 +127,7 @@ simulated, since the benches use 470 pF.
 
 | Cell | Source | Contents |
 |---|---|---|
-| lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 (CG), M2 (CS), the two switched load networks |
+| lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 (CG), M2 (CS), the two switched load networks of three segments each, the third switches' gate |
 | lna_tail | xschem/lna_tail.sch, layout/lna_tail.tcl | CG tail, its gate filter, the CG gate decoupling |
 | lna_cscoup | xschem/lna_cscoup.sch, layout/lna_cscoup.tcl | Cc from in to the CS gate (bottom plate on g2), Rb from its bias |
 | lna_sf | xschem/lna_sf.sch, layout/lna_sf.tcl | two source followers with degenerated sinks, mirrored about one axis |
