@@ -534,3 +534,50 @@ capacitance:
 - the third switches are 45 and 100 fingers, with the RC units set by the sizing;
 - with all three segments, gain_hg_flat at ss_hot is 1.11 dB, below the 1.18 dB of the core before
   the third range, and the third step is 5.6 to 5.9 dB at the hot corners (same bench and view).
+
+Third range wiring
+------------------
+
+The first drawing of the third segment put all 104 load units in one interleaved row about 350 um
+long, with every segment bus running its whole length. With every cell extracted the high-gain
+flatness at ss_hot came out 2.18 dB (1.73 dB before the third range), the range step at
+ff_hot_lowvdd 5.05 dB (5.37 dB) and S11 in high gain at ff_hot_lowvdd -10.90 dB, with 1510 fF of
+drawn wiring in the core. The schematic gave 1.07 dB of flatness, so the wiring's capacitance on the
+drains and on the open segments took most of it.
+
+The core was redrawn for capacitance, each step judged by the ac bench with every cell extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Flatness, ss_hot, dB
+     - Step, ff_hot_lowvdd, dB
+     - S11 high gain, ff_hot_lowvdd, dB
+     - Wiring, fF
+   * - one interleaved row
+     - 2.18
+     - 5.05
+     - -10.90
+     - 1510
+   * - units grouped by path, each path's buses ending at its block
+     - 1.65
+     - 5.20
+     - -11.12
+     - 1354
+   * - M2's gate straps kept off its drain straps, narrower gate bus
+     - 1.65
+     - 5.20
+     - -11.21
+     - 1350
+   * - M1's straps likewise, metal 2 bars pulled back from the gate bars
+     - 1.64
+     - 5.21
+     - -11.25
+     - 1329
+
+Grouping alone made S11 in high gain at ss_hot 0.19 dB worse. Scaling single capacitor pairs in
+the extracted deck showed M2's drain-to-gate wiring (cso to g2) and g2 to vss as the strongest
+levers on S11, which the strap order then cut. With the units grouped by path, the two loads no
+longer share one row, so a gradient across the core shifts the paths apart. Matching within each
+load is kept by interleaving its own segments.

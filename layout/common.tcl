@@ -117,8 +117,11 @@ proc tap_strip {kind x1 x2 y} {
 # MOS COLUMN
 # Rows of one device stacked between tap strips, each row one generator cell with a dummy finger at
 # either end. Drains and sources go to metal 2 bars over the row, gates to metal 1 bars above and
-# below it, and metal 3 straps over the column pick up each net. Returns the strap list and extent.
-proc mos_column {name device fingers per_row w l x0 y0 nets straps_cycle} {
+# below it, and metal 3 straps over the column pick up each net. A bar_inset above the default
+# pulls the bars' outer edges back from the gate bars, which trims the drain to gate wiring. The
+# vias keep their span, because the generator's own metal 2 over each strip still encloses them.
+# Returns the strap list and extent.
+proc mos_column {name device fingers per_row w l x0 y0 nets straps_cycle {bar_inset 0.05}} {
     global row_pitch strap_pitch strap_half dummy_gap
     array set net $nets
     if {[string match *pfet* $device]} {
@@ -177,8 +180,8 @@ proc mos_column {name device fingers per_row w l x0 y0 nets straps_cycle} {
         }
 
         # drain and source bars
-        set drain_bar [list [expr {$yc + 0.12}] [expr {$yc + $w / 2.0 - 0.05}]]
-        set source_bar [list [expr {$yc - $w / 2.0 + 0.05}] [expr {$yc - 0.12}]]
+        set drain_bar [list [expr {$yc + 0.12}] [expr {$yc + $w / 2.0 - $bar_inset}]]
+        set source_bar [list [expr {$yc - $w / 2.0 + $bar_inset}] [expr {$yc - 0.12}]]
         foreach bar [list $drain_bar $source_bar] {
             draw metal2 [expr {$first - 0.2}] [lindex $bar 0] [expr {$last + 0.2}] [lindex $bar 1]
         }

@@ -17,6 +17,7 @@ set swn_fingers [size_of $devices MSWN count]
 set swcp_fingers [size_of $devices MSWCP count]
 set swcn_fingers [size_of $devices MSWCN count]
 set switch_per_row 62
+set bar_inset 0.35                 ;# drain and source bars held back from the gate bars
 
 set unit_w 2.85                    ;# fixed by the res_high_po_2p85 symbol
 set unit_l [size_of $devices RAP l]
@@ -46,39 +47,54 @@ foreach name {MGBN MGAN MGIN MGIP MGAP MGBP} {
 # FLOOR PLAN
 set unit_pitch 3.33                ;# res_high_po_2p85 stripes at nx > 1
 set margin 2.0
-set upper_gap 0.5                  ;# between the buses over the load row
 
 load lna_core
 
 # BOTTOM BUSES
 set y 0.0
-set gate_bus [list $y [expr {$y + 1.0}]]
-set vss_bus [list [expr {$y + 1.5}] [expr {$y + 3.5}]]
-set in_bus [list [expr {$y + 4.0}] [expr {$y + 6.0}]]
-set column_base [expr {$y + 7.0}]
+# The gate bus is narrow and held off the vss bus because g2 takes the input through the coupling
+# capacitor, so its wire loads the input match.
+set gate_bus [list $y [expr {$y + 0.6}]]
+set vss_bus [list [expr {$y + 2.1}] [expr {$y + 4.1}]]
+set in_bus [list [expr {$y + 4.6}] [expr {$y + 6.6}]]
+set column_base [expr {$y + 7.6}]
 
 # INPUT PAIR
+# Each gate strap has body or source straps on both sides, never a drain strap.
 set x_link $margin
 set m1_column [mos_column m1 sky130_fd_pr__nfet_01v8_lvt $m1_fingers $m1_per_row $finger_w $finger_l \
-    [expr {$x_link + 2.5}] $column_base {d cgo g g1 s in b vss} {s d s d g b}]
+    [expr {$x_link + 2.5}] $column_base {d cgo g g1 s in b vss} {s d s d b g b} $bar_inset]
 lassign $m1_column m1_straps m1_left m1_right m1_bottom m1_top
 set m2_column [mos_column m2 sky130_fd_pr__nfet_01v8_lvt $m2_fingers $m2_per_row $finger_w $finger_l \
-    [expr {$m1_right + 3.0}] $column_base {d cso g g2 s vss b vss} {s d s d g}]
+    [expr {$m1_right + 3.0}] $column_base {d cso g g2 s vss b vss} {s d s d s d s g} $bar_inset]
 lassign $m2_column m2_straps m2_left m2_right m2_bottom m2_top
 set core_top [expr {max($m1_top, $m2_top)}]
 
 # DRAIN BUSES
-# The two drain buses run side by side over the whole array and swing in opposite phase, so they
-# are kept 2 um apart to hold their coupling to a few fF.
-set cgo_bus [list [expr {$core_top + 1.5}] [expr {$core_top + 2.7}]]
-set cso_bus [list [expr {$core_top + 4.7}] [expr {$core_top + 5.9}]]
+# The drain buses swing in opposite phase and run side by side over the input pair, so they are
+# kept 2 um apart. The cgo bus lies next to the load row and stops at the end of its own units,
+# so no cso pad or strap crosses it.
+set cso_bus [list [expr {$core_top + 1.5}] [expr {$core_top + 2.7}]]
+set cgo_bus [list [expr {$core_top + 4.7}] [expr {$core_top + 5.9}]]
 
 # LOAD ARRAY
-set order [interleave $load_units]
+# Each path's units are interleaved in a block of their own, cgo's by the input pair and the
+# switches of its segments, so the buses of one path never run beside those of the other.
+set cgo_units {}
+set cso_units {}
+foreach {name count} $load_units {
+    if {[lindex $load_ends($name) 0] eq "cgo"} {
+        lappend cgo_units $name $count
+    } else {
+        lappend cso_units $name $count
+    }
+}
+set cgo_order [interleave $cgo_units]
+set order [concat $cgo_order [interleave $cso_units]]
 set nx [expr {[llength $order] + 2}]
 set array_half [expr {(($nx - 1) * $unit_pitch + $unit_w) / 2.0}]
 set res_xc [expr {$x_link + 1.0 + $array_half + 0.9}]
-set res_yc [expr {[lindex $cso_bus 1] + 1.2 + $unit_l / 2.0 + 2.91}]
+set res_yc [expr {[lindex $cgo_bus 1] + 1.2 + $unit_l / 2.0 + 2.91}]
 place sky130_fd_pr__res_high_po_2p85 loads $res_xc $res_yc [list w $unit_w l $unit_l nx $nx guard 1]
 set pad_top [expr {$res_yc + $unit_l / 2.0 + 2.02}]
 set pad_bottom [expr {$res_yc - $unit_l / 2.0 - 2.02}]
@@ -86,17 +102,20 @@ set ring_top [expr {$res_yc + $unit_l / 2.0 + 2.91}]
 set x_first [expr {$res_xc - ($nx - 1) * $unit_pitch / 2.0}]
 set x_last [expr {$res_xc + ($nx - 1) * $unit_pitch / 2.0}]
 set total_right [expr {max($x_last + 2.5, $m2_right + 1.0)}]
+set split_x [expr {$x_first + ([llength $cgo_order] + 0.5) * $unit_pitch}]
 
-# Each path's two segment buses sit on their own side of the vdd bus, which screens them from
-# each other, since in high gain the open segments swing with their drains in opposite phase. The
-# swcn bus is the widest because its segment has the lowest resistance, so its wire matters most.
+# The segment buses of the two paths share tracks, cgo's left of split_x and cso's right of it.
+# The swcn bus is the widest because its segment has the lowest resistance. The vdd track is
+# held off the segment tracks because in high gain the open segments swing with their drains.
 set y [expr {$ring_top + 1.2}]
-foreach {name height} {swcn 2.0 swn 1.2 vdd 2.0 swp 0.8 swcp 1.2} {
-    set buses($name) [list $y [expr {$y + $height}]]
-    set ${name}_bus $buses($name)
-    set y [expr {$y + $height + $upper_gap}]
+foreach {names heights gap} {{swcp swcn} {1.2 2.0} 0.5 {swp swn} {0.8 1.2} 1.5 vdd 2.0 0} {
+    foreach name $names height $heights {
+        set buses($name) [list $y [expr {$y + $height}]]
+        set ${name}_bus $buses($name)
+    }
+    set y [expr {$y + [tcl::mathfunc::max {*}$heights] + $gap}]
 }
-set switch_base [expr {$y - $upper_gap + 1.5}]
+set switch_base [expr {$y + 1.5}]
 
 foreach name [dict keys $load_units] {
     set upper($name) [lindex $load_ends($name) 1]
@@ -205,19 +224,25 @@ tap_strip n [expr {$well_left + 0.9}] [expr {$gate_right + 1.5}] $switch_base
 
 # SWITCHES
 set swp_column [mos_column swp sky130_fd_pr__pfet_01v8 $swp_fingers $switch_per_row $switch_w $switch_l \
-    [expr {$gate_right + 1.0}] $switch_base {d swp g hg s vdd b vdd} {s d s d g}]
+    [expr {$gate_right + 1.0}] $switch_base {d swp g hg s vdd b vdd} {s d s d g} $bar_inset]
 lassign $swp_column swp_straps swp_left swp_right swp_bottom swp_top
-set swn_column [mos_column swn sky130_fd_pr__pfet_01v8 $swn_fingers $switch_per_row $switch_w $switch_l \
-    [expr {$swp_right + 1.0}] $switch_base {d swn g hg s vdd b vdd} {s d s d g}]
-lassign $swn_column swn_straps swn_left swn_right swn_bottom swn_top
 set swcp_column [mos_column swcp sky130_fd_pr__pfet_01v8 $swcp_fingers $switch_per_row $switch_w $switch_l \
-    [expr {$swn_right + 1.0}] $switch_base {d swcp g g3 s vdd b vdd} {s d s d g}]
+    [expr {$swp_right + 1.0}] $switch_base {d swcp g g3 s vdd b vdd} {s d s d g} $bar_inset]
 lassign $swcp_column swcp_straps swcp_left swcp_right swcp_bottom swcp_top
+if {$swcp_right + 1.0 > $split_x} {
+    error "lna_core: the cgo switches reach past the end of their load block"
+}
+
+# the cso switches stand over their own block in a second well
+set swn_column [mos_column swn sky130_fd_pr__pfet_01v8 $swn_fingers $switch_per_row $switch_w $switch_l \
+    [expr {$split_x + 2.0}] $switch_base {d swn g hg s vdd b vdd} {s d s d g} $bar_inset]
+lassign $swn_column swn_straps swn_left swn_right swn_bottom swn_top
 set swcn_column [mos_column swcn sky130_fd_pr__pfet_01v8 $swcn_fingers $switch_per_row $switch_w $switch_l \
-    [expr {$swcp_right + 1.0}] $switch_base {d swcn g g3 s vdd b vdd} {s d s d g}]
+    [expr {$swn_right + 1.0}] $switch_base {d swcn g g3 s vdd b vdd} {s d s d g} $bar_inset]
 lassign $swcn_column swcn_straps swcn_left swcn_right swcn_bottom swcn_top
 set switch_top [expr {max($swp_top, $swn_top, $swcp_top, $swcn_top)}]
-draw nwell $well_left [expr {$switch_base - 0.7}] [expr {$swcn_right + 0.5}] [expr {$switch_top + 0.7}]
+draw nwell $well_left [expr {$switch_base - 0.7}] [expr {$swcp_right + 0.5}] [expr {$switch_top + 0.7}]
+draw nwell [expr {$swn_left - 0.5}] [expr {$switch_base - 0.7}] [expr {$swcn_right + 0.5}] [expr {$switch_top + 0.7}]
 set hg_bus [list [expr {$switch_top + 1.2}] [expr {$switch_top + 2.2}]]
 set g3_bus [list [expr {$switch_top + 2.7}] [expr {$switch_top + 3.7}]]
 set total_right [expr {max($total_right, $swcn_right + 1.0)}]
@@ -240,8 +265,14 @@ bus [expr {$vss_riser_x - 0.6}] $total_right {*}$vss_bus
 bus $m1_left $m1_right {*}$in_bus
 bus $m1_left $m1_right {*}$gate_bus
 bus $m2_left $m2_right {*}$gate_bus
-foreach name {cgo cso vdd swp swn swcp swcn} {
+foreach name {cso vdd} {
     bus $x_bus $total_right {*}$buses($name)
+}
+foreach name {cgo swp swcp} {
+    bus $x_bus [expr {$split_x - 1.0}] {*}$buses($name)
+}
+foreach name {swn swcn} {
+    bus [expr {$split_x + 1.0}] $total_right {*}$buses($name)
 }
 bus $gate_left $swn_right {*}$hg_bus
 bus $gate_left $swcn_right {*}$g3_bus

@@ -30,7 +30,9 @@ CELLS = ("lna_core", "lna_tail", "lna_cscoup", "lna_sf", "lna_bias")
 
 # the model bench's low-power two-tone window and its IIP3 row
 MODEL_TWO_TONE = "twotone_low.dat"
+MODEL_TWO_TONE_R3 = "twotone_r3/twotone_low.dat"
 MODEL_IIP3_ROW = "iip3_lg"
+MODEL_IIP3_ROW_R3 = "iip3_r3"
 
 
 class PlotError(Exception):
@@ -65,16 +67,16 @@ def worst_noise_corner(run):
     return worst, figures[worst]
 
 
-def model_iip3(run):
+def model_iip3(run, name=MODEL_IIP3_ROW):
     path = Path(run, "spec", "values.csv")
     if not path.is_file():
         raise PlotError(f"{path}: missing")
     with path.open(newline="") as stream:
         rows = [row for row in csv.DictReader(stream)
-                if row.get("row") == MODEL_IIP3_ROW and row.get("where") == TYPICAL]
+                if row.get("row") == name and row.get("where") == TYPICAL]
     if len(rows) != 1:
-        raise PlotError(f"{path}: {len(rows)} rows of {MODEL_IIP3_ROW} at {TYPICAL}, expected 1")
-    return measure.number(rows[0]["value"], f"{path}: {MODEL_IIP3_ROW}")
+        raise PlotError(f"{path}: {len(rows)} rows of {name} at {TYPICAL}, expected 1")
+    return measure.number(rows[0]["value"], f"{path}: {name}")
 
 
 # FIGURES
@@ -212,6 +214,11 @@ def plot_twotone(run, out, model=None):
         model_frequency, model_level = line_spectrum(model_table["time"], model_table["v_out"])
         axis.plot(model_frequency / 1e6, model_level, "_", color="C1", markersize=10, markeredgewidth=2,
                   label=f"model, IIP3 {model_iip3(model):.1f} dBm")
+        third = measure.read_table(bench_folder(model, "model", TYPICAL) / MODEL_TWO_TONE_R3,
+                                   measure.TWO_TONE_COLUMNS)
+        third_frequency, third_level = line_spectrum(third["time"], third["v_out"])
+        axis.plot(third_frequency / 1e6, third_level, "_", color="C2", markersize=10, markeredgewidth=2,
+                  label=f"model, third range, IIP3 {model_iip3(model, MODEL_IIP3_ROW_R3):.1f} dBm")
         sources.append(f"model {model}")
 
     # fundamentals and third-order products
@@ -228,7 +235,7 @@ def plot_twotone(run, out, model=None):
     axis.legend(fontsize=7, loc="upper right")
     axis.set_xlabel("Frequency (MHz)")
     axis.set_ylabel("v(outp, outn) (dBV)")
-    axis.set_title(f"Two tones, low gain, {power:.0f} dBm a tone", fontsize=10)
+    axis.set_title(f"Two tones, low gain (third range: model only), {power:.0f} dBm a tone", fontsize=10)
     return save(figure, f"{', '.join(sources)}, {TYPICAL}, {view(folder)}", out / "twotone.png")
 
 

@@ -102,33 +102,37 @@ def write_columns(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_two_tone(run, bench, cubic, columns):
+def write_two_tone(run, bench, cubic, columns, subfolder=""):
     folder = run / "spec" / bench / "tt"
-    folder.mkdir(parents=True)
+    (folder / subfolder).mkdir(parents=True, exist_ok=True)
     for name, amplitude in (("low", 0.02), ("high", 0.035566)):
         time = 400e-9 + np.linspace(0, 100e-9, 5001)
         source = amplitude * (np.sin(2 * np.pi * 500e6 * time) + np.sin(2 * np.pi * 510e6 * time))
         pin = source / 2
         values = {"time": time, "v_src": source, "v_in": pin, "v_out": 2 * pin + cubic * pin ** 3}
-        write_columns(folder / f"twotone_{name}.dat", {column: values[column] for column in columns})
+        write_columns(folder / subfolder / f"twotone_{name}.dat", {column: values[column] for column in columns})
     (folder / "cells.spice").write_text("".join(f"* {cell}, extracted by Magic\n" for cell in plots.CELLS))
 
 
 def test_two_tone_plot_with_model(run):
     write_two_tone(run / "transistors", "twotone", -80.0, ("time", "v_src", "v_in", "v_out"))
     write_two_tone(run / "model", "model", -40.0, ("time", "v_src", "v_in", "v_out"))
+    write_two_tone(run / "model", "model", -20.0, ("time", "v_src", "v_in", "v_out"), "twotone_r3")
     (run / "model" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                        "iip3_lg,ss_hot,-2.5,dBm,schematic\n"
-                                                       "iip3_lg,tt,-1.75,dBm,schematic\n")
+                                                       "iip3_lg,tt,-1.75,dBm,schematic\n"
+                                                       "iip3_r3,tt,1.25,dBm,schematic\n")
     path = plots.plot_twotone(run / "transistors", run, run / "model")
     assert 0 < path.stat().st_size < plots.LARGEST_BYTES
     assert plots.model_iip3(run / "model") == -1.75
+    assert plots.model_iip3(run / "model", "iip3_r3") == 1.25
     assert plots.view(run / "transistors" / "spec" / "twotone" / "tt") == "every cell extracted"
 
 
 def test_model_without_iip3_row_fails(run):
     write_two_tone(run / "transistors", "twotone", -80.0, ("time", "v_src", "v_in", "v_out"))
     write_two_tone(run / "model", "model", -40.0, ("time", "v_src", "v_in", "v_out"))
+    write_two_tone(run / "model", "model", -20.0, ("time", "v_src", "v_in", "v_out"), "twotone_r3")
     (run / "model" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                        "iip3_lg,ss_hot,-2.5,dBm,schematic\n")
     with pytest.raises(plots.PlotError, match="0 rows of iip3_lg at tt, expected 1"):
