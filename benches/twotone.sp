@@ -1,4 +1,4 @@
-* lna twotone: low-gain third-order products of two tones at 500 and 510 MHz, at two input powers
+* lna twotone: low-gain and third-range third-order products of two tones at 500 and 510 MHz, at two input powers
 .include ../spice/lna.spice
 .include fixture.spice
 
@@ -22,6 +22,9 @@ vwindow window 0 pulse(0 1 400n 10p 10p 1u 2u)
 .control
 set wr_singlescale
 set wr_vecnames
+op
+let supply = v(vdd)
+set supply = "$&supply"
 save v(src) v(in) v(outp) v(outn)
 
 * LOWER POWER
@@ -41,5 +44,23 @@ let v_src = v(src)
 let v_in = v(in)
 let v_out = v(outp) - v(outn)
 wrdata twotone_high.dat v_src v_in v_out
+
+* THIRD RANGE, THE SAME TWO POWERS
+* lo high with hg low. The tones restart from zero at the new operating point, with the same window.
+alter vlo dc=$supply
+alter @vtone1[sin] = [ 0 20m 500meg ]
+alter @vtone2[sin] = [ 0 20m 510meg ]
+tran 20p 500n 400n 20p
+let v_src = v(src)
+let v_in = v(in)
+let v_out = v(outp) - v(outn)
+wrdata twotone_r3_low.dat v_src v_in v_out
+alter @vtone1[sin] = [ 0 0.035566 500meg ]
+alter @vtone2[sin] = [ 0 0.035566 510meg ]
+tran 20p 500n 400n 20p
+let v_src = v(src)
+let v_in = v(in)
+let v_out = v(outp) - v(outn)
+wrdata twotone_r3_high.dat v_src v_in v_out
 .endc
 .end

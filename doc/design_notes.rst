@@ -578,6 +578,7 @@ The core was redrawn for capacitance, each step judged by the ac bench with ever
 
 Grouping alone made S11 in high gain at ss_hot 0.19 dB worse. Scaling single capacitor pairs in
 the extracted deck showed M2's drain-to-gate wiring (cso to g2) and g2 to vss as the strongest
-levers on S11, which the strap order then cut. With the units grouped by path, the two loads no
-longer share one row, so a gradient across the core shifts the paths apart. Matching within each
-load is kept by interleaving its own segments.
+levers on S11, which the strap order then cut. With the units grouped by path, the two loads
+sit side by side in the one row (the CG load, then the CS load) where they were interleaved before,
+so a gradient along the row shifts the paths apart; no bench models such a gradient. Matching
+within each load is kept by interleaving its own segments.

@@ -791,10 +791,11 @@ def two_tone_run(path):
             "sides": ((abs(tone1), abs(lower)), (abs(tone2), abs(upper)))}
 
 
-def measure_twotone(folder):
-    """Low-gain IIP3 at the lower of two powers, once the products rise 3 dB for every dB of tone."""
-    low = two_tone_run(Path(folder, "twotone_low.dat"))
-    high = two_tone_run(Path(folder, "twotone_high.dat"))
+def measure_twotone(folder, prefix="twotone", gain_range="lg"):
+    """A range's IIP3 at the lower of two powers, once the products rise 3 dB for every dB of tone.
+    The range names the figures; low gain's slope is im3_slope, another range's im3_slope_<range>."""
+    low = two_tone_run(Path(folder, f"{prefix}_low.dat"))
+    high = two_tone_run(Path(folder, f"{prefix}_high.dat"))
     if high["power_dbm"] - low["power_dbm"] < POWER_STEP_DB:
         raise MeasureError(f"{folder}: powers of {low['power_dbm']:.2f} and {high['power_dbm']:.2f} dBm are "
                            f"less than {POWER_STEP_DB} dB apart")
@@ -807,7 +808,8 @@ def measure_twotone(folder):
         raise MeasureError(f"{folder}: third-order products rise {slopes[0]:.3f} and {slopes[1]:.3f} dB a dB "
                            f"of tone between {low['power_dbm']:.2f} and {high['power_dbm']:.2f} dBm, "
                            f"not 3 within {SLOPE_TOLERANCE}")
-    return {"iip3_lg_dbm": low["iip3_dbm"], "im3_slope": slope, "gain_lg_db": low["gain_db"]}
+    slope_name = "im3_slope" if gain_range == "lg" else f"im3_slope_{gain_range}"
+    return {f"iip3_{gain_range}_dbm": low["iip3_dbm"], slope_name: slope, f"gain_{gain_range}_db": low["gain_db"]}
 
 
 # COMMAND
@@ -882,7 +884,7 @@ def run(arguments):
     if bench == "function":
         return measure_function(folder, supply_voltage(arguments))
     if bench == "twotone":
-        return measure_twotone(folder)
+        return {**measure_twotone(folder), **measure_twotone(folder, "twotone_r3", "r3")}
     if bench == "rangechange":
         return measure_rangechange(folder, supply_voltage(arguments))
 

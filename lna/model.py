@@ -383,11 +383,12 @@ def run_model(folder):
 
 def two_tone(folder):
     """IIP3 from the lower power and the slope of the products in each range, by the transistor two-tone's
-    measurement, which names its figures for low gain whichever range made the runs."""
+    measurement."""
     linearity = {}
     for gain_range, work in TWO_TONE_RANGES.items():
-        figures = measure.measure_twotone(Path(folder) / work)
-        linearity[gain_range] = (figures["iip3_lg_dbm"], figures["im3_slope"])
+        figures = measure.measure_twotone(Path(folder) / work, gain_range=gain_range)
+        slope = "im3_slope" if gain_range == "lg" else f"im3_slope_{gain_range}"
+        linearity[gain_range] = (figures[f"iip3_{gain_range}_dbm"], figures[slope])
     return linearity
 
 

@@ -196,30 +196,15 @@ def line_spectrum(time, values):
     return frequency[inside], np.maximum(complex_2_db(amplitude[inside]), SPECTRUM_FLOOR_DBV)
 
 
-def plot_twotone(run, out, model=None):
-    folder = bench_folder(run, "twotone", TYPICAL)
-    figures = measure.measure_twotone(folder)
-    table = measure.read_table(folder / "twotone_low.dat", measure.TWO_TONE_COLUMNS)
-    source = measure.tone_lines(table["time"], table["v_src"], measure.TWO_TONE_HZ)
-    power = 10 * math.log10(abs(source[0]) ** 2 / (8 * measure.SOURCE_OHM) / 1e-3)
-
-    figure, (axis,) = new_figure()
+def two_tone_panel(axis, table, label, model_table=None, model_label=None):
+    """One range's output spectrum: the transistors as lines, the model as markers, the products marked."""
     frequency, level = line_spectrum(table["time"], table["v_out"])
-    axis.vlines(frequency / 1e6, SPECTRUM_FLOOR_DBV, level, color="C0", linewidth=1.5,
-                label=f"transistors, IIP3 {figures['iip3_lg_dbm']:.1f} dBm")
+    axis.vlines(frequency / 1e6, SPECTRUM_FLOOR_DBV, level, color="C0", linewidth=1.5, label=label)
     heights = dict(zip(np.round(frequency / 1e6, 3), level))
-    sources = [str(run)]
-    if model is not None:
-        model_table = measure.read_table(bench_folder(model, "model", TYPICAL) / MODEL_TWO_TONE, measure.TWO_TONE_COLUMNS)
+    if model_table is not None:
         model_frequency, model_level = line_spectrum(model_table["time"], model_table["v_out"])
         axis.plot(model_frequency / 1e6, model_level, "_", color="C1", markersize=10, markeredgewidth=2,
-                  label=f"model, IIP3 {model_iip3(model):.1f} dBm")
-        third = measure.read_table(bench_folder(model, "model", TYPICAL) / MODEL_TWO_TONE_R3,
-                                   measure.TWO_TONE_COLUMNS)
-        third_frequency, third_level = line_spectrum(third["time"], third["v_out"])
-        axis.plot(third_frequency / 1e6, third_level, "_", color="C2", markersize=10, markeredgewidth=2,
-                  label=f"model, third range, IIP3 {model_iip3(model, MODEL_IIP3_ROW_R3):.1f} dBm")
-        sources.append(f"model {model}")
+                  label=model_label)
 
     # fundamentals and third-order products
     f1, f2 = measure.TWO_TONE_HZ
@@ -228,14 +213,37 @@ def plot_twotone(run, out, model=None):
         height = heights[round(point / 1e6, 3)]
         axis.annotate(name, (point / 1e6, height), textcoords="offset points", xytext=(0, 4), ha="center",
                       fontsize=7)
-
     top = max(heights.values())
-    axis.set_ylim(top - 110, top + 10)
+    axis.set_ylim(top - 110, top + 15)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, loc="upper right")
-    axis.set_xlabel("Frequency (MHz)")
-    axis.set_ylabel("v(outp, outn) (dBV)")
-    axis.set_title(f"Two tones, low gain (third range: model only), {power:.0f} dBm a tone", fontsize=10)
+    axis.set_ylabel("outp - outn (dBV)", fontsize=8)
+
+
+def plot_twotone(run, out, model=None):
+    """The two-tone spectra of low gain and of the third range at the lower power, at tt."""
+    folder = bench_folder(run, "twotone", TYPICAL)
+    figures = {**measure.measure_twotone(folder), **measure.measure_twotone(folder, "twotone_r3", "r3")}
+    table = measure.read_table(folder / "twotone_low.dat", measure.TWO_TONE_COLUMNS)
+    source = measure.tone_lines(table["time"], table["v_src"], measure.TWO_TONE_HZ)
+    power = 10 * math.log10(abs(source[0]) ** 2 / (8 * measure.SOURCE_OHM) / 1e-3)
+
+    figure, axes = new_figure(2)
+    sources = [str(run)]
+    if model is not None:
+        sources.append(f"model {model}")
+    panels = (("lg", "low gain", "twotone_low.dat", MODEL_TWO_TONE, MODEL_IIP3_ROW),
+              ("r3", "third range", "twotone_r3_low.dat", MODEL_TWO_TONE_R3, MODEL_IIP3_ROW_R3))
+    for axis, (gain_range, name, dat, model_dat, row) in zip(axes, panels):
+        model_table = model_label = None
+        if model is not None:
+            model_table = measure.read_table(bench_folder(model, "model", TYPICAL) / model_dat,
+                                             measure.TWO_TONE_COLUMNS)
+            model_label = f"model, IIP3 {model_iip3(model, row):.1f} dBm"
+        two_tone_panel(axis, measure.read_table(folder / dat, measure.TWO_TONE_COLUMNS),
+                       f"transistors, IIP3 {figures[f'iip3_{gain_range}_dbm']:.1f} dBm", model_table, model_label)
+        axis.set_title(f"Two tones, {name}, {power:.0f} dBm a tone", fontsize=9)
+    axes[-1].set_xlabel("Frequency (MHz)")
     return save(figure, f"{', '.join(sources)}, {TYPICAL}, {view(folder)}", out / "twotone.png")
 
 

@@ -693,6 +693,24 @@ def test_twotone_missing_window_fails(folder):
     expect_error(r"twotone_high\.dat: missing", measure.measure_twotone, folder)
 
 
+def test_twotone_bench_reads_both_ranges(folder, capsys):
+    cubic_run(folder)
+    for name, amplitude in TONE_AMPLITUDES.items():
+        time, source, pin = two_tone_inputs(amplitude)
+        write_two_tone(folder, f"r3_{name}", time, source, pin, TWO_TONE_LINEAR * pin + 0.5 * TWO_TONE_CUBIC * pin ** 3)
+    assert measure.main(["twotone", "--dir", str(folder)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["iip3_lg_dbm"]) == pytest.approx(cubic_closed_form(TWO_TONE_CUBIC), abs=1e-3)
+    assert float(printed["iip3_r3_dbm"]) == pytest.approx(cubic_closed_form(0.5 * TWO_TONE_CUBIC), abs=1e-3)
+    assert {"im3_slope", "im3_slope_r3", "gain_lg_db", "gain_r3_db"} <= set(printed)
+
+
+def test_twotone_bench_without_third_range_fails(folder, capsys):
+    cubic_run(folder)
+    assert measure.main(["twotone", "--dir", str(folder)]) == 1
+    assert "twotone_r3_low.dat: missing" in capsys.readouterr().err
+
+
 def test_twotone_truncated_window_fails(folder):
     cubic_run(folder)
     path = folder / "twotone_low.dat"

@@ -102,7 +102,7 @@ def write_columns(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_two_tone(run, bench, cubic, columns, subfolder=""):
+def write_two_tone(run, bench, cubic, columns, subfolder="", prefix="twotone"):
     folder = run / "spec" / bench / "tt"
     (folder / subfolder).mkdir(parents=True, exist_ok=True)
     for name, amplitude in (("low", 0.02), ("high", 0.035566)):
@@ -110,14 +110,21 @@ def write_two_tone(run, bench, cubic, columns, subfolder=""):
         source = amplitude * (np.sin(2 * np.pi * 500e6 * time) + np.sin(2 * np.pi * 510e6 * time))
         pin = source / 2
         values = {"time": time, "v_src": source, "v_in": pin, "v_out": 2 * pin + cubic * pin ** 3}
-        write_columns(folder / subfolder / f"twotone_{name}.dat", {column: values[column] for column in columns})
+        write_columns(folder / subfolder / f"{prefix}_{name}.dat", {column: values[column] for column in columns})
     (folder / "cells.spice").write_text("".join(f"* {cell}, extracted by Magic\n" for cell in plots.CELLS))
 
 
+def write_both_ranges(run):
+    """Both ranges' two-tone windows of the transistor bench and of the model bench."""
+    columns = ("time", "v_src", "v_in", "v_out")
+    write_two_tone(run / "transistors", "twotone", -80.0, columns)
+    write_two_tone(run / "transistors", "twotone", -40.0, columns, prefix="twotone_r3")
+    write_two_tone(run / "model", "model", -40.0, columns)
+    write_two_tone(run / "model", "model", -20.0, columns, "twotone_r3")
+
+
 def test_two_tone_plot_with_model(run):
-    write_two_tone(run / "transistors", "twotone", -80.0, ("time", "v_src", "v_in", "v_out"))
-    write_two_tone(run / "model", "model", -40.0, ("time", "v_src", "v_in", "v_out"))
-    write_two_tone(run / "model", "model", -20.0, ("time", "v_src", "v_in", "v_out"), "twotone_r3")
+    write_both_ranges(run)
     (run / "model" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                        "iip3_lg,ss_hot,-2.5,dBm,schematic\n"
                                                        "iip3_lg,tt,-1.75,dBm,schematic\n"
@@ -129,10 +136,14 @@ def test_two_tone_plot_with_model(run):
     assert plots.view(run / "transistors" / "spec" / "twotone" / "tt") == "every cell extracted"
 
 
-def test_model_without_iip3_row_fails(run):
+def test_two_tone_plot_without_third_range_fails(run):
     write_two_tone(run / "transistors", "twotone", -80.0, ("time", "v_src", "v_in", "v_out"))
-    write_two_tone(run / "model", "model", -40.0, ("time", "v_src", "v_in", "v_out"))
-    write_two_tone(run / "model", "model", -20.0, ("time", "v_src", "v_in", "v_out"), "twotone_r3")
+    with pytest.raises(MeasureError, match="twotone_r3_low.dat: missing"):
+        plots.plot_twotone(run / "transistors", run)
+
+
+def test_model_without_iip3_row_fails(run):
+    write_both_ranges(run)
     (run / "model" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                        "iip3_lg,ss_hot,-2.5,dBm,schematic\n")
     with pytest.raises(plots.PlotError, match="0 rows of iip3_lg at tt, expected 1"):
