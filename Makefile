@@ -63,7 +63,7 @@ crossings: deps netlist layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) $(VIEW) \
 		--out build/crossings; status=$$?; cat build/crossings/spec/table.md; exit $$status
 
-# the low-gain two-tone on the transistors at the five sign-off corners, beside the model's IIP3;
+# the low-gain and third-range two-tones on the transistors at the five sign-off corners, beside the model's IIP3;
 # no row judges it, so each corner's figures are printed from its measurement log
 TWOTONE_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_hot_lowvdd
 

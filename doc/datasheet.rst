@@ -106,15 +106,16 @@ simulated.
 Results
 -------
 
-Every figure below comes from one sign-off run, ``make test`` on the tree of commit 94563be
-(its run folders, not committed, were build/signoff_94563be), which printed SIGNOFF PASS for all six
-configurations. Each table names it again. Every row on the transistors runs with all five cells
-extracted from their Magic layouts (capacitance only). The wiring between the cells is not drawn,
-since there is no top-level layout yet, so none of its capacitance is in these figures. The rows of
-the model come from the Verilog-A model, fitted at the same corner in the same run to the same
-extracted cells. Corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_lowvdd (1.62 V,
-85 C). The stretch row (nf_hg_500m_stretch) is missed and gates nothing.
+Every figure below comes from one sign-off run, ``make test`` on the tree of commit 37b96f6, run by
+.ci/run in a clean clone with an empty HOME (its run folders, not committed, were
+build/signoff_37b96f6), which printed SIGNOFF PASS for all six configurations. Its circuits are
+those of commit 6d17de1, whose own ``make test`` gave the same figure in every table. Each table
+names it again. Every row on the transistors runs with all five cells extracted from their Magic
+layouts (capacitance only). The wiring between the cells is not drawn, since there is no top-level
+layout yet, so none of its capacitance is in these figures. The rows of the model come from the
+Verilog-A model, fitted at the same corner in the same run to the same extracted cells. Corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and
+ff_hot_lowvdd (1.62 V, 85 C). The stretch row (nf_hg_500m_stretch) is missed and gates nothing.
 
 .. include:: results.rst
 
@@ -124,10 +125,18 @@ branches, each for a row, and the total stays under the 12 mA limit of idd_hg:
 - The CS stage carries more than 3 mA because its own channel noise is not cancelled, so the
   high-gain NF (nf_hg_500m) sets its transconductance. Its load of ten RAN units, which holds the
   range step (lg_step), took it up by another 0.5 mA.
-- The followers carry 1.6 mA each because their noise counts four times in low gain, where the
+- The followers carry 1.7 mA each because their noise counts four times in low gain, where the
   path gain is halved, and the low-gain NF (nf_lg_500m) at 85 C needs it.
 - The bias carries the references that track at ss and ff, the g1 replica and the CS reference
   loop, which the settling row (bias_settle) and the corners of the gain rows need.
+
+The supply current is highest in the third range, 11.14 mA at tt (idd_r3) against 10.20 mA in high
+gain. The smaller loads lift the CS drain by 0.37 V, and M2, at its short length, then draws about
+0.9 mA more. That figure is the total less the other branches, from an operating-point run at tt on
+the netlists of commit 6d17de1, whose circuits the run above shares, outside any configuration: the
+tail and the followers moved by under 0.06 mA. The current-sense probes of the supply bench read the
+always-on load segments alone, so they hold only in high gain, and no bench prints the branches in
+the other two ranges.
 
 Plots
 -----
@@ -139,11 +148,11 @@ model's from the sign-off run.
 
 .. image:: gain_s11.png
 
-Gain and S11 against frequency in both ranges at tt.
+Gain and S11 against frequency in the three ranges at tt.
 
 .. image:: nf.png
 
-Noise figure against frequency in both ranges at tt and at the worst corner for NF.
+Noise figure against frequency in the three ranges at tt and at the worst corner for high-gain NF.
 
 .. image:: enable.png
 
@@ -158,16 +167,69 @@ A regulator ahead of the lna has to carry that peak.
 
 .. image:: twotone.png
 
-Low-gain two-tone output spectrum at tt (500 and 510 MHz), from the transistors and from the model.
+Two-tone output spectra at tt (500 and 510 MHz, -30 dBm a tone) in low gain and in the third range,
+from the transistors and from the model, each panel with both IIP3 figures.
+
+Range change
+------------
+
+A change of range moves the outputs' DC, since the loads change, and steps the input by a few mV,
+which the DC block and Rb then take up. The largest jump is hg falling with lo high, from high gain
+to the third range. ``make rangechange`` times it with a 500 MHz tone at -30 dBm on, at ff_hot and
+ss_hot, with every cell extracted and with a DC block of 470 pF and of 1 nF. Each figure is the time
+after hg starts to fall until the tone's amplitude at the output stays within 0.5 dB of its final
+value, and until each output's DC stays within 2 % of its step. The run was ``make rangechange`` on
+the tree of commit 6d17de1 (its folder, not committed, was build/rangechange_6d17de1). A run on the
+tree of commit 875ba79, before the core was redrawn, gave the same figures within 2 ns.
+
+.. list-table:: Range change, high gain to the third range, every cell extracted
+   :header-rows: 1
+
+   * - Corner
+     - DC block
+     - Tone within 0.5 dB, ns
+     - DC within 2 %, ns
+     - Step of outp, mV
+     - Step of outn, mV
+   * - ff_hot
+     - 470 pF
+     - 8
+     - 88
+     - 443
+     - 435
+   * - ff_hot
+     - 1 nF
+     - 8
+     - 84
+     - 443
+     - 435
+   * - ss_hot
+     - 470 pF
+     - 10
+     - 110
+     - 340
+     - 341
+   * - ss_hot
+     - 1 nF
+     - 10
+     - 102
+     - 340
+     - 341
+
+The tone settles within a few periods, so a receiver can use the new range after about 10 ns. The
+outputs' DC takes about 0.1 us, and the stage after the lna must follow a step of up to 0.45 V or
+take the outputs AC coupled. The function bench walks the four codes with 20 ns windows at every
+corner (rows function_r3_step and function_code_hg_lo).
 
 Linearity
 ---------
 
-The low-gain IIP3 row is judged on the model at every corner. The model bench fits each block at
-the corner, runs two tones 10 MHz apart at 500 MHz at two powers about 6 dB apart, checks that
-each third-order product rises 2.7 to 3.3 dB for each dB of its neighbouring tone, and gives the
-IIP3 from the lower power. The transistor two-tone on the extracted core, outside sign-off
-(``make twotone``), goes through the same measurement and is recorded beside it:
+The low-gain and third-range IIP3 rows (iip3_lg, iip3_r3) are judged on the model at every corner.
+The model bench fits each block at the corner, runs two tones 10 MHz apart at 500 MHz at two powers
+about 6 dB apart in each range, checks that each third-order product rises 2.7 to 3.3 dB for each
+dB of its neighbouring tone, and gives the IIP3 from the lower power. The transistor two-tone on
+the extracted cells, outside sign-off (``make twotone``), runs both ranges, goes through the same
+measurement and is recorded beside it:
 
 .. include:: twotone.rst
 
@@ -180,7 +242,8 @@ drain, the CS path as a cubic of its gate swing behind the coupling, the two dra
 drains' feedback on the input (a conductance and a capacitance from the CG drain, a capacitance
 from the CS drain), one cubic for each follower with its output node, and noise sources at the
 input, between the input and the CG drain, at each drain and at each output. The CS drain and the followers also carry a
-flicker part. hg selects the range's parameters. The
+flicker part. Each range has its own set of parameters, and hg and lo select one by the code
+table above. The
 model bench (lna/model.py) fits them at each corner to block runs through the corner's own
 netlist, never to the whole circuit's gain:
 
@@ -193,10 +256,10 @@ netlist, never to the whole circuit's gain:
   and of the followers with their gates held, at 500 MHz, and for the CS drain and the followers
   also at 100 MHz, which sets their flicker parts.
 
-The bench then runs the model and the whole transistor circuit in both ranges and prints the
-absolute gain difference at 500 MHz, which the rows model_gain_hg and model_gain_lg hold to
-0.5 dB, the larger gain difference at 0.1 and 1 GHz (model_gain_edges_hg and model_gain_edges_lg,
-0.5 dB) and the S11 difference at 1 GHz (model_s11_hg and model_s11_lg, 1 dB). In high gain the
+The bench then runs the model and the whole transistor circuit in the three ranges and prints the
+absolute gain difference at 500 MHz, which the rows model_gain_hg, model_gain_lg and model_gain_r3
+hold to 0.5 dB, the larger gain difference at 0.1 and 1 GHz (model_gain_edges_hg, _lg and _r3,
+0.5 dB) and the S11 difference at 1 GHz (model_s11_hg, _lg and _r3, 1 dB). In high gain the
 model's gain at the band edges is the least close, since each drain carries an open load segment
 whose conductance rises with frequency and the model holds one admittance per drain, fitted at
 500 MHz. The noise figures of the model against the transistors are in the results above.
@@ -212,8 +275,9 @@ and wired together, so the wiring between them is in no figure of this datasheet
 
 .. image:: lna_core_layout.png
 
-lna_core: M1 and M2 with dummies at each end, the interleaved row of load units, and the range
-switches in one n-well.
+lna_core: M1 and M2 with dummies at each end, the row of load units (each load's segments
+interleaved in a block of their own, the CG load's left and the CS load's right), and the static
+gate and the range switches in one n-well.
 
 .. image:: lna_tail_layout.png
 

@@ -443,7 +443,8 @@ more at tt, which leaves 0.66 mA of the 12 mA row in place of 1.8 mA, S11 in hig
 worse at tt (-11.40 against -11.51 dB), the range step 0.03 dB lower at ff_hot_lowvdd, and a core
 17 um wider. The tail attempt alone costs no current but takes the tail's margin at ff_hot_lowvdd
 down to about 0.12 V nominal, under the spread that the mismatch row has shown. We keep the
-design as it is, and the stretch row stays open at 4.00 dB.
+design as it is, and the stretch row stays open at 4.00 dB. Since the core was redrawn for
+capacitance ("Third range wiring" below) it reads 3.98 dB (make test on the tree of commit 6d17de1).
 
 Model input
 -----------

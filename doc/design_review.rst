@@ -261,7 +261,8 @@ drawing of the other four blocks and the repairs after it cover.
      - minor
      - Three attempts on the whole extracted circuit: the tail's noise, M2's gm, and both. Both
        together reach 3.77 dB but take 1.14 mA of the 12 mA row's 1.8 mA margin and some of the S11
-       and step margins, so the design is kept and the row stays open at 4.00 dB.
+       and step margins, so the design is kept and the row stays open, at 4.00 dB then and at 3.98 dB
+       since the core was redrawn for capacitance.
      - row nf_hg_500m_stretch (printed, gates nothing); design notes, "Stretch row attempts"
    * - F3
      - Once the tail, followers and bias are extracted their device names are gone, so any current

@@ -1,48 +1,99 @@
-.. list-table:: Low-gain IIP3 at 500 MHz, two tones 10 MHz apart
+.. list-table:: IIP3 at 500 MHz, two tones 10 MHz apart, low gain and third range
    :header-rows: 1
 
-   * - Corner
+   * - Range
+     - Corner
      - Model, dBm
      - Transistors, dBm
      - Transistors less model, dB
      - Transistor IM3 slope
-   * - tt
-     - 4.84
-     - 5.70
-     - 0.86
+   * - low gain
+     - tt
+     - 4.91
+     - 5.99
+     - 1.07
+     - 3.05
+   * - low gain
+     - ss_cold
+     - 0.06
+     - 0.82
+     - 0.76
+     - 3.04
+   * - low gain
+     - ss_hot
+     - 5.04
+     - 5.88
+     - 0.84
+     - 3.05
+   * - low gain
+     - ff_hot
+     - 10.05
+     - 11.52
+     - 1.47
+     - 2.90
+   * - low gain
+     - ff_hot_lowvdd
+     - 9.03
+     - 10.36
+     - 1.33
+     - 2.90
+   * - third range
+     - tt
+     - 3.19
+     - 3.85
+     - 0.67
      - 3.03
-   * - ss_cold
-     - 0.02
-     - 0.71
-     - 0.69
+   * - third range
+     - ss_cold
+     - -1.25
+     - -0.70
+     - 0.55
      - 3.03
-   * - ss_hot
-     - 4.95
-     - 5.57
-     - 0.62
+   * - third range
+     - ss_hot
+     - 3.09
+     - 3.68
+     - 0.59
+     - 3.02
+   * - third range
+     - ff_hot
+     - 7.58
+     - 8.51
+     - 0.92
+     - 3.04
+   * - third range
+     - ff_hot_lowvdd
+     - 6.23
+     - 7.11
+     - 0.88
      - 3.03
-   * - ff_hot
-     - 9.95
-     - 11.31
-     - 1.36
-     - 3.11
-   * - ff_hot_lowvdd
-     - 8.91
-     - 10.10
-     - 1.19
-     - 2.91
 
-The model column is the iip3_lg row of the sign-off run named in the results above (-30 and
--24 dBm a tone), ``make test`` on the tree of commit 94563be, whose model carries the drains'
-feedback on its input. That feedback raised the model's IIP3 by 0.19 to 0.43 dB at every corner
-against the run of commit 6b383a2. The transistor column is one ``make twotone`` run on 2026-12-24 (build/twotone,
-every cell extracted, -30 and -25 dBm a tone, a 100 ns window after 400 ns of settling, 20 ps steps),
-from the tree of commit 6b383a2 with the startup bench's change of the next commit, which the
-two-tone bench does not use. Its step size carries about 0.1 dB: the tt figure read 0.12 dB higher
-with 80 ps steps in the window, in an earlier run with the core alone extracted.
+The model column is the iip3_lg and iip3_r3 rows of the sign-off run named in the results above
+(-30 and -24 dBm a tone), ``make test`` on the tree of commit 37b96f6. The transistor column is one
+``make twotone`` run on the same tree (build/twotone, not committed, every cell extracted, -30 and
+-25 dBm a tone, a 100 ns window after 400 ns of settling, 20 ps steps); each range's pair of
+transients restarts the tones at its own operating point. Its four transients took about 23
+minutes at each corner, five corners at once. The step size carries about 0.1 dB: the tt figure
+read 0.12 dB higher with 80 ps steps in the window, in an earlier run with the core alone
+extracted.
 
-The model is the lower of the two at every corner, so the row is judged on the conservative side.
-At ff_hot the two differ most (1.36 dB). An earlier run, with the core alone extracted and the
+The model is the lower of the two at every corner and in both ranges, so both rows are judged on
+the conservative side. The third range sits 0.55 to 0.92 dB under the transistors, closer than low
+gain's 0.76 to 1.47 dB. Since the third segment was added and the core redrawn for capacitance, the
+low-gain transistor figures are 0.11 to 0.31 dB higher than in the run of commit 6b383a2 (5.70 / 0.71 / 5.57 / 11.31 /
+10.10 dBm at tt / ss_cold / ss_hot / ff_hot / ff_hot_lowvdd), and the model's 0.04 to 0.12 dB
+higher than in the run of commit 94563be.
+
+The third range's IIP3 is 1.3 to 2.8 dB under low gain's on the model and 1.5 to 3.3 dB on the
+transistors, although its loads are smaller. A model run at tt, outside any configuration, on the
+card fitted in the sign-off run of commit 6d17de1, swapped the third range's curvature
+coefficients for low gain's one group at a time: all of them together raise its IIP3 from 3.19 to
+4.73 dBm (low gain 4.91 dBm), the CS path's alone to 4.10 dBm, the CG path's alone to 3.74 dBm,
+the followers' alone to 3.20 dBm. So the shortfall comes from the CG and CS devices' curvature at
+drains about 0.1 V higher (the CS drain at 1.70 V against 1.60 V at tt), not from the loads or the
+followers.
+
+At ff_hot low gain differs most (1.47 dB). An earlier run, with the core alone extracted and the
 model's cubics fitted to fifth order, differed by 2.07 dB there, and we looked for the cause on
 that circuit:
 

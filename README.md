@@ -22,44 +22,52 @@ supply 1.62 to 1.98 V, -40 to 85 C, no trim.
 
 ## Results
 
-`make test` on the tree of commit 94563be printed SIGNOFF PASS for all six configurations: every
-binding row is met at every corner, both planted circuit faults and both layout faults are caught,
-and each of the five cells passes DRC and LVS. The table gives each row's worst figure over the
-five corners (tt, ss_cold, ss_hot, ff_hot, ff_hot_lowvdd) from that run. Every transistor row runs
-with all five cells extracted from their layouts; model rows come from the Verilog-A model
+`.ci/run` in a clean clone of commit 37b96f6, with an empty HOME, printed SIGNOFF PASS for all six
+configurations: every binding row is met at every corner, in all three gain ranges; both planted
+faults of the top level, the planted slip in the third switches' gate decode and both layout faults
+are caught; and each of the five cells passes DRC and LVS. The table gives each row's worst figure
+over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_hot_lowvdd) from that run. Every transistor
+row runs with all five cells extracted from their layouts; model rows come from the Verilog-A model
 fitted at each corner to the same extracted cells. The wiring between the cells is not drawn yet.
-doc/datasheet.rst has the figure at every corner, the branch currents, the DC levels, the model
-against the transistors, the two-tone records, the plots and each cell's area.
+doc/datasheet.rst has the figure at every corner, the branch currents, the DC levels in each range,
+the model against the transistors, the two-tone and range-change records, the plots and each cell's
+area.
 
 | Row | Limit | Worst | At | View |
 |---|---|---|---|---|
-| High-gain gain, 500 MHz | at least 14 dB | 17.28 dB | ff_hot_lowvdd | extracted |
-| High-gain flatness, 0.1 to 1 GHz | at most 3 dB | 1.73 dB | ss_hot | extracted |
-| S11, high gain, 0.1 to 1 GHz | at most -10 dB | -11.05 dB | ff_hot | extracted |
-| S11, low gain, 0.1 to 1 GHz | at most -10 dB | -13.00 dB | ff_hot | extracted |
-| Gain step, high less low, 500 MHz | 5 to 7 dB | 5.37 dB | ff_hot_lowvdd | extracted |
-| NF, high gain, 500 MHz | at most 5.0 dB | 4.78 dB | ff_hot_lowvdd | extracted |
+| High-gain gain, 500 MHz | at least 14 dB | 17.39 dB | ff_hot_lowvdd | extracted |
+| High-gain flatness, 0.1 to 1 GHz | at most 3 dB | 1.64 dB | ss_hot | extracted |
+| S11, high gain, 0.1 to 1 GHz | at most -10 dB | -11.17 dB | ff_hot | extracted |
+| S11, low gain, 0.1 to 1 GHz | at most -10 dB | -12.94 dB | ff_hot | extracted |
+| S11, third range, 0.1 to 1 GHz | at most -10 dB | -13.23 dB | ff_hot | extracted |
+| Gain step, high less low, 500 MHz | 5 to 7 dB | 5.21 dB | ff_hot_lowvdd | extracted |
+| Gain step, low less third range, 500 MHz | 5 to 7 dB | 5.38 dB | ff_hot_lowvdd | extracted |
+| Gain with hg and lo both 1, against high gain, 500 MHz | at most 0.1 dB | 0.00004 dB | tt | extracted |
+| NF, high gain, 500 MHz | at most 5.0 dB | 4.75 dB | ff_hot_lowvdd | extracted |
 | NF, high gain, 100 MHz | at most 5.5 dB | 5.14 dB | ff_hot_lowvdd | extracted |
-| NF, high gain, 1 GHz | at most 5.5 dB | 5.14 dB | ss_hot | extracted |
-| NF, low gain, 500 MHz | at most 6.5 dB | 6.27 dB | ff_hot_lowvdd | extracted |
-| NF, 10 mismatch samples at tt (hg 500 MHz, 100 MHz, 1 GHz; lg 500 MHz) | 5.0, 5.5, 5.5, 6.5 dB | 4.09, 4.29, 4.45, 5.54 dB | tt | extracted |
-| Low-gain IIP3, 500 MHz | at least -8 dBm | 0.02 dBm | ss_cold | model |
-| Model gain against transistors, high gain, 500 MHz | at most 0.5 dB | 0.0029 dB | ss_hot | model and extracted |
-| Model gain against transistors, low gain, 500 MHz | at most 0.5 dB | 0.0009 dB | ss_hot | model and extracted |
-| Model gain against transistors, high gain, 0.1 and 1 GHz | at most 0.5 dB | 0.40 dB | ss_hot | model and extracted |
-| Model gain against transistors, low gain, 0.1 and 1 GHz | at most 0.5 dB | 0.032 dB | ss_hot | model and extracted |
-| Model S11 against transistors, high gain, 1 GHz | at most 1 dB | 0.095 dB | ss_cold | model and extracted |
-| Model S11 against transistors, low gain, 1 GHz | at most 1 dB | 0.077 dB | ff_hot_lowvdd | model and extracted |
+| NF, high gain, 1 GHz | at most 5.5 dB | 5.06 dB | ss_hot | extracted |
+| NF, low gain, 500 MHz | at most 6.5 dB | 6.17 dB | ff_hot_lowvdd | extracted |
+| NF, third range, 500 MHz | at most 9.5 dB | 8.73 dB | ss_hot | extracted |
+| NF, 10 mismatch samples at tt (hg 500 MHz, 100 MHz, 1 GHz; lg 500 MHz) | 5.0, 5.5, 5.5, 6.5 dB | 4.11, 4.33, 4.42, 5.52 dB | tt | extracted |
+| Low-gain IIP3, 500 MHz | at least -8 dBm | 0.06 dBm | ss_cold | model |
+| Third-range IIP3, 500 MHz | at least -8 dBm | -1.2 dBm | ss_cold | model |
+| Model gain against transistors, 500 MHz (high, low, third) | at most 0.5 dB | 0.0018, 0.0007, 0.0007 dB | ss_hot, ss_hot, ff_hot | model and extracted |
+| Model gain against transistors, 0.1 and 1 GHz (high, low, third) | at most 0.5 dB | 0.12, 0.0035, 0.023 dB | ss_hot, ff_hot_lowvdd, ss_hot | model and extracted |
+| Model S11 against transistors, 1 GHz (high, low, third) | at most 1 dB | 0.031, 0.052, 0.032 dB | ff_hot_lowvdd | model and extracted |
 | Supply current, high gain | at most 12 mA | 10.20 mA | tt | extracted |
-| Bias settling after en | at most 1 us | 0.63 us | ss_cold | extracted |
-| Whole circuit from en, 500 MHz tone, high gain | at least 14 dB | 17.26 dB | ff_hot_lowvdd | extracted |
+| Supply current, third range | at most 12 mA | 11.14 mA | tt | extracted |
+| Bias settling after en | at most 1 us | 0.62 us | ss_cold | extracted |
+| Whole circuit from en, 500 MHz tone, high gain | at least 14 dB | 17.37 dB | ff_hot_lowvdd | extracted |
+| Whole circuit, four codes: step low to third range | 5 to 7 dB | 5.37 dB | ff_hot_lowvdd | extracted |
+| Whole circuit, four codes: hg and lo both 1 against high gain | at most 0.1 dB | 0.0011 dB | ss_cold | extracted |
 | CS reference loop, phase margin | at least 45 deg | 90.0 deg | ff_hot | extracted |
-| Stretch: NF, high gain, 500 MHz, tt | at most 3.8 dB | 4.00 dB, missed | tt | extracted |
+| Stretch: NF, high gain, 500 MHz, tt | at most 3.8 dB | 3.98 dB, missed | tt | extracted |
 
 The own rows (start-up, stability at the input and outputs, and the headroom rows over 10
 mismatch samples at ff_hot_lowvdd) and each block's own row are in the datasheet.
-The transistors' own low-gain two-tone (`make twotone`, outside sign-off, every cell extracted) gives
-0.71 to 11.3 dBm, 0.6 to 1.4 dB above the model at each corner.
+The transistors' own two-tone (`make twotone` on the tree of commit 37b96f6, outside sign-off, every
+cell extracted) gives an IIP3 of 0.82 to 11.52 dBm in low gain and -0.70 to 8.51 dBm in the third
+range over the five corners, 0.55 to 1.47 dB above the model at each corner and range.
 
 ## Set-up and use
 
@@ -95,7 +103,7 @@ Other targets for the model and the datasheet:
 | Target | What it does |
 |---|---|
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi (both commands do it) |
-| `make twotone` | the low-gain two-tone on the transistors, every cell extracted, at the five corners, outside sign-off (build/twotone) |
+| `make twotone` | the low-gain and third-range two-tones on the transistors, every cell extracted, at the five corners, outside sign-off (build/twotone) |
 | `make rangechange` | the largest range change (hg falling with lo high) with a 500 MHz tone, at ff_hot and ss_hot with a 470 pF and a 1 nF DC block, every cell extracted, outside sign-off (build/rangechange) |
 | `make plots RUN=folder` | draws the datasheet's plots from a run folder (default build/signoff/lna) and the two-tone run |
 | `make datasheet RUN=folder RUN_NAME=name` | writes doc/results.rst, the datasheet's tables, from the same run folder and the block runs beside it |
@@ -146,6 +154,8 @@ a top-level assembly, with the wiring between the cells, is still to be drawn.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The layout of lna_core (drawn by `make layout-plot` from the GDS of `make layout`): the switches in
-their n-well at the top, the interleaved row of load units with a dummy at each end in the middle,
-and M1 (left) and M2 (right) below. The plots of the other four cells are in doc/ beside it.
+The layout of lna_core (drawn by `make layout-plot` from the GDS of `make layout` on the tree of
+commit 37b96f6): the static gate and the range switches in their n-well at the top, the one row of
+load units with a dummy at each end in the middle (the CG load's units interleaved on the left, the
+CS load's on the right), and M1 (left) and M2 (right) below. The plots of the other four cells are
+in doc/ beside it.
