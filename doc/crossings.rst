@@ -35,6 +35,154 @@ configuration, and ``make crossings`` runs them.
      - -40 C
      - high
 
+Results with the third range
+----------------------------
+
+This run is ``make crossings`` on the tree of commit 37b96f6, with the third range built and the
+core redrawn for capacitance, all five cells extracted from their layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_hot_rlow
+     - ff_cold_rhigh
+     - ff_cold_lowvdd_rhigh
+     - ss_cold_hivdd
+   * - High-gain gain, 500 MHz (dB)
+     - at least 14
+     - 16.86
+     - 19.06
+     - 18.28
+     - 18.61
+   * - High-gain flatness (dB)
+     - at most 3
+     - 0.99
+     - 1.28
+     - 1.35
+     - 1.49
+   * - S11, high gain (dB)
+     - at most -10
+     - -11.74
+     - -11.25
+     - -11.50
+     - -11.94
+   * - S11, low gain (dB)
+     - at most -10
+     - -13.63
+     - -13.15
+     - -13.38
+     - -13.57
+   * - S11, third range (dB)
+     - at most -10
+     - -14.28
+     - -13.95
+     - -14.40
+     - -14.48
+   * - Gain step, high less low (dB)
+     - 5 to 7
+     - 5.28
+     - 5.55
+     - 5.52
+     - 5.87
+   * - Gain step, low less third range (dB)
+     - 5 to 7
+     - 5.23
+     - 5.95
+     - 5.72
+     - 5.96
+   * - Gain with hg and lo both 1, against high gain (dB)
+     - at most 0.1
+     - 0.00003
+     - 0.00004
+     - 0.00004
+     - 0.00004
+   * - NF, high gain, 500 MHz (dB)
+     - at most 5.0
+     - 4.81
+     - 3.02
+     - 3.14
+     - 3.08
+   * - NF, high gain, 100 MHz (dB)
+     - at most 5.5
+     - 5.17
+     - 3.19
+     - 3.29
+     - 3.25
+   * - NF, high gain, 1 GHz (dB)
+     - at most 5.5
+     - 5.09
+     - 3.26
+     - 3.43
+     - 3.36
+   * - NF, low gain, 500 MHz (dB)
+     - at most 6.5
+     - 6.29
+     - 4.05
+     - 4.26
+     - 4.22
+   * - NF, third range, 500 MHz (dB)
+     - at most 9.5
+     - 8.82
+     - 6.27
+     - 6.56
+     - 6.60
+   * - Bias settling (us)
+     - at most 1.0
+     - 0.30
+     - 0.54
+     - 0.47
+     - 0.46
+   * - Supply current, ramp over toggle
+     - 0.98 to 1.02
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - Function bench, high gain (dB)
+     - at least 14
+     - 16.84
+     - 19.05
+     - 18.27
+     - 18.60
+   * - Function bench, step low to third range (dB)
+     - 5 to 7
+     - 5.22
+     - 5.90
+     - 5.67
+     - 5.93
+   * - Function bench, hg and lo both 1 against high gain (dB)
+     - at most 0.1
+     - 0.0001
+     - 0.0006
+     - 0.0008
+     - 0.0008
+   * - Supply current, third range (mA)
+     - at most 12 at tt only
+     - 14.05
+     - 8.88
+     - 7.66
+     - 7.98
+
+Every row of the specification holds at every crossing. Two figures here are printed as missed by
+the run's table and bound nothing at these corners: the stretch row (4.81 dB at ss_hot_rlow) and
+idd_r3, a row that the specification sets at tt only, which the crossing run judges at each of its
+corners since tt is not among them. In the third range the supply current reaches 14.05 mA at
+ss_hot_rlow, where the beta multiplier, whose current goes as one over its resistor squared,
+sees the low resistors. One run of the supply bench at
+ss_hot_rlow on the same tree, outside any configuration
+(``signoff sim benches/crossings.toml supply --corner ss_hot_rlow``), gave 12.88 mA in high gain
+there, against 10.20 mA at tt. A regulator ahead of the lna has to carry that spread. Since
+idd_r3 is printed as missed, ``make crossings`` now ends with an error after its table.
+
+ss_hot_rlow holds every tight margin: high-gain NF at 500 MHz 4.81 dB (0.19 dB inside its
+limit), low-gain NF 6.29 dB (0.21 dB), the step from low gain to the third range 5.23 dB (0.23 dB)
+and the step from high to low gain 5.28 dB (0.28 dB). Against the run with every cell drawn before
+the third range, the low-gain NF there is 0.13 dB lower and the high-to-low step 0.21 dB lower.
+Since that run the low-gain switches went from 141 and 395 fingers to 70 and 200, the third
+segment was added and the core was redrawn; no run separates these.
+
 Results with every cell drawn
 -----------------------------
 

@@ -138,6 +138,15 @@ tail and the followers moved by under 0.06 mA. The current-sense probes of the s
 always-on load segments alone, so they hold only in high gain, and no bench prints the branches in
 the other two ranges.
 
+The supply current rows bound tt only, and the current rises well above 12 mA at the fast corners.
+In the third range the ac bench of the run above prints 11.14 / 6.80 / 9.85 / 16.99 / 15.23 mA at tt
+/ ss_cold / ss_hot / ff_hot / ff_hot_lowvdd (read from each corner's simulator log; no row judges
+the corners other than tt). In high gain the supply bench runs at tt alone, and the enable table of
+the results above gives the peak after en at every corner, 19.07 mA at ff_hot. At the crossing
+ss_hot_rlow (ss, 1.62 V, 85 C, low resistors), outside sign-off, the lna draws 12.88 mA in high gain
+and 14.05 mA in the third range (runs on the tree of commit 37b96f6, in the crossings record). A
+supply for the lna should carry about 17 mA, and 19 mA for 0.2 us after en.
+
 Plots
 -----
 
