@@ -24,6 +24,7 @@ BAND_HZ = (100e6, 1e9)
 STABILITY_HZ = (10e6, 10e9)
 SPOTS_HZ = {"100m": 100e6, "500m": 500e6, "1g": 1e9}
 RANGE_LABELS = ("hg", "lg", "r3")
+TWO_TONE_PREFIXES = {"lg": "twotone", "r3": "twotone_r3"}  # the transistor two-tone's files of each range
 
 FINAL_SHARE = 0.10  # last part of a window that gives its final value
 FLAT_SHARE = 0.005  # allowed spread over that part, of the final value
@@ -763,6 +764,11 @@ def tone_lines(time, values, frequencies):
             for frequency in frequencies]
 
 
+def tone_power_dbm(amplitude):
+    """Available power of a source tone of this open-circuit amplitude into the source resistance."""
+    return 10 * math.log10(amplitude ** 2 / (8 * SOURCE_OHM) / 1e-3)
+
+
 def two_tone_run(path):
     table = read_table(path, TWO_TONE_COLUMNS)
     time = table["time"]
@@ -786,14 +792,19 @@ def two_tone_run(path):
     if gain.real <= 0:
         raise MeasureError(f"{path}: wrong output sign, v_out is {math.degrees(np.angle(gain)):.1f} degrees "
                            "from v_in at 500 MHz")
-    return {"power_dbm": 10 * math.log10(amplitude ** 2 / (8 * SOURCE_OHM) / 1e-3), "iip3_dbm": iip3,
+    return {"power_dbm": tone_power_dbm(amplitude), "iip3_dbm": iip3,
             "gain_db": float(complex_2_db(gain)),
             "sides": ((abs(tone1), abs(lower)), (abs(tone2), abs(upper)))}
 
 
+def im3_slope_name(gain_range):
+    """Low gain's slope is im3_slope, another range's im3_slope_<range>."""
+    return "im3_slope" if gain_range == "lg" else f"im3_slope_{gain_range}"
+
+
 def measure_twotone(folder, prefix="twotone", gain_range="lg"):
     """A range's IIP3 at the lower of two powers, once the products rise 3 dB for every dB of tone.
-    The range names the figures; low gain's slope is im3_slope, another range's im3_slope_<range>."""
+    The range names the figures."""
     low = two_tone_run(Path(folder, f"{prefix}_low.dat"))
     high = two_tone_run(Path(folder, f"{prefix}_high.dat"))
     if high["power_dbm"] - low["power_dbm"] < POWER_STEP_DB:
@@ -808,8 +819,16 @@ def measure_twotone(folder, prefix="twotone", gain_range="lg"):
         raise MeasureError(f"{folder}: third-order products rise {slopes[0]:.3f} and {slopes[1]:.3f} dB a dB "
                            f"of tone between {low['power_dbm']:.2f} and {high['power_dbm']:.2f} dBm, "
                            f"not 3 within {SLOPE_TOLERANCE}")
-    slope_name = "im3_slope" if gain_range == "lg" else f"im3_slope_{gain_range}"
-    return {f"iip3_{gain_range}_dbm": low["iip3_dbm"], slope_name: slope, f"gain_{gain_range}_db": low["gain_db"]}
+    return {f"iip3_{gain_range}_dbm": low["iip3_dbm"], im3_slope_name(gain_range): slope,
+            f"gain_{gain_range}_db": low["gain_db"]}
+
+
+def measure_twotone_ranges(folder):
+    """The transistor two-tone bench's figures in every range it runs."""
+    figures = {}
+    for gain_range, prefix in TWO_TONE_PREFIXES.items():
+        figures.update(measure_twotone(folder, prefix, gain_range))
+    return figures
 
 
 # COMMAND
@@ -884,7 +903,7 @@ def run(arguments):
     if bench == "function":
         return measure_function(folder, supply_voltage(arguments))
     if bench == "twotone":
-        return {**measure_twotone(folder), **measure_twotone(folder, "twotone_r3", "r3")}
+        return measure_twotone_ranges(folder)
     if bench == "rangechange":
         return measure_rangechange(folder, supply_voltage(arguments))
 

@@ -387,8 +387,7 @@ def two_tone(folder):
     linearity = {}
     for gain_range, work in TWO_TONE_RANGES.items():
         figures = measure.measure_twotone(Path(folder) / work, gain_range=gain_range)
-        slope = "im3_slope" if gain_range == "lg" else f"im3_slope_{gain_range}"
-        linearity[gain_range] = (figures[f"iip3_{gain_range}_dbm"], figures[slope])
+        linearity[gain_range] = (figures[f"iip3_{gain_range}_dbm"], figures[measure.im3_slope_name(gain_range)])
     return linearity
 
 
@@ -405,8 +404,9 @@ def worst_difference_db(model_db, transistors_db, spots):
 
 def report(circuit, model, linearity):
     """Figures that the bench prints, model beside transistors."""
-    figures = {"iip3_lg_dbm": linearity["lg"][0], "im3_slope": linearity["lg"][1],
-               "iip3_r3_dbm": linearity["r3"][0], "im3_slope_r3": linearity["r3"][1]}
+    figures = {}
+    for gain_range in TWO_TONE_RANGES:
+        figures[f"iip3_{gain_range}_dbm"], figures[measure.im3_slope_name(gain_range)] = linearity[gain_range]
     for gain_range in RANGES:
         for name in ("vx", "voutp", "voutn"):
             figures[f"{name}_{gain_range}_v"] = circuit[gain_range]["op"][name]

@@ -13,6 +13,7 @@ FLAVOUR = {"m1": "nfet_01v8_lvt", "m2": "nfet_01v8_lvt", "tail": "nfet_01v8", "f
            "sink": "nfet_01v8", "switch": "pfet_01v8", "unit": "nfet_01v8"}
 LONE = ("m1", "m2", "switch", "tail", "sink")  # drawn as repeated single fingers, read from the lone-finger tables
 SEGMENTS = ("rb", "rc")  # switched load segments beside RA
+SWITCHES = {"rb": ("swp_fingers", "swn_fingers"), "rc": ("swcp_fingers", "swcn_fingers")}  # each segment's, p then n
 CLOSED = {"hg": (), "lg": ("rb",), "r3": ("rb", "rc")}  # segments across RA in each gain range
 RANGES = tuple(CLOSED)
 
@@ -225,7 +226,7 @@ def load_network(s, model, refs, side, gain_range, current):
     """RA with its switched segments. A closed segment lies across RA through its switch, an open
     one hangs its units and its switch's drain on the node."""
     ra = refs[f"ra{side}"]
-    fingers = {"rb": s.swp_fingers, "rc": s.swcp_fingers} if side == "p" else {"rb": s.swn_fingers, "rc": s.swcn_fingers}
+    fingers = {name: getattr(s, SWITCHES[name]["pn".index(side)]) for name in SEGMENTS}
     closed = CLOSED[gain_range]
     r_dc = ra
     for _ in range(3 if closed else 1):

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
@@ -223,26 +222,26 @@ def two_tone_panel(axis, table, label, model_table=None, model_label=None):
 def plot_twotone(run, out, model=None):
     """The two-tone spectra of low gain and of the third range at the lower power, at tt."""
     folder = bench_folder(run, "twotone", TYPICAL)
-    figures = {**measure.measure_twotone(folder), **measure.measure_twotone(folder, "twotone_r3", "r3")}
-    table = measure.read_table(folder / "twotone_low.dat", measure.TWO_TONE_COLUMNS)
-    source = measure.tone_lines(table["time"], table["v_src"], measure.TWO_TONE_HZ)
-    power = 10 * math.log10(abs(source[0]) ** 2 / (8 * measure.SOURCE_OHM) / 1e-3)
+    figures = measure.measure_twotone_ranges(folder)
 
     figure, axes = new_figure(2)
     sources = [str(run)]
     if model is not None:
         sources.append(f"model {model}")
-    panels = (("lg", "low gain", "twotone_low.dat", MODEL_TWO_TONE, MODEL_IIP3_ROW),
-              ("r3", "third range", "twotone_r3_low.dat", MODEL_TWO_TONE_R3, MODEL_IIP3_ROW_R3))
-    for axis, (gain_range, name, dat, model_dat, row) in zip(axes, panels):
+    panels = (("lg", "low gain", MODEL_TWO_TONE, MODEL_IIP3_ROW),
+              ("r3", "third range", MODEL_TWO_TONE_R3, MODEL_IIP3_ROW_R3))
+    for axis, (gain_range, name, model_dat, row) in zip(axes, panels):
+        table = measure.read_table(folder / f"{measure.TWO_TONE_PREFIXES[gain_range]}_low.dat",
+                                   measure.TWO_TONE_COLUMNS)
+        source = measure.tone_lines(table["time"], table["v_src"], measure.TWO_TONE_HZ)
         model_table = model_label = None
         if model is not None:
             model_table = measure.read_table(bench_folder(model, "model", TYPICAL) / model_dat,
                                              measure.TWO_TONE_COLUMNS)
             model_label = f"model, IIP3 {model_iip3(model, row):.1f} dBm"
-        two_tone_panel(axis, measure.read_table(folder / dat, measure.TWO_TONE_COLUMNS),
-                       f"transistors, IIP3 {figures[f'iip3_{gain_range}_dbm']:.1f} dBm", model_table, model_label)
-        axis.set_title(f"Two tones, {name}, {power:.0f} dBm a tone", fontsize=9)
+        two_tone_panel(axis, table, f"transistors, IIP3 {figures[f'iip3_{gain_range}_dbm']:.1f} dBm",
+                       model_table, model_label)
+        axis.set_title(f"Two tones, {name}, {measure.tone_power_dbm(abs(source[0])):.0f} dBm a tone", fontsize=9)
     axes[-1].set_xlabel("Frequency (MHz)")
     return save(figure, f"{', '.join(sources)}, {TYPICAL}, {view(folder)}", out / "twotone.png")
 

@@ -9,8 +9,8 @@ import numpy as np
 from . import lut
 from .network import (BOLTZMANN, FREQUENCIES, HALF_GHZ, LOAD_CAP, PAD_CAP, RS, degenerated_stamps, load_stamps,
                       mim_bottom_plate, mos_stamps, network, range_stamps, select_frequencies, summarize)
-from .operating import (CLOSED, FINGER, FLAVOUR, RANGES, Model, cg_side, cs_side, default_model, device, follower_op,
-                        load_network, references, solve_range)
+from .operating import (CLOSED, FINGER, FLAVOUR, RANGES, SWITCHES, Model, cg_side, cs_side, default_model, device,
+                        follower_op, load_network, references, solve_range)
 
 # CONSTANTS
 
@@ -26,7 +26,6 @@ UNIT_W = 2.85  # um, the load unit (a width that the kit's generator draws)
 LOAD_UNITS = (4, 10)  # RAp, RAn of the drawn core
 MIRROR_STEP = 5e-6  # A, one finger of the bias block's PMOS mirrors at tt
 SEGMENT = {"lg": "rb", "r3": "rc"}  # the segment that each lower range closes
-SWITCHES = {"rb": ("swp_fingers", "swn_fingers"), "rc": ("swcp_fingers", "swcn_fingers")}
 
 
 # SIZES
@@ -827,11 +826,16 @@ def tune_cs_hg(s, model, a1):
     return retarget_shift(replace(s, ran_units=units), model)
 
 
+def _range_above(gain_range):
+    """The range one step higher in gain, which a lower range's step is taken from."""
+    return RANGES[RANGES.index(gain_range) - 1]
+
+
 def _range_resistances(s, model, refs, gain_range, passes):
     """Each path's whole load in a range as one resistance: the CG one for a step of STEP_DB below
     the range above it, the CS one for A2 = A1, with the CS current and the followers' gain ratio
     followed between passes."""
-    above = RANGES[RANGES.index(gain_range) - 1]
+    above = _range_above(gain_range)
     cg_above = cg_gains(s, model, "tt", above, refs)
     cs_above = cs_gains(s, model, "tt", above, refs)
     av_above = cg_above["a1"] * cg_above["asf"] + cs_above["a2"] * cs_above["asf"]
@@ -906,7 +910,7 @@ def polish_step(s, model, gain_range):
     included, the CS units following for the match. The step is taken from the network, since every
     open segment hangs its units and its switch's drain capacitance on each drain."""
     name = f"{SEGMENT[gain_range]}p_units"
-    above = gain_500m(s, model, "tt", RANGES[RANGES.index(gain_range) - 1])
+    above = gain_500m(s, model, "tt", _range_above(gain_range))
 
     def error(units):
         trial = polish_match(replace(s, **{name: units}), model, gain_range)
