@@ -132,11 +132,12 @@ branches, each for a row, and the total stays under the 12 mA limit of idd_hg:
 
 The supply current is highest in the third range, 11.14 mA at tt (idd_r3) against 10.20 mA in high
 gain. The smaller loads lift the CS drain by 0.37 V, and M2, at its short length, then draws about
-0.9 mA more. That figure is the total less the other branches, from an operating-point run at tt on
-the netlists of commit 6d17de1, whose circuits the run above shares, outside any configuration: the
-tail and the followers moved by under 0.06 mA. The current-sense probes of the supply bench read the
-always-on load segments alone, so they hold only in high gain, and no bench prints the branches in
-the other two ranges.
+0.9 mA more. That figure is the total less the other branches, from an operating-point run at tt of
+the supply bench's deck in the run above, every cell extracted, in high gain and in the third range,
+outside any configuration: the total went from 10.20 to 11.14 mA, the CS drain from 1.33 to 1.70 V,
+and the tail and the two followers together moved by 0.06 mA. The current-sense probes of the supply
+bench read the always-on load segments alone, so they hold only in high gain, and no bench prints
+the branches in the other two ranges.
 
 The supply current rows bound tt only, and the current rises well above 12 mA at the fast corners.
 In the third range the ac bench of the run above prints 11.14 / 6.80 / 9.85 / 16.99 / 15.23 mA at tt
@@ -144,8 +145,8 @@ In the third range the ac bench of the run above prints 11.14 / 6.80 / 9.85 / 16
 the corners other than tt). In high gain the supply bench runs at tt alone, and the enable table of
 the results above gives the peak after en at every corner, 19.07 mA at ff_hot. At the crossing
 ss_hot_rlow (ss, 1.62 V, 85 C, low resistors), outside sign-off, the lna draws 12.88 mA in high gain
-and 14.05 mA in the third range (runs on the tree of commit 37b96f6, in the crossings record). A
-supply for the lna should carry about 17 mA, and 19 mA for 0.2 us after en.
+and 14.05 mA in the third range (runs on the tree of commit 37b96f6, every cell extracted, in the
+crossings record). A supply for the lna should carry about 17 mA, and 19 mA for 0.2 us after en.
 
 Plots
 -----
