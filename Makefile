@@ -73,8 +73,9 @@ twotone: deps netlist layout
 	signoff sim benches/twotone.toml twotone --corner $(TWOTONE_CORNERS) --samples 0 -j $(JOBS) \
 		--out build/twotone; status=$$?; head build/twotone/spec/twotone/*/post.log; exit $$status
 
-# the largest range change, hg falling with lo high, timed at the hot corners with a 470 pF and a 1 nF
-# DC block; no row judges it, so each corner's figures are printed from its measurement log
+# the range change with the largest step of the outputs' DC (not the slowest change), hg falling with
+# lo high, timed at the hot corners with a 470 pF and a 1 nF DC block; no row judges it, so each
+# corner's figures are printed from its measurement log
 RANGECHANGE_CORNERS := ff_hot,ss_hot
 
 .PHONY: rangechange

@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 20n 0 21n {vdd})
 
 * CODES
-* high gain, high gain with lo high, the third range (hg falls with lo high, the largest jump), low gain
+* high gain, high gain with lo high, the third range (hg falls with lo high, the largest step of the
+* outputs' DC), low gain
 vhg hg_drive 0 pwl(0 {vdd} 1.4u {vdd} 1.401u 0)
 vlo lo_drive 0 pwl(0 0 1.3u 0 1.301u {vdd} 1.7u {vdd} 1.701u 0)
 

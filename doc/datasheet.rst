@@ -184,11 +184,12 @@ Range change
 ------------
 
 A change of range moves the outputs' DC, since the loads change, and steps the input by a few mV,
-which the DC block and Rb then take up. The largest jump is hg falling with lo high, from high gain
-to the third range. ``make rangechange`` times it with a 500 MHz tone at -30 dBm on, at ff_hot and
-ss_hot, with every cell extracted and with a DC block of 470 pF and of 1 nF. Each figure is the time
-after hg starts to fall until the tone's amplitude at the output stays within 0.5 dB of its final
-value, and until each output's DC stays within 2 % of its step. The run was ``make rangechange`` on
+which the DC block and Rb then take up. The largest step of the outputs' DC comes with hg falling
+with lo high, from high gain to the third range; largest here means the step, not the slowest
+change. ``make rangechange`` times it with a 500 MHz tone at -30 dBm on, at ff_hot and ss_hot, with
+every cell extracted and with a DC block of 470 pF and of 1 nF. Each figure is the time after hg
+starts to fall until the tone's amplitude at the output stays within 0.5 dB of its final value, and
+until each output's DC stays within 2 % of its step. The run was ``make rangechange`` on
 the tree of commit 6d17de1 (its folder, not committed, was build/rangechange_6d17de1). A run on the
 tree of commit 875ba79, before the core was redrawn, gave the same figures within 2 ns.
 
@@ -227,9 +228,10 @@ tree of commit 875ba79, before the core was redrawn, gave the same figures withi
      - 341
 
 The tone settles within a few periods, so a receiver can use the new range after about 10 ns. The
-outputs' DC takes about 0.1 us, and the stage after the lna must follow a step of up to 0.45 V or
-take the outputs AC coupled. The function bench walks the four codes with 20 ns windows at every
-corner (rows function_r3_step and function_code_hg_lo).
+outputs' DC takes about 0.1 us from high gain to the third range. A change that raises the gain is
+slower, and outn then does not settle within 0.1 us. The stage after the lna must follow a step of
+up to 0.45 V or take the outputs AC coupled. The function bench walks the four codes with 20 ns
+windows at every corner (rows function_r3_step and function_code_hg_lo).
 
 Linearity
 ---------

@@ -299,8 +299,9 @@ drawing of the other four blocks and the repairs after it cover.
        holding a tone through four changes at every corner would overrun CI.
      - major
      - The function bench walks the four codes with 20 ns windows. ``make rangechange`` times the
-       largest jump (hg falling with lo high) at ff_hot and ss_hot with a 470 pF and a 1 nF block,
-       outside CI, and the datasheet gives the figures.
+       change with the largest step (hg falling with lo high), not the slowest, at ff_hot and ss_hot
+       with a 470 pF and a 1 nF block, outside CI. The datasheet gives the figures and says that a
+       change that raises the gain settles more slowly on outn.
      - rows function_r3_step and function_code_hg_lo; the range-change record in the datasheet
    * - F5
      - The third range's NF comes out about 2.5 dB above low gain's, near 9 dB at the hot corners.

@@ -104,7 +104,7 @@ Other targets for the model and the datasheet:
 |---|---|
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi (both commands do it) |
 | `make twotone` | the low-gain and third-range two-tones on the transistors, every cell extracted, at the five corners, outside sign-off (build/twotone) |
-| `make rangechange` | the largest range change (hg falling with lo high) with a 500 MHz tone, at ff_hot and ss_hot with a 470 pF and a 1 nF DC block, every cell extracted, outside sign-off (build/rangechange) |
+| `make rangechange` | the range change with the largest step of the outputs' DC (hg falling with lo high), which is not the slowest change, with a 500 MHz tone, at ff_hot and ss_hot with a 470 pF and a 1 nF DC block, every cell extracted, outside sign-off (build/rangechange) |
 | `make plots RUN=folder` | draws the datasheet's plots from a run folder (default build/signoff/lna) and the two-tone run |
 | `make datasheet RUN=folder RUN_NAME=name` | writes doc/results.rst, the datasheet's tables, from the same run folder and the block runs beside it |
 
